@@ -1,0 +1,164 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.12g}" for value in row) for row in rows) + "\n")
+    return path
+
+
+# WAVEFORMS
+
+def test_crossings_find_each_direction():
+    time = np.linspace(1e-8, 0.99e-6, 9801)
+    value = np.sin(2 * np.pi * 2e6 * time)
+    assert measure.crossings(time, value, 0.0, True) == pytest.approx([5e-7], abs=1e-10)
+    assert measure.crossings(time, value, 0.0, False) == pytest.approx([2.5e-7, 7.5e-7], abs=1e-10)
+
+
+def test_read_waves_refuses_missing_and_garbled(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_waves(tmp_path / "absent.txt")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time v(a)\n0 1\n1e-9 oops\n")
+    with pytest.raises(MeasureError):
+        measure.read_waves(garbled)
+    short = tmp_path / "short.txt"
+    short.write_text("time v(a) v(b)\n0 1\n")
+    with pytest.raises(MeasureError):
+        measure.read_waves(short)
+
+
+# CODES
+
+def bus_waves(codes, period=100e-9):
+    time = np.arange(0, len(codes) * period + period, 0.1e-9)
+    columns = {"time": time, "valid": np.zeros_like(time)}
+    for bit in range(8):
+        columns[f"d{bit}"] = np.zeros_like(time)
+    for index, code in enumerate(codes):
+        start = (index + 0.5) * period
+        busy = (time >= start) & (time < start + period)
+        for bit in range(8):
+            columns[f"d{bit}"][busy] = 1.2 * ((code >> bit) & 1)
+        columns["valid"][(time >= start + 1e-9) & (time < start + 9e-9)] = 1.2
+    return columns
+
+
+def test_codes_read_msb_first(tmp_path):
+    waves = measure.read_waves(write_table(tmp_path / "bus.txt", bus_waves([1, 128, 200, 37])))
+    bits = [f"d{bit}" for bit in range(7, -1, -1)]
+    codes, _ = measure.codes_from_bus(waves, bits, "valid", 0.6)
+    assert codes == [1, 128, 200, 37]
+    reversed_codes, _ = measure.codes_from_bus(waves, bits[::-1], "valid", 0.6)
+    assert reversed_codes == [128, 1, 19, 164]
+
+
+# DECISION MARGIN
+
+def margin_waves(resolve_after, flip_after=None, period=8e-9):
+    """Two firings at the falling clock edges; each resolves after its given delay."""
+    time = np.arange(0, 3 * period, 5e-12)
+    phase = (time % period) / period
+    clock = np.where(phase < 0.5, 1.2, 0.0)
+    fire = np.where(phase >= 0.5, 1.2, 0.0)
+    positive, negative = np.full_like(time, 1.2), np.full_like(time, 1.2)
+    decision = np.zeros_like(time)
+    for cycle, delay in enumerate(resolve_after):
+        start = (cycle + 0.5) * period
+        negative[(time >= start + delay) & (time < start + period / 2)] = 0.0
+        if flip_after is not None:
+            decision[time >= start + flip_after[cycle]] = 1.2 * ((cycle + 1) % 2)
+    return {"time": time, "clk": clock, "fire": fire, "p": positive, "n": negative, "d": decision}
+
+
+def test_margin_from_resolution_to_capture():
+    waves = margin_waves([1.0e-9, 3.0e-9])
+    margins = measure.decision_margins(waves, "clk", "fire", "p", "n", "d", 1.2, 0.6)
+    assert margins == pytest.approx([3.0e-9, 1.0e-9], abs=20e-12)
+    swapped = measure.decision_margins(margin_waves([3.0e-9, 1.0e-9]), "clk", "fire", "p", "n", "d", 1.2, 0.6)
+    assert min(swapped) == pytest.approx(min(margins), abs=20e-12)
+    assert swapped == pytest.approx([1.0e-9, 3.0e-9], abs=20e-12)
+
+
+def test_margin_waits_for_the_decision_input():
+    waves = margin_waves([1.0e-9, 1.0e-9], flip_after=[2.5e-9, 1.5e-9])
+    margins = measure.decision_margins(waves, "clk", "fire", "p", "n", "d", 1.2, 0.6)
+    assert margins == pytest.approx([1.5e-9, 2.5e-9], abs=20e-12)
+
+
+def test_unresolved_decision_is_negative():
+    waves = margin_waves([1.0e-9, 9.0e-9])
+    margins = measure.decision_margins(waves, "clk", "fire", "p", "n", "d", 1.2, 0.6)
+    assert margins[1] == pytest.approx(-4.0e-9, abs=20e-12)
+
+
+def test_margin_needs_a_firing():
+    waves = margin_waves([1.0e-9])
+    waves["fire"] = np.zeros_like(waves["time"])
+    with pytest.raises(MeasureError):
+        measure.decision_margins(waves, "clk", "fire", "p", "n", "d", 1.2, 0.6)
+
+
+# SPECTRUM
+
+def test_tone_figures_of_a_known_harmonic():
+    index = np.arange(32)
+    tone = np.sin(2 * np.pi * 15 * index / 32)
+    third = np.sin(2 * np.pi * ((3 * 15) % 32) * index / 32)
+    figures = measure.tone_figures(tone + third / 100, 15)
+    assert figures["sfdr_db"] == pytest.approx(40.0, abs=0.01)
+    assert figures["sndr_db"] == pytest.approx(40.0, abs=0.01)
+    assert measure.tone_figures(tone + third / 50, 15)["sfdr_db"] == pytest.approx(33.98, abs=0.01)
+
+
+def test_tone_figures_of_an_ideal_quantiser():
+    index = np.arange(4096)
+    codes = np.floor(127.9 * np.sin(2 * np.pi * 2039 * index / 4096) + 128)
+    assert measure.tone_figures(codes, 2039)["sndr_db"] == pytest.approx(6.02 * 8 + 1.76, abs=0.3)
+
+
+def test_tone_figures_refuse_a_broken_record():
+    with pytest.raises(MeasureError):
+        measure.tone_figures(np.ones(32), 15)
+    with pytest.raises(MeasureError):
+        measure.tone_figures(np.arange(32), 16)
+    with pytest.raises(MeasureError):
+        measure.tone_figures([1.0, 2.0], 1)
+
+
+# STATIC TRANSFER
+
+def test_fit_line_and_offset_sign():
+    inputs = np.arange(-124, 125, 16) + 0.5
+    codes = np.floor(inputs - 3 + 128)
+    gain, intercept, worst = measure.fit_line(inputs, codes)
+    assert gain == pytest.approx(1.0, abs=1e-9)
+    assert measure.input_offset(gain, intercept) == pytest.approx(3.0, abs=1e-9)
+    assert worst == pytest.approx(0.0, abs=1e-9)
+    codes[5] += 2
+    assert measure.fit_line(inputs, codes)[2] > 1.5
+
+
+def test_fit_line_refuses_too_little():
+    with pytest.raises(MeasureError):
+        measure.fit_line([1.0, 2.0], [3.0, 4.0])
+    with pytest.raises(MeasureError):
+        measure.fit_line([1.0, 2.0, 3.0], [3.0, 4.0])
+
+
+def test_spread_both_orders():
+    assert measure.spread([130, 128, 131]) == 3
+    assert measure.spread([131, 128, 130]) == 3
+    with pytest.raises(MeasureError):
+        measure.spread([])
