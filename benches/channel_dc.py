@@ -1,0 +1,180 @@
+"""channel_dc and channel_mirror: DC codes, then test-mode decisions around transitions shifted by the offset just found."""
+
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+from channel_post import channel_codes, margin_ns  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+PERIOD = 1 / 120e6
+FIRST_EDGE = 2e-9
+FIRST_FRAME_EDGE = 8            # clock edge that starts cycle 0 of the first frame after reset
+FRAME = 12
+LSB = 1.8 / 256
+SINGLE_BIT_CODES = [128, 64, 32, 16, 8, 4, 2, 1]
+MIRROR_CODES = [192, 224, 240, 248, 252, 254, 255]
+SAVED = ["v(dout7)", "v(dout6)", "v(dout5)", "v(dout4)", "v(dout3)", "v(dout2)", "v(dout1)", "v(dout0)", "v(dout_valid)",
+         "v(xdut.clk_in)", "v(xdut.comp_clk)", "v(xdut.xcomp.sa_p)", "v(xdut.xcomp.sa_n)", "v(xdut.decision_in)", "v(xdut.sample)"]
+
+
+def edge_time(edge):
+    return FIRST_EDGE + edge * PERIOD
+
+
+def cycle_time(frame, cycle):
+    """Start of a cycle of a frame, counted from the first frame after reset."""
+    return edge_time(FIRST_FRAME_EDGE + frame * FRAME + cycle)
+
+
+def dc_inputs(count):
+    """Code centres spread over +-124 LSB, in LSB of differential input."""
+    return [round(-124 + index * 247 / (count - 1)) + 0.5 for index in range(count)]
+
+
+# STIMULUS
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
+
+
+def steps(levels, change_times, rise=100e-12):
+    """A piecewise-linear source that takes levels[i] from change_times[i] on."""
+    points = [(0.0, levels[0])]
+    for level, time in zip(levels[1:], change_times[1:]):
+        points += [(time, points[-1][1]), (time + rise, level)]
+    return pwl(points)
+
+
+def input_sources(differentials_lsb):
+    """Frame k converts differentials_lsb[k]; each level is set in the hold phase of the frame before."""
+    changes = [0.0] + [cycle_time(frame - 1, 6.5) for frame in range(1, len(differentials_lsb))]
+    positive = [0.6 + value * LSB / 2 for value in differentials_lsb]
+    negative = [0.6 - value * LSB / 2 for value in differentials_lsb]
+    return (f"Vinp inp_source 0 {steps(positive, changes)}\nVinn inn_source 0 {steps(negative, changes)}\n"
+            "Rinp inp_source vinp 200\nRinn inn_source vinn 200\n")
+
+
+def mode_sources(vddd, scans=(), test_from=None):
+    """scans: (frame, code) pairs shifted MSB first at the edges of cycles 3 to 10 of that frame."""
+    enable, data = [(0.0, 0.0)], [(0.0, 0.0)]
+    for frame, code in scans:
+        rise, fall = cycle_time(frame, 2.5), cycle_time(frame, 10.5)
+        enable += [(rise, 0.0), (rise + 100e-12, vddd), (fall, vddd), (fall + 100e-12, 0.0)]
+        for index in range(8):
+            bit = (code >> (7 - index)) & 1
+            change = cycle_time(frame, 2.5 + index)
+            data += [(change, data[-1][1]), (change + 100e-12, vddd * bit)]
+    test = [(0.0, 0.0)]
+    if test_from is not None:
+        change = cycle_time(test_from - 1, 11.5)
+        test += [(change, 0.0), (change + 100e-12, vddd)]
+    return (f"Vtest test_source 0 {pwl(test)}\nRtest test_source test_mode 50\n"
+            f"Vscan_en scan_en_source 0 {pwl(enable)}\nRscan_en scan_en_source scan_en 50\n"
+            f"Vscan_in scan_in_source 0 {pwl(data)}\nRscan_in scan_in_source scan_in 50\n")
+
+
+# RUNS
+
+def channel_text(folder):
+    image = ROOT / "build/rtl/wica_ctrl_cosim.vvp"
+    if not image.exists():
+        raise measure.MeasureError(f"{image} is not built")
+    link = folder / "cosim.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(image)
+    # ngspice lowers the case of a path in sim_args, so the image is reached through a link here.
+    return (ROOT / "spice/wica.spice").read_text().replace("$ROOT/build/rtl/wica_ctrl_cosim.vvp", "./cosim.vvp")
+
+
+def simulate(folder, name, stimulus, frames):
+    stop = cycle_time(frames, 1)
+    (folder / "wica_channel.spice").write_text(channel_text(folder))
+    deck = folder / f"{name}.sp"
+    deck.write_text(
+        f"{name}\n.include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
+        f".include wica_channel.spice\n.include {ROOT}/benches/channel_rig.spice\n{stimulus}\n"
+        ".options method=gear reltol=1e-3 rshunt=1e12\n.control\n"
+        f"save {' '.join(SAVED)}\ntran 100p {stop:.6g}\nset wr_singlescale\nset wr_vecnames\n"
+        f"wrdata {name}.txt {' '.join(SAVED)}\n.endc\n.end\n")
+    log = folder / f"{name}.log"
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if done.returncode or "Error" in text or "Timestep too small" in text:
+        raise measure.MeasureError(f"ngspice failed in {name}; see {log}")
+    waves = measure.read_waves(folder / f"{name}.txt")
+    check_alignment(waves, frames, float(os.environ["SIGNOFF_VDDD"]))
+    return waves
+
+
+def check_alignment(waves, frames, vddd):
+    """Every stimulus is timed from the first frame after reset, so the frames must start where expected."""
+    holds = measure.crossings(waves["time"], measure.column(waves, "v(xdut.sample)"), vddd / 2, False)
+    expected = [cycle_time(frame, 3) for frame in range(frames)]
+    if len(holds) < frames or any(abs(hold - want) > 2e-9 for hold, want in zip(holds, expected)):
+        raise measure.MeasureError(f"sampling ends at {[f'{t * 1e9:.1f}' for t in holds[:3]]} ns, "
+                                   f"expected {[f'{t * 1e9:.1f}' for t in expected[:3]]} ns")
+
+
+def dc_run(folder, count, vdda, vddd):
+    inputs = dc_inputs(count)
+    waves = simulate(folder, "dc", input_sources(inputs) + mode_sources(vddd), count)
+    codes, _ = channel_codes(waves, vddd)
+    if len(codes) < count:
+        raise measure.MeasureError(f"{len(codes)} DC conversions, {count} needed")
+    codes = codes[:count]
+    print("dc inputs (LSB): " + " ".join(f"{value:g}" for value in inputs))
+    print("dc codes: " + " ".join(map(str, codes)))
+    gain, intercept, worst = measure.fit_line(inputs, codes)
+    return {"code_error_lsb": worst, "offset_lsb": measure.input_offset(gain, intercept),
+            "gain_error_pct": (gain - 1) * 100}, margin_ns(waves, vdda, vddd)
+
+
+def test_run(folder, name, codes, offset, vddd, vdda):
+    """Frame 0 loads the first code; frames 2i+1 and 2i+2 test code i below and above its transition."""
+    inputs, scans, expected = [0.0], [(0, codes[0])], []
+    for index, code in enumerate(codes):
+        transition = code - 128 + offset
+        inputs += [transition - 1, transition + 1]
+        expected += [0, 1]
+        if index + 1 < len(codes):
+            scans.append((2 * index + 2, codes[index + 1]))
+    frames = len(inputs)
+    waves = simulate(folder, name, input_sources(inputs) + mode_sources(vddd, scans, test_from=1), frames)
+    results, _ = channel_codes(waves, vddd)
+    if len(results) < frames:
+        raise measure.MeasureError(f"{len(results)} conversions in {name}, {frames} needed")
+    decisions = [result & 1 for result in results[1:frames]]
+    wrong = [f"{codes[i // 2]}{'-+'[i % 2]}" for i, (got, want) in enumerate(zip(decisions, expected)) if got != want]
+    print(f"{name} decisions: " + " ".join(map(str, decisions)) + (f" (wrong: {' '.join(wrong)})" if wrong else ""))
+    return len(wrong), margin_ns(waves, vdda, vddd)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("bench", choices=["dc", "mirror"])
+    arguments = parser.parse_args()
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdda, vddd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"])
+    figures, margin = dc_run(folder, 16 if arguments.bench == "dc" else 8, vdda, vddd)
+    if arguments.bench == "dc":
+        errors, test_margin = test_run(folder, "test", SINGLE_BIT_CODES, figures["offset_lsb"], vddd, vdda)
+        figures["test_errors"] = errors
+    else:
+        errors, test_margin = test_run(folder, "mirror", MIRROR_CODES, figures["offset_lsb"], vddd, vdda)
+        figures = {"mirror_errors": errors, "mirror_offset_lsb": figures["offset_lsb"]}
+    figures["decision_margin_ns"] = min(margin, test_margin)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, KeyError, OSError) as error:
+        sys.exit(f"channel_dc: {error}")

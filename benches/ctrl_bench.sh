@@ -1,0 +1,40 @@
+#!/usr/bin/env bash
+set -uo pipefail
+
+root="$(cd "$(dirname "$0")/.." && pwd)"
+work="${SIGNOFF_DIR:-$root/build/ctrl_bench}"
+mkdir -p "$work"
+
+for tool in iverilog vvp; do
+    command -v "$tool" >/dev/null || { echo "missing tool: $tool" >&2; exit 1; }
+done
+
+# BUILD
+iverilog -g2012 -Wall -o "$work/ctrl_bench.vvp" "$root/benches/ctrl_bench.sv" "$root/rtl/wica_ctrl.sv" \
+    > "$work/build.log" 2>&1 || { cat "$work/build.log" >&2; exit 1; }
+iverilog -g2012 -Wall -o "$work/ctrl_reset.vvp" "$root/benches/ctrl_reset.sv" "$root/rtl/wica_ctrl.sv" \
+    >> "$work/build.log" 2>&1 || { cat "$work/build.log" >&2; exit 1; }
+
+# RUN
+# Each figure is taken only from a run that reached its own end, so a crash or a time-out is never read as zero.
+vvp -n "$work/ctrl_bench.vvp" > "$work/ctrl_bench.log" 2>&1
+bench_status=$?
+vvp -n "$work/ctrl_reset.vvp" > "$work/ctrl_reset.log" 2>&1
+reset_status=$?
+
+failures="$(grep -E '^failures = [0-9]+$' "$work/ctrl_bench.log" | tail -n 1 | cut -d' ' -f3)"
+unknowns="$(grep -E '^reset_unknowns = [0-9]+$' "$work/ctrl_reset.log" | tail -n 1 | cut -d' ' -f3)"
+
+grep -E '^FAIL' "$work/ctrl_bench.log" | head -n 20 >&2
+
+if [[ $bench_status -ne 0 || -z "$failures" ]] || ! grep -q '\$finish called' "$work/ctrl_bench.log"; then
+    echo "ctrl_bench did not run to its end (see $work/ctrl_bench.log)" >&2
+    exit 1
+fi
+if [[ $reset_status -ne 0 || -z "$unknowns" ]] || ! grep -q '\$finish called' "$work/ctrl_reset.log"; then
+    echo "reset test did not run to its end (see $work/ctrl_reset.log)" >&2
+    exit 1
+fi
+
+echo "failures = $failures"
+echo "reset_unknowns = $unknowns"
