@@ -1,37 +1,0 @@
-channel_sine: 32 conversions of a -1 dBFS sine at 15/32 of the sample rate
-
-.include ../spice/wica.spice
-.include channel_rig.spice
-
-* INPUT
-* 0.802 V differential peak is -1 dBFS of 1.8 V peak-to-peak.
-.param amplitude=0.401 fin=4.6875meg
-Vinp inp_source 0 sin(0.6 {amplitude} {fin} 0 0 0)
-Vinn inn_source 0 sin(0.6 {-amplitude} {fin} 0 0 0)
-Rinp inp_source vinp 200
-Rinn inn_source vinn 200
-
-* MODE PINS
-Vtest test_source 0 0
-Rtest test_source test_mode 50
-Vscan_en scan_en_source 0 0
-Rscan_en scan_en_source scan_en 50
-Vscan_in scan_in_source 0 0
-Rscan_in scan_in_source scan_in 50
-
-* POWER OVER 30 WHOLE FRAMES
-.meas tran current_vdda avg i(vvdda) from=0.1u to=0.2u
-.meas tran current_vref avg i(vvref) from=0.1u to=0.2u
-.meas tran power_uw param='-(current_vdda*vdd+current_vref*vref)*1e6'
-
-.options method=gear reltol=1e-3 rshunt=1e12
-.control
-save v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(dout_valid)
-save v(xdut.clk_in) v(xdut.comp_clk) v(xdut.xcomp.sa_p) v(xdut.xcomp.sa_n) v(xdut.decision_in)
-save i(vvdda) i(vvref)
-tran 100p 0.2u
-set wr_singlescale
-set wr_vecnames
-wrdata waves.txt v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(dout_valid) v(xdut.clk_in) v(xdut.comp_clk) v(xdut.xcomp.sa_p) v(xdut.xcomp.sa_n) v(xdut.decision_in)
-.endc
-.end
