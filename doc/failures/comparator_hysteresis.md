@@ -1,0 +1,7 @@
+# Comparator kept its previous decision at small inputs
+
+With the NAND latch straight on the StrongARM outputs, every decision at +-3.5 mV kept the previous state at tt without mismatch, while 50 mV decided correctly (comparator bench, schematic).
+
+Cause: the NAND gate load on each StrongARM output depends on the state that the latch holds, which unbalances the regeneration by more than 3.5 mV.
+
+Fix: two small inverters per side between the StrongARM and the latch, so both outputs see the same load whatever the latch holds. The first inverter has a weak PMOS so that it switches only well below the common-mode dip of evaluation.
