@@ -1,0 +1,43 @@
+# WICA datasheet
+
+WICA converts a differential input of 1.8 V peak-to-peak (each input 0.6 V +- 0.45 V) into an 8-bit offset-binary code at 10 MS/s.
+A conversion takes twelve cycles of the 120 MHz clock: three of tracking, one decision without switching, seven decisions with switching, and one in which dout loads and the DAC returns to its tracking state.
+Cycle 0 of the first frame after reset starts at the third rising clock edge after rst_n is released, because the reset is synchronised by two flip-flops.
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| vinp, vinn | in | differential input, 0.6 V +- 50 mV common mode, driven from at most 200 ohm |
+| vref | in | 0.9 V reference, the DAC high level |
+| clk | in | 120 MHz bit clock |
+| rst_n | in | asynchronous reset, active low; hold it low for at least four cycles |
+| test_mode | in | selects test mode, read at cycle 0 of a frame |
+| scan_en | in | shifts the scan register at every rising edge while high; read at cycle 0 |
+| scan_in | in | scan data, MSB first |
+| scan_out | out | last bit of the scan register |
+| dout[7:0] | out | code, offset binary (128 for vinp - vinn just above zero) |
+| dout_valid | out | high for one cycle when dout loads |
+| vdda, vssa | supply | analog supply, 1.08 to 1.32 V |
+| vddd, vssd | supply | digital supply, 1.08 to 1.32 V |
+
+## Reset and scan
+
+Reset parks the channel in hold: the sampling switches are open, the DAC sits in its tracking state and the comparator is in reset, so the bootstrap capacitors charge before the first track.
+While scan_en is high at cycle 0 the channel parks in the same way, dout_valid stays low, and tracking starts at cycle 0 after scan_en is low.
+A scan may therefore last as long as the tester needs.
+
+## Test-mode procedure
+
+In test mode the channel applies a scanned code X as if its bits above the lowest set bit had been decided, fires the comparator once at the step of that lowest set bit, and returns the raw decision on dout[0] with dout_valid.
+The decision is 1 when the input lies above the transition into code X.
+
+1. Convert 16 DC inputs spread over +-124 LSB in normal mode and fit a line to the codes. The fit gives the offset (in LSB of input) and the gain.
+2. For each of the fifteen codes 128, 64, 32, 16, 8, 4, 2, 1, 192, 224, 240, 248, 252, 254 and 255, shift X into the scan register with scan_en high, then hold test_mode high.
+3. Apply the input 1 LSB below the transition into X, shifted by the offset from step 1, and read dout[0] at dout_valid. It must be 0.
+4. Apply the input 1 LSB above that transition and read dout[0]. It must be 1.
+
+The transition into code X lies at (X - 128) LSB of differential input plus the offset.
+The eight single-bit codes check side P's one-sided step, P's C5b to C1b and N's C6a.
+The seven mirror codes check side N's one-sided step, N's C5b to C1b and P's C6a, so every capacitor half is checked.
+The scan register is read only at cycle 0, so the next code can be shifted in during the last test frame of the code before.
