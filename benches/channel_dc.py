@@ -169,8 +169,7 @@ def main():
         errors, test_margin = test_run(folder, "mirror", MIRROR_CODES, figures["offset_lsb"], vddd, vdda)
         figures = {"mirror_errors": errors, "mirror_offset_lsb": figures["offset_lsb"]}
     figures["decision_margin_ns"] = min(margin, test_margin)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    measure.print_figures(figures)
 
 
 if __name__ == "__main__":

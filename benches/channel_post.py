@@ -48,8 +48,7 @@ def main():
     vdda, vddd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"])
     waves = measure.read_waves(Path(arguments.folder) / "waves.txt")
     figures = {"sine": sine, "ripple": ripple}[arguments.bench](waves, vdda, vddd)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    measure.print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -9,6 +9,12 @@ class MeasureError(Exception):
     pass
 
 
+def print_figures(figures, prefix=""):
+    """Figures as 'name = number' lines, the form that the sign-off reads."""
+    for name, value in figures.items():
+        print(f"{prefix}{name} = {value:.6g}")
+
+
 # WAVEFORMS
 
 def read_waves(path):

@@ -39,8 +39,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     time, value = read_pairs(arguments.wave)
     samples = held_samples(time, value, arguments.start, arguments.period, arguments.count)
-    for name, figure in measure.tone_figures(samples, arguments.cycles).items():
-        print(f"{arguments.prefix}{name} = {figure:.6g}")
+    measure.print_figures(measure.tone_figures(samples, arguments.cycles), arguments.prefix)
 
 
 if __name__ == "__main__":
