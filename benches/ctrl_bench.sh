@@ -23,11 +23,12 @@ vvp -n "$work/ctrl_reset.vvp" > "$work/ctrl_reset.log" 2>&1
 reset_status=$?
 
 failures="$(grep -E '^failures = [0-9]+$' "$work/ctrl_bench.log" | tail -n 1 | cut -d' ' -f3)"
+scan_errors="$(grep -E '^scan_hold_errors = [0-9]+$' "$work/ctrl_bench.log" | tail -n 1 | cut -d' ' -f3)"
 unknowns="$(grep -E '^reset_unknowns = [0-9]+$' "$work/ctrl_reset.log" | tail -n 1 | cut -d' ' -f3)"
 
 grep -E '^FAIL' "$work/ctrl_bench.log" | head -n 20 >&2
 
-if [[ $bench_status -ne 0 || -z "$failures" ]] || ! grep -q '\$finish called' "$work/ctrl_bench.log"; then
+if [[ $bench_status -ne 0 || -z "$failures" || -z "$scan_errors" ]] || ! grep -q '\$finish called' "$work/ctrl_bench.log"; then
     echo "ctrl_bench did not run to its end (see $work/ctrl_bench.log)" >&2
     exit 1
 fi
@@ -37,4 +38,5 @@ if [[ $reset_status -ne 0 || -z "$unknowns" ]] || ! grep -q '\$finish called' "$
 fi
 
 echo "failures = $failures"
+echo "scan_hold_errors = $scan_errors"
 echo "reset_unknowns = $unknowns"

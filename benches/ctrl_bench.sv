@@ -190,6 +190,27 @@ module ctrl_bench;
             fail("channel not parked in reset");
     end
 
+    // A long scan parks the channel in hold as reset does: once scan_en has been high for a whole
+    // frame (12 edges), sample and comp_clk stay low and the DAC stays in its tracking state, so the
+    // bootstrap capacitor is kept charged however long the scan lasts. This count does not use the
+    // reference model.
+    int scan_high_edges = 0;
+    int scan_hold_checks = 0;
+    int scan_hold_errors = 0;
+
+    always @(posedge clk) begin
+        scan_high_edges = (rst_n && scan_en) ? scan_high_edges + 1 : 0;
+        #1;
+        if (reset_seen && scan_high_edges > 12) begin
+            scan_hold_checks++;
+            if (sample !== 1'b0 || comp_clk !== 1'b0 || ctl_p !== TRACK || ctl_n !== TRACK) begin
+                scan_hold_errors++;
+                fail($sformatf("not parked after %0d edges of scan_en: sample %b comp_clk %b",
+                               scan_high_edges, sample, comp_clk));
+            end
+        end
+    end
+
     // STIMULUS
     task automatic edges(input int count);
         repeat (count) @(posedge clk);
@@ -302,7 +323,7 @@ module ctrl_bench;
         wait_frame_start();
         edges(5);
         scan_en = 1'b1;
-        repeat (40) begin
+        repeat (400) begin
             scan_in = $urandom_range(1);
             edges(1);
         end
@@ -323,8 +344,11 @@ module ctrl_bench;
         if (test_decisions != 66) fail($sformatf("%0d test-mode frames ran", test_decisions));
         if (toggle_frames != 36) fail("toggle sequence cut short");
         if (output_checks < 1000) fail("output checks did not run");
+        if (scan_hold_checks < 380) fail($sformatf("only %0d edges checked in a long scan", scan_hold_checks));
 
         $display("conversions = %0d, test frames = %0d, output checks = %0d", conversions, test_decisions, output_checks);
+        $display("scan_hold_checks = %0d", scan_hold_checks);
+        $display("scan_hold_errors = %0d", scan_hold_errors);
         $display("failures = %0d", failures);
         $finish;
     end

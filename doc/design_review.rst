@@ -82,4 +82,7 @@ Cases from the second reading
      - high
      - While scan_en is high at cycle 0 the channel parks in hold exactly as in reset, and it starts tracking
        at cycle 0 after scan_en is low, so the bootstrap capacitor is recharged before every track.
-     - ctrl_bench checks sample low throughout a scan.
+     - Row ctrl_scan_hold: ctrl_bench holds scan_en high for 400 edges and counts every edge after the
+       first frame at which sample or comp_clk is high or the DAC has left its tracking state; with the
+       scan term taken out of the frame start in a copy of the controller, 356 of its 388 checked edges
+       failed.
