@@ -96,4 +96,4 @@ CPU minutes of each ngspice process of the channel benches, read from `ps` every
 A slice of the channel at ss_cold, the sine deck of that run stopped at 0.32 us and at 1.32 us and run alone with `/usr/bin/time`, took 49.7 and 184.1 CPU s: 2.2 CPU minutes a simulated microsecond of converting, where the plan assumed one.
 
 The whole sign-off run took 20 min 58 s of wall time and 143 CPU minutes (user 8545 s, system 56 s, from `/usr/bin/time -v`) on 8 cores; on a machine with 2 cores the same run needs about 72 minutes.
-The unit tests add under a minute.
+The whole of CI, `.ci/run` on a clean clone with an empty HOME (Python packages, the pending list, the unit tests and the same sign-off run), took 21 min 46 s of wall time on the same 8 cores and gave the same figures.
