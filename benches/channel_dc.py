@@ -135,7 +135,7 @@ def dc_run(folder, count, vdda, vddd):
             "gain_error_pct": (gain - 1) * 100}, margin_ns(waves, vdda, vddd)
 
 
-def test_run(folder, name, codes, offset, vddd, vdda):
+def test_run(folder, name, codes, offset, vdda, vddd):
     """Frame 0 loads the first code; frames 2i+1 and 2i+2 test code i below and above its transition."""
     inputs, scans, expected = [0.0], [(0, codes[0])], []
     for index, code in enumerate(codes):
@@ -163,10 +163,10 @@ def main():
     vdda, vddd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"])
     figures, margin = dc_run(folder, 16 if arguments.bench == "dc" else 8, vdda, vddd)
     if arguments.bench == "dc":
-        errors, test_margin = test_run(folder, "test", SINGLE_BIT_CODES, figures["offset_lsb"], vddd, vdda)
+        errors, test_margin = test_run(folder, "test", SINGLE_BIT_CODES, figures["offset_lsb"], vdda, vddd)
         figures["test_errors"] = errors
     else:
-        errors, test_margin = test_run(folder, "mirror", MIRROR_CODES, figures["offset_lsb"], vddd, vdda)
+        errors, test_margin = test_run(folder, "mirror", MIRROR_CODES, figures["offset_lsb"], vdda, vddd)
         figures = {"mirror_errors": errors, "mirror_offset_lsb": figures["offset_lsb"]}
     figures["decision_margin_ns"] = min(margin, test_margin)
     measure.print_figures(figures)
