@@ -2,9 +2,9 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all rtl spice test signoff check sine clean
+.PHONY: all rtl spice gds test signoff check sine clean
 
-all: rtl spice
+all: rtl spice gds
 
 -include rtl/Makefile.inc
 
@@ -12,6 +12,11 @@ spice: spice/wica_cdac.spice
 
 spice/wica_cdac.spice: spice/make_cdac.py
 	$(PYTHON) spice/make_cdac.py
+
+gds: build/gds/wica_cdac.gds
+
+build/gds/wica_cdac.gds: layout/wica_cdac.py spice/make_cdac.py
+	$(PYTHON) layout/wica_cdac.py --out $@
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -5,7 +5,6 @@ from pathlib import Path
 
 UNIT_SIDE_UM = 3.5
 TRIM_SIDE_UM = 2.4
-WIRE_ESTIMATE_FF = 4
 
 # HALVES
 # name, units, driver NMOS width, PMOS width (um); ctl index 2k+1 is half a of C(k), 2k half b
@@ -60,8 +59,6 @@ def netlist():
         mos("MP0b", "b0b", "ctl0", "vref", "vref", "sg13_lv_pmos", 0.5),
         f"XC0b top b0b cap_cmim w={TRIM_SIDE_UM}u l={TRIM_SIDE_UM}u mm_ok=1",
         "",
-        "* top-plate wiring, estimate until the array is drawn",
-        f"Cest_top_wire top vss {WIRE_ESTIMATE_FF}f",
         ".ends wica_cdac",
     ]
     return "\n".join(lines) + "\n"
