@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all rtl spice gds test signoff check sine clean
+.PHONY: all rtl spice gds rules test signoff check sine clean
 
 all: rtl spice gds
 
@@ -24,7 +24,10 @@ test: all
 signoff: all
 	$(SIGNOFF) run signoff/wica.toml
 
-check: test signoff
+rules: build/gds/wica_cdac.gds
+	$(PYTHON) layout/rules.py build/gds/wica_cdac.gds
+
+check: test rules signoff
 
 sine: all
 	$(SIGNOFF) sim signoff/wica.toml channel_sine --corner $(CORNER)
