@@ -1,21 +1,30 @@
-cdac_wiring: top-plate wiring capacitance of the drawn DAC side
+cdac_wiring: top-plate capacitance of the drawn DAC side that does not switch
 
-* The DAC holds every bottom plate at vss while its top plate is stepped by 0.1 V. The charge is
-* compared with that of its drawn capacitors placed bare, so what remains is the top plate's wiring.
-Vvref vref 0 {vref}
+* All bottom plates but the trim's sit at vref. The top plate is stepped by 0.1 V first, which
+* gives the whole top-plate capacitance, then vref is stepped by 0.1 V, which gives the part
+* that switches. The rest, less the drawn trim placed bare, is the top plate's wiring to nodes
+* that never move.
+Vvref vref 0 pwl(0 0.9 5n 0.9 6n 1.0)
 Vlow low 0 0
-Xdac top low low low low low low low low low low low low low low vref 0 wica_cdac
+Vhigh high 0 {vdd}
+Xdac top low low low low low low low low low low low low low high vref 0 wica_cdac
 Vtop top 0 pwl(0 0.4 1n 0.4 2n 0.5)
 
 * BARE CAPACITORS
-* The trim's side must equal the drawn one (TRIM_SIDE_UM of the DAC's generator).
+* Their sides must equal the drawn ones (UNIT_SIDE_UM and TRIM_SIDE_UM of the DAC's generator).
 Vbare bare 0 pwl(0 0.4 1n 0.4 2n 0.5)
 XCunits bare 0 cap_cmim w=3.5u l=3.5u m=127 mm_ok=0
-XCtrim bare 0 cap_cmim w=2.4u l=2.4u mm_ok=0
+Vtrim trim 0 pwl(0 0.4 1n 0.4 2n 0.5)
+XCtrim trim 0 cap_cmim w=1.15u l=1.15u mm_ok=0
 
-.tran 10p 4n
-.meas tran top_charge integ i(Vtop) from=0.5n to=4n
-.meas tran bare_charge integ i(Vbare) from=0.5n to=4n
-.meas tran top_ff param='-top_charge/0.1*1e15'
-.meas tran wiring_ff param='(bare_charge-top_charge)/0.1*1e15'
+.options method=gear reltol=1e-4
+.tran 10p 10n
+.meas tran total_charge integ i(Vtop) from=0.5n to=4.5n
+.meas tran switched_charge integ i(Vtop) from=4.5n to=10n
+.meas tran units_charge integ i(Vbare) from=0.5n to=4.5n
+.meas tran trim_charge integ i(Vtrim) from=0.5n to=4.5n
+.meas tran top_ff param='-total_charge/0.1*1e15'
+.meas tran switched_ff param='switched_charge/0.1*1e15'
+.meas tran fringe_ff param='(switched_charge+units_charge)/0.1*1e15'
+.meas tran wiring_ff param='(trim_charge-total_charge-switched_charge)/0.1*1e15'
 .end

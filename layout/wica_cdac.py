@@ -33,10 +33,12 @@ LABEL = {METAL1: (8, 25), TOPMETAL1: (126, 25)}
 
 # ARRAY GRID
 COLUMNS, ROWS = 16, 8
-PITCH = 5.3                # 4.7 um plates 0.6 um apart
-CENTRE_GAP = 1.7           # extra space between columns 7 and 8 for the top-plate spine
+PITCH = 5.0                # 4.7 um plates 0.3 um apart
 PLATE_MARGIN = 0.6         # Metal5 around MIM
-STRAP_INSET = 0.49         # TopMetal1 inside a unit's MIM
+PLATE_GAP = 0.3
+RING_CLEARANCE = 2.0       # extra space to the dummy ring, which is on vss
+STRAP_WIDTH = 2.52         # TopMetal1 over a row of units, as wide as the kit draws a unit's
+SPINE_WIDTH = 2.0
 VIA = 0.19
 TRACK_PITCH = 0.7
 WIRE = 0.3
@@ -52,7 +54,7 @@ CENTRE_COLUMNS = {
 
 # DRIVERS
 FINGER_PITCH = 0.51
-DRIVER_PITCH = 6.6
+DRIVER_PITCH = 5.6
 RAIL = 0.6
 
 
@@ -67,11 +69,11 @@ def placement():
 
 
 def site_x(column):
-    return column * PITCH + (CENTRE_GAP if column >= COLUMNS // 2 else 0)
+    return column * PITCH + (-RING_CLEARANCE if column < 0 else RING_CLEARANCE if column >= COLUMNS else 0)
 
 
 def site_y(row):
-    return row * PITCH
+    return row * PITCH + (-RING_CLEARANCE if row < 0 else RING_CLEARANCE if row >= ROWS else 0)
 
 
 class Drawing:
@@ -94,14 +96,13 @@ class Drawing:
             for j in range(count_y):
                 self.square(layer, x + (i - (count_x - 1) / 2) * step, y + (j - (count_y - 1) / 2) * step, VIA)
 
-    def capacitor(self, x, y, side, vmim=None):
-        """A cap_cmim as the kit's PCell draws it, lower-left MIM corner at (x, y)."""
+    def capacitor(self, x, y, side, plate=None):
+        """A cap_cmim with its Vmim in one row along the middle, lower-left MIM corner at (x, y)."""
         self.box(MIM, x, y, x + side, y + side)
-        self.box(METAL5, x - PLATE_MARGIN, y - PLATE_MARGIN, x + side + PLATE_MARGIN, y + side + PLATE_MARGIN)
-        inset = 0.91 if side >= 3.5 else 0.36
-        for vx, vy in vmim or [(inset, inset), (side - inset - 0.42, inset),
-                                (inset, side - inset - 0.42), (side - inset - 0.42, side - inset - 0.42)]:
-            self.box(VMIM, x + vx, y + vy, x + vx + 0.42, y + vy + 0.42)
+        self.box(METAL5, *(plate or (x - PLATE_MARGIN, y - PLATE_MARGIN, x + side + PLATE_MARGIN, y + side + PLATE_MARGIN)))
+        middle = side / 2 - 0.21
+        for vx in ((0.91, side - 1.33) if side >= 3.5 else (0.36, side - 0.78) if side >= 1.98 else (middle,)):
+            self.box(VMIM, x + vx, y + middle, x + vx + 0.42, y + middle + 0.42)
 
     def ptap(self, x, y):
         """Substrate tie as ptap1 draws it, lower-left Activ corner at (x, y)."""
@@ -186,20 +187,25 @@ def draw(trim_side=TRIM_SIDE_UM):
     for (column, row), half in sorted(sites.items()):
         x, y = site_x(column), site_y(row)
         if half == "0b":
-            offset = (unit - trim_side) / 2
-            drawing.capacitor(x + offset, y + offset, trim_side)
+            # A unit's plate, so the site shields like the others; the MIM keeps clear of the spine.
+            plate = (x - PLATE_MARGIN, y - PLATE_MARGIN, x + unit + PLATE_MARGIN, y + unit + PLATE_MARGIN)
+            drawing.capacitor(x + unit - trim_side, y + (unit - trim_side) / 2, trim_side, plate)
         else:
             drawing.capacitor(x, y, unit)
         nets = column_nets.setdefault(column, [])
         if half not in nets:
             nets.append(half)
 
-    # top plate: one TopMetal1 strap a row and a spine in the centre gap
-    left, right = site_x(0) + STRAP_INSET, site_x(COLUMNS - 1) + unit - STRAP_INSET
+    # top plate
+    # One TopMetal1 strap a row and a spine over the boundary of columns 7 and 8. The straps are
+    # as narrow as TopMetal1 may be and the gaps they cross are narrow too, because Magic gives
+    # TopMetal1 its full capacitance to the substrate even over a MIM, and that lands on vss.
+    left, right = site_x(0) + 0.49, site_x(COLUMNS - 1) + unit - 0.49
+    low, high = (unit - STRAP_WIDTH) / 2, (unit + STRAP_WIDTH) / 2
     for row in range(ROWS):
-        drawing.box(TOPMETAL1, left, site_y(row) + STRAP_INSET, right, site_y(row) + unit - STRAP_INSET)
+        drawing.box(TOPMETAL1, left, site_y(row) + low, right, site_y(row) + high)
     spine = (site_x(7) + unit + site_x(8)) / 2
-    drawing.box(TOPMETAL1, spine - 0.85, site_y(0) + STRAP_INSET, spine + 0.85, site_y(ROWS - 1) + unit - STRAP_INSET)
+    drawing.box(TOPMETAL1, spine - SPINE_WIDTH / 2, site_y(0) + low, spine + SPINE_WIDTH / 2, site_y(ROWS - 1) + high)
     drawing.label(TOPMETAL1, "top", spine, site_y(ROWS // 2) - PITCH / 2 + unit / 2)
 
     # DUMMY RING
@@ -209,8 +215,9 @@ def draw(trim_side=TRIM_SIDE_UM):
     ring_bottom, ring_top = site_y(-1), site_y(ROWS)
     outer = gdstk.rectangle((ring_left - PLATE_MARGIN, ring_bottom - PLATE_MARGIN),
                             (ring_right + unit + PLATE_MARGIN, ring_top + unit + PLATE_MARGIN))
-    inner = gdstk.rectangle((site_x(0) - 2 * PLATE_MARGIN, site_y(0) - 2 * PLATE_MARGIN),
-                            (site_x(COLUMNS - 1) + unit + 2 * PLATE_MARGIN, site_y(ROWS - 1) + unit + 2 * PLATE_MARGIN))
+    clear = PLATE_MARGIN + PLATE_GAP + RING_CLEARANCE
+    inner = gdstk.rectangle((site_x(0) - clear, site_y(0) - clear),
+                            (site_x(COLUMNS - 1) + unit + clear, site_y(ROWS - 1) + unit + clear))
     for polygon in gdstk.boolean(outer, inner, "not", layer=METAL5[0], datatype=METAL5[1]):
         drawing.cell.add(polygon)
     low, high = 0.91, unit - 0.91 - 0.42
