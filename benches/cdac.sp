@@ -45,6 +45,32 @@ Vstep step_source 0 pwl(0 {vddd} 30n {vddd} 30.1n 0)
 Rstep step_source step_drive 50
 Vlow low_source 0 0
 Rlow low_source low_drive 50
+* Side N then steps its halves one at a time from 46 ns, 3 ns apart, and the step of top_n
+* gives each half's weight. The order keeps top_n between 0.6 and 0.83 V.
+Vweight13 weight13_source 0 pwl(0 0 49n 0 49.1n {vddd})
+Rweight13 weight13_source weight13_drive 50
+Vweight12 weight12_source 0 pwl(0 {vddd} 46n {vddd} 46.1n 0 58n 0 58.1n {vddd})
+Rweight12 weight12_source weight12_drive 50
+Vweight11 weight11_source 0 pwl(0 {vddd} 52n {vddd} 52.1n 0)
+Rweight11 weight11_source weight11_drive 50
+Vweight10 weight10_source 0 pwl(0 {vddd} 55n {vddd} 55.1n 0)
+Rweight10 weight10_source weight10_drive 50
+Vweight9 weight9_source 0 pwl(0 {vddd} 61n {vddd} 61.1n 0)
+Rweight9 weight9_source weight9_drive 50
+Vweight8 weight8_source 0 pwl(0 {vddd} 64n {vddd} 64.1n 0)
+Rweight8 weight8_source weight8_drive 50
+Vweight7 weight7_source 0 pwl(0 {vddd} 67n {vddd} 67.1n 0)
+Rweight7 weight7_source weight7_drive 50
+Vweight6 weight6_source 0 pwl(0 {vddd} 70n {vddd} 70.1n 0)
+Rweight6 weight6_source weight6_drive 50
+Vweight5 weight5_source 0 pwl(0 {vddd} 73n {vddd} 73.1n 0)
+Rweight5 weight5_source weight5_drive 50
+Vweight4 weight4_source 0 pwl(0 {vddd} 76n {vddd} 76.1n 0)
+Rweight4 weight4_source weight4_drive 50
+Vweight3 weight3_source 0 pwl(0 {vddd} 79n {vddd} 79.1n 0)
+Rweight3 weight3_source weight3_drive 50
+Vweight2 weight2_source 0 pwl(0 {vddd} 82n {vddd} 82.1n 0)
+Rweight2 weight2_source weight2_drive 50
 Xbuffer_p0 ctl_p0 high_drive vddd 0 sg13g2_buf_1
 Xbuffer_p1 ctl_p1 step_drive vddd 0 sg13g2_buf_1
 Xbuffer_p2 ctl_p2 high_drive vddd 0 sg13g2_buf_1
@@ -61,18 +87,18 @@ Xbuffer_p12 ctl_p12 step_drive vddd 0 sg13g2_buf_4
 Xbuffer_p13 ctl_p13 low_drive vddd 0 sg13g2_buf_4
 Xbuffer_n0 ctl_n0 high_drive vddd 0 sg13g2_buf_1
 Xbuffer_n1 ctl_n1 high_drive vddd 0 sg13g2_buf_1
-Xbuffer_n2 ctl_n2 high_drive vddd 0 sg13g2_buf_1
-Xbuffer_n3 ctl_n3 high_drive vddd 0 sg13g2_buf_1
-Xbuffer_n4 ctl_n4 high_drive vddd 0 sg13g2_buf_1
-Xbuffer_n5 ctl_n5 high_drive vddd 0 sg13g2_buf_1
-Xbuffer_n6 ctl_n6 high_drive vddd 0 sg13g2_buf_2
-Xbuffer_n7 ctl_n7 high_drive vddd 0 sg13g2_buf_2
-Xbuffer_n8 ctl_n8 high_drive vddd 0 sg13g2_buf_2
-Xbuffer_n9 ctl_n9 high_drive vddd 0 sg13g2_buf_2
-Xbuffer_n10 ctl_n10 high_drive vddd 0 sg13g2_buf_4
-Xbuffer_n11 ctl_n11 high_drive vddd 0 sg13g2_buf_4
-Xbuffer_n12 ctl_n12 high_drive vddd 0 sg13g2_buf_4
-Xbuffer_n13 ctl_n13 low_drive vddd 0 sg13g2_buf_4
+Xbuffer_n2 ctl_n2 weight2_drive vddd 0 sg13g2_buf_1
+Xbuffer_n3 ctl_n3 weight3_drive vddd 0 sg13g2_buf_1
+Xbuffer_n4 ctl_n4 weight4_drive vddd 0 sg13g2_buf_1
+Xbuffer_n5 ctl_n5 weight5_drive vddd 0 sg13g2_buf_1
+Xbuffer_n6 ctl_n6 weight6_drive vddd 0 sg13g2_buf_2
+Xbuffer_n7 ctl_n7 weight7_drive vddd 0 sg13g2_buf_2
+Xbuffer_n8 ctl_n8 weight8_drive vddd 0 sg13g2_buf_2
+Xbuffer_n9 ctl_n9 weight9_drive vddd 0 sg13g2_buf_2
+Xbuffer_n10 ctl_n10 weight10_drive vddd 0 sg13g2_buf_4
+Xbuffer_n11 ctl_n11 weight11_drive vddd 0 sg13g2_buf_4
+Xbuffer_n12 ctl_n12 weight12_drive vddd 0 sg13g2_buf_4
+Xbuffer_n13 ctl_n13 weight13_drive vddd 0 sg13g2_buf_4
 Xdac_p top_p ctl_p13 ctl_p12 ctl_p11 ctl_p10 ctl_p9 ctl_p8 ctl_p7 ctl_p6 ctl_p5 ctl_p4 ctl_p3 ctl_p2 ctl_p1 ctl_p0 vref 0 wica_cdac
 Xdac_n top_n ctl_n13 ctl_n12 ctl_n11 ctl_n10 ctl_n9 ctl_n8 ctl_n7 ctl_n6 ctl_n5 ctl_n4 ctl_n3 ctl_n2 ctl_n1 ctl_n0 vref 0 wica_cdac
 
@@ -96,6 +122,34 @@ Cload_n outn_buffered 0 2f
 .meas tran top_3ns find v(top_p) at=33n
 .meas tran settle_error_lsb param='abs(top_3ns-top_after)/(1.8/256)'
 
+* HALF WEIGHTS OF SIDE N, in units of 1/128 of its top-plate capacitance
+.meas tran v_n0 find v(top_n) at=45.9n
+.meas tran v_n1 find v(top_n) at=48.9n
+.meas tran v_n2 find v(top_n) at=51.9n
+.meas tran v_n3 find v(top_n) at=54.9n
+.meas tran v_n4 find v(top_n) at=57.9n
+.meas tran v_n5 find v(top_n) at=60.9n
+.meas tran v_n6 find v(top_n) at=63.9n
+.meas tran v_n7 find v(top_n) at=66.9n
+.meas tran v_n8 find v(top_n) at=69.9n
+.meas tran v_n9 find v(top_n) at=72.9n
+.meas tran v_n10 find v(top_n) at=75.9n
+.meas tran v_n11 find v(top_n) at=78.9n
+.meas tran v_n12 find v(top_n) at=81.9n
+.meas tran v_n13 find v(top_n) at=84.9n
+.meas tran weight_6b param='abs(v_n1-v_n0)/(bottom_after-bottom_before)*128'
+.meas tran weight_6a param='abs(v_n2-v_n1)/(bottom_after-bottom_before)*128'
+.meas tran weight_5a param='abs(v_n3-v_n2)/(bottom_after-bottom_before)*128'
+.meas tran weight_5b param='abs(v_n4-v_n3)/(bottom_after-bottom_before)*128'
+.meas tran weight_4a param='abs(v_n6-v_n5)/(bottom_after-bottom_before)*128'
+.meas tran weight_4b param='abs(v_n7-v_n6)/(bottom_after-bottom_before)*128'
+.meas tran weight_3a param='abs(v_n8-v_n7)/(bottom_after-bottom_before)*128'
+.meas tran weight_3b param='abs(v_n9-v_n8)/(bottom_after-bottom_before)*128'
+.meas tran weight_2a param='abs(v_n10-v_n9)/(bottom_after-bottom_before)*128'
+.meas tran weight_2b param='abs(v_n11-v_n10)/(bottom_after-bottom_before)*128'
+.meas tran weight_1a param='abs(v_n12-v_n11)/(bottom_after-bottom_before)*128'
+.meas tran weight_1b param='abs(v_n13-v_n12)/(bottom_after-bottom_before)*128'
+
 .options method=gear reltol=1e-4
-.tran 5p 46n
+.tran 5p 85n
 .end

@@ -43,8 +43,13 @@ VIA = 0.19
 TRACK_PITCH = 0.7
 WIRE = 0.3
 
-# Half names by column, mirrored about the centre; columns 6 to 9 hold the small halves.
-OUTER_COLUMNS = ["6a", "6b", "5a", "6b", "6a", "5b"]
+# Half names by column, point-symmetric about the centre; columns 6 to 9 hold the small halves.
+# C6a and C6b share columns 0 and 3 (and their mirrors), so both have as many units on the edge.
+OUTER_COLUMNS = [None, "6b", "5a", None, "6a", "5b"]
+SHARED_COLUMNS = {
+    0: ["6a"] * 4 + ["6b"] * 4,
+    3: ["6b"] * 4 + ["6a"] * 4,
+}
 CENTRE_COLUMNS = {
     6: ["4a", "4a", "4a", "4a", "4b", "4b", "4b", "4b"],
     7: ["3a", "3a", "2a", "1a", "0a", "2b", "3b", "3b"],
@@ -61,10 +66,14 @@ RAIL = 0.6
 def placement():
     """Half name of every active site, keyed by (column, row)."""
     columns = OUTER_COLUMNS + [None] * 4 + OUTER_COLUMNS[::-1]
+    mixed = dict(CENTRE_COLUMNS)
+    for column, halves in SHARED_COLUMNS.items():
+        mixed[column] = halves
+        mixed[COLUMNS - 1 - column] = halves[::-1]
     sites = {}
     for column in range(COLUMNS):
         for row in range(ROWS):
-            sites[column, row] = columns[column] or CENTRE_COLUMNS[column][row]
+            sites[column, row] = columns[column] or mixed[column][row]
     return sites
 
 
@@ -200,7 +209,10 @@ def draw(trim_side=TRIM_SIDE_UM):
     # One TopMetal1 strap a row and a spine over the boundary of columns 7 and 8. The straps are
     # as narrow as TopMetal1 may be and the gaps they cross are narrow too, because Magic gives
     # TopMetal1 its full capacitance to the substrate even over a MIM, and that lands on vss.
-    left, right = site_x(0) + 0.49, site_x(COLUMNS - 1) + unit - 0.49
+    # The straps run past the end columns' plates as they cross every inner gap, so that the
+    # end units see as much TopMetal1 over their plates as the others.
+    left = site_x(0) - PLATE_MARGIN - PLATE_GAP / 2
+    right = site_x(COLUMNS - 1) + unit + PLATE_MARGIN + PLATE_GAP / 2
     low, high = (unit - STRAP_WIDTH) / 2, (unit + STRAP_WIDTH) / 2
     for row in range(ROWS):
         drawing.box(TOPMETAL1, left, site_y(row) + low, right, site_y(row) + high)
