@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all rtl spice gds rules test signoff check sine clean
+.PHONY: all rtl spice gds rules picture test signoff check sine clean
 
 all: rtl spice gds
 
@@ -23,6 +23,9 @@ test: all
 
 signoff: all
 	$(SIGNOFF) run signoff/wica.toml
+
+picture: build/gds/wica_cdac.gds
+	$(PYTHON) doc/plot_layout.py
 
 rules: build/gds/wica_cdac.gds
 	$(PYTHON) layout/rules.py build/gds/wica_cdac.gds

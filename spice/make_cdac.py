@@ -4,7 +4,7 @@
 from pathlib import Path
 
 UNIT_SIDE_UM = 3.5
-TRIM_SIDE_UM = 1.15
+TRIM_SIDE_UM = 1.15  # the smallest MIM the rules allow: the extracted top-plate wiring takes the rest of the unit
 
 # HALVES
 # name, units, driver NMOS width, PMOS width (um); ctl index 2k+1 is half a of C(k), 2k half b

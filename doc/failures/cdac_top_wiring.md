@@ -1,0 +1,33 @@
+# Top-plate wiring of the drawn DAC over its budget
+
+The drawn DAC side carries 13.3 to 14.0 fF from its top plate to nodes that never switch (vss and the trim's bottom plate), against the 4 fF that the gain budget gives the wiring (row cdac_top_wiring, `signoff run signoff/wica_cdac.toml -j 2`, extracted, all four corners).
+With the 7 fF of the sampling switch and the comparator, Cp is about 21 fF, more than the 0.85 of a unit (about 16.5 fF) that the trim can absorb, so the trim can't make C0b + Cp one unit.
+
+Cause: most of it is how Magic extracts a MIM.
+Magic gives the substrate capacitance of the MIM area, and of TopMetal1 over it, to the top plate, although the Metal5 bottom plate lies between them and the substrate.
+The PCell's units alone, with no strap, spine or dummy, already read 8.2 fF to vss (a trial layout of separate units, extracted with `signoff extract signoff/wica_cdac.toml`).
+The rest came from the dummy ring on vss beside the array (3.9 fF at 0.3 um) and from TopMetal1 edges over the gaps.
+
+Attempts, each extracted with `signoff extract signoff/wica_cdac.toml`:
+
+| layout | top plate to vss |
+|---|---|
+| first cut: 0.6 um plate gaps, spine in a 2.3 um centre gap, ring at 0.6 um | 17.6 fF |
+| 0.3 um plate gaps, spine over the centre columns | 15.3 fF |
+| straps 1.64 um wide (least TopMetal1 width) | 15.7 fF |
+| straps 3.36 um wide | 15.2 fF |
+| Metal4 patch under every unit (a trial) | no change |
+| dummy ring set back by 0.7 um | 13.7 fF |
+| dummy ring set back by 2.0 um (kept) | 12.2 fF |
+| straps run past the end plates to balance C6a and C6b (kept) | 12.8 fF |
+
+Fix so far: the trim is cut to the smallest MIM the rules allow (1.15 um), and the gain error then holds at every corner (extracted, `signoff sim signoff/wica.toml cdac --corner CORNER -j 1`):
+
+| corner | cdac_gain_error | cdac_settling |
+|---|---|---|
+| tt | -0.150 % | 0.013 LSB |
+| ss_cold | -0.080 % | 0.006 LSB |
+| ss_hot | -0.078 % | 0.001 LSB |
+| ff_cold | -0.238 % | 0.024 LSB |
+
+The trim has no range left, so a later rise in Cp (comparator or switch) can only be met in the layout.
