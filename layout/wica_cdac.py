@@ -205,12 +205,12 @@ def draw(trim_side=TRIM_SIDE_UM):
         if half not in nets:
             nets.append(half)
 
-    # top plate
-    # One TopMetal1 strap a row and a spine over the boundary of columns 7 and 8. The straps are
-    # as narrow as TopMetal1 may be and the gaps they cross are narrow too, because Magic gives
-    # TopMetal1 its full capacitance to the substrate even over a MIM, and that lands on vss.
-    # The straps run past the end columns' plates as they cross every inner gap, so that the
-    # end units see as much TopMetal1 over their plates as the others.
+    # TOP PLATE
+    # One TopMetal1 strap a row and a spine over the boundary of columns 7 and 8. The gaps that
+    # TopMetal1 crosses are kept narrow, because Magic counts TopMetal1 there, and the MIM area
+    # itself, as capacitance to the substrate, which is vss and so part of Cp. The straps run
+    # past the end columns' plates as they cross every inner gap, so that the end units see as
+    # much TopMetal1 over their plates as the others.
     left = site_x(0) - PLATE_MARGIN - PLATE_GAP / 2
     right = site_x(COLUMNS - 1) + unit + PLATE_MARGIN + PLATE_GAP / 2
     low, high = (unit - STRAP_WIDTH) / 2, (unit + STRAP_WIDTH) / 2
@@ -291,7 +291,7 @@ def draw(trim_side=TRIM_SIDE_UM):
     for half, xs in track_ends.items():
         drawing.box(METAL3, min(xs) - 0.35, track_y[half] - WIRE / 2, max(xs) + 0.35, track_y[half] + WIRE / 2)
 
-    # rails, n-well and the vss feed from the dummy ring
+    # RAILS, N-WELL AND THE VSS FEED FROM THE DUMMY RING
     rail_left = ring_left - PLATE_MARGIN
     rail_right = ring_right + unit + PLATE_MARGIN
     drawing.box(METAL1, rail_left, vss_top - RAIL, rail_right, vss_top)
