@@ -22,6 +22,7 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
+	$(SIGNOFF) run signoff/wica_cdac.toml -j 2
 	$(SIGNOFF) run signoff/wica.toml
 
 picture: build/gds/wica_cdac.gds
