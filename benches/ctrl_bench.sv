@@ -160,10 +160,14 @@ module ctrl_bench;
         end
     end
 
+    // sample changes at the falling edge: it rises in the second half of the parked cycle
+    // unless a scan is in progress, and falls in the second half of cycle 2.
     always @(negedge clk) begin
         #1;
         if (reset_seen && ref_sync && comp_clk !== comp_high(ref_cycle, 1'b1))
             fail($sformatf("comp_clk %b in the second half of cycle %0d", comp_clk, ref_cycle));
+        if (reset_seen && sample !== (ref_sync && (ref_cycle <= 1 || (ref_cycle == 11 && !scan_en))))
+            fail($sformatf("sample %b in the second half of cycle %0d", sample, ref_cycle));
     end
 
     // DAC state at every decision

@@ -68,7 +68,7 @@ module wica_ctrl (
     logic       apply_step;
     logic [7:0] fire_bit;
 
-    assign start      = (cycle == HOLD) && !scan_en;
+    assign start      = (cycle == HOLD) && sample;
     assign decide_bit = (cycle >= 4'd3) && (cycle <= 4'd10);
     assign bit_index  = 3'(4'd10 - cycle);
     assign bit_value  = test ? code[bit_index] : decision;
@@ -86,10 +86,13 @@ module wica_ctrl (
             if (start)             cycle <= 4'd0;
         end else                   cycle <= cycle + 4'd1;
 
-    always_ff @(posedge clk or negedge reset_sync)
-        if (!reset_sync)                      sample <= 1'b0;
-        else if (start)                       sample <= 1'b1;
-        else if (cycle == 4'd2)               sample <= 1'b0;
+    // Timing exception: sample switches at the falling edge, half a cycle ahead of the frame,
+    // so the switch is open well before the D7 comparator clock rises at the start of cycle 3.
+    // This register also decides the start of a frame, so scan_en is read at the falling edge
+    // of the parked cycle.
+    always_ff @(negedge clk or negedge reset_sync)
+        if (!reset_sync) sample <= 1'b0;
+        else             sample <= (cycle == HOLD) ? !scan_en : (cycle < 4'd2);
 
     // MODE LATCH
     always_ff @(posedge clk or negedge reset_sync)
