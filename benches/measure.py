@@ -75,33 +75,75 @@ def decision_margins(waves, clock, fire, positive, negative, decision, swing, lo
     """For each comparator firing, the time from its resolution to the clock edge that captures it.
 
     A decision is resolved once the StrongARM outputs differ by half their swing and the decision
-    input of the controller has made its last crossing before the capture edge. A firing that never
-    resolves before the capture edge gives a negative margin of the whole wait.
+    input of the controller has made its last crossing before the next firing. The decision input
+    is high when the positive output stays above the negative one. A crossing after the capture
+    edge, or a level at the capture edge that differs from the StrongARM's final state, gives a
+    negative margin. A firing that never resolves before the capture edge gives a negative margin
+    of the whole wait.
     """
     time = column(waves, "time")
     clock_edges = crossings(time, column(waves, clock), logic_threshold, True)
     fires = crossings(time, column(waves, fire), logic_threshold, True)
-    split = np.abs(column(waves, positive) - column(waves, negative)) - swing / 2
+    difference = column(waves, positive) - column(waves, negative)
+    split = np.abs(difference) - swing / 2
     decision_level = column(waves, decision)
     margins = []
-    for start in fires:
+    for index, start in enumerate(fires):
         later = clock_edges[clock_edges > start]
         if not later.size:
             continue
         capture = later[0]
+        stop = fires[index + 1] if index + 1 < fires.size else time[-1]
         window = (time >= start) & (time <= capture)
         resolved = crossings(time[window], split[window], 0.0, True)
         if not resolved.size:
             margins.append(start - capture)
             continue
-        settled = resolved[0]
-        flips = crossings(time[window], decision_level[window], logic_threshold, None)
-        if flips.size:
-            settled = max(settled, flips[-1])
+
+        # final state and the latch's last move before the next firing
+        evaluation = (time >= start) & (time < stop) & (split > 0)
+        final_high = difference[evaluation][-1] > 0
+        search = (time >= start) & (time <= stop)
+        flips = crossings(time[search], decision_level[search], logic_threshold, None)
+        settled = max(resolved[0], flips[-1]) if flips.size else resolved[0]
+        captured_high = value_at(time, decision_level, capture) > logic_threshold
+        if captured_high != final_high and settled <= capture:
+            settled = stop
         margins.append(capture - settled)
     if not margins:
         raise MeasureError("no comparator firing with a capture edge after it")
     return margins
+
+
+# SAMPLING EDGE
+
+def d7_clock_delays(waves, sample, comp_clk, logic_threshold):
+    """For each frame, the time from sample falling to the first rise of the comparator clock.
+
+    The first rise is searched from the start of tracking, so a comparator clock that rises before
+    the switch opens reads negative. A comparator clock already high when tracking starts counts
+    as a rise at that instant.
+    """
+    time = column(waves, "time")
+    sample_level, clock_level = column(waves, sample), column(waves, comp_clk)
+    tracks = crossings(time, sample_level, logic_threshold, True)
+    holds = crossings(time, sample_level, logic_threshold, False)
+    rises = crossings(time, clock_level, logic_threshold, True)
+    delays = []
+    for hold in holds:
+        earlier = tracks[tracks < hold]
+        if not earlier.size:
+            continue
+        track = earlier[-1]
+        if value_at(time, clock_level, track) > logic_threshold:
+            delays.append(track - hold)
+            continue
+        after = rises[rises > track]
+        if after.size:
+            delays.append(after[0] - hold)
+    if not delays:
+        raise MeasureError("no frame with sample rising, falling and the comparator clock rising after it")
+    return delays
 
 
 # SPECTRUM

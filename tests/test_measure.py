@@ -67,8 +67,12 @@ def test_codes_read_msb_first(tmp_path):
 # DECISION MARGIN
 
 def margin_waves(resolve_after, flip_after=None, period=8e-9):
-    """Two firings at the falling clock edges; each resolves after its given delay."""
-    time = np.arange(0, 3 * period, 5e-12)
+    """Firings at the falling clock edges, deciding 1, 0, 1, ... in turn.
+
+    Each StrongARM splits after its given delay, and the decision input follows after flip_after,
+    never where that is None, or at the split when flip_after is not given.
+    """
+    time = np.arange(0, (len(resolve_after) + 1) * period, 5e-12)
     phase = (time % period) / period
     clock = np.where(phase < 0.5, 1.2, 0.0)
     fire = np.where(phase >= 0.5, 1.2, 0.0)
@@ -76,9 +80,12 @@ def margin_waves(resolve_after, flip_after=None, period=8e-9):
     decision = np.zeros_like(time)
     for cycle, delay in enumerate(resolve_after):
         start = (cycle + 0.5) * period
-        negative[(time >= start + delay) & (time < start + period / 2)] = 0.0
-        if flip_after is not None:
-            decision[time >= start + flip_after[cycle]] = 1.2 * ((cycle + 1) % 2)
+        high = cycle % 2 == 0
+        falling = negative if high else positive
+        falling[(time >= start + delay) & (time < start + period / 2)] = 0.0
+        follow = delay if flip_after is None else flip_after[cycle]
+        if follow is not None and (flip_after is not None or delay < period / 2):
+            decision[time >= start + follow] = 1.2 * high
     return {"time": time, "clk": clock, "fire": fire, "p": positive, "n": negative, "d": decision}
 
 
@@ -103,11 +110,65 @@ def test_unresolved_decision_is_negative():
     assert margins[1] == pytest.approx(-4.0e-9, abs=20e-12)
 
 
+def test_flip_after_the_capture_edge_is_negative():
+    # StrongARM splits 0.1 ns before the capture edge, the decision input flips 0.2 ns after it
+    waves = margin_waves([3.9e-9, 1.0e-9], flip_after=[4.2e-9, 1.5e-9])
+    margins = measure.decision_margins(waves, "clk", "fire", "p", "n", "d", 1.2, 0.6)
+    assert margins == pytest.approx([-0.2e-9, 2.5e-9], abs=20e-12)
+    swapped = margin_waves([1.0e-9, 3.9e-9], flip_after=[1.5e-9, 4.2e-9])
+    margins = measure.decision_margins(swapped, "clk", "fire", "p", "n", "d", 1.2, 0.6)
+    assert margins == pytest.approx([2.5e-9, -0.2e-9], abs=20e-12)
+
+
+def test_decision_that_never_follows_is_negative():
+    waves = margin_waves([1.0e-9, 1.0e-9], flip_after=[None, None])
+    margins = measure.decision_margins(waves, "clk", "fire", "p", "n", "d", 1.2, 0.6)
+    assert margins[0] == pytest.approx(-4.0e-9, abs=20e-12)
+    assert margins[1] == pytest.approx(3.0e-9, abs=20e-12)
+
+
 def test_margin_needs_a_firing():
     waves = margin_waves([1.0e-9])
     waves["fire"] = np.zeros_like(waves["time"])
     with pytest.raises(MeasureError):
         measure.decision_margins(waves, "clk", "fire", "p", "n", "d", 1.2, 0.6)
+
+
+# SAMPLING EDGE
+
+def edge_waves(delays, frame=100e-9):
+    """Frames that track from 10 to 35 ns, fire the comparator after each delay and again at 50 ns."""
+    time = np.arange(0, len(delays) * frame, 1e-12)
+    offset = time % frame
+    index = (time // frame).astype(int)
+    sample = np.where((offset >= 10e-9) & (offset < 35e-9), 1.2, 0.0)
+    first = 35e-9 + np.asarray(delays)[index]
+    comp_clk = np.where(((offset >= first) & (offset < 45e-9)) | ((offset >= 50e-9) & (offset < 54e-9)), 1.2, 0.0)
+    return {"time": time, "sample": sample, "comp_clk": comp_clk}
+
+
+def test_d7_delay_from_switch_to_comparator():
+    delays = measure.d7_clock_delays(edge_waves([0.5e-9, 4.0e-9]), "sample", "comp_clk", 0.6)
+    assert delays == pytest.approx([0.5e-9, 4.0e-9], abs=2e-12)
+    swapped = measure.d7_clock_delays(edge_waves([4.0e-9, 0.5e-9]), "sample", "comp_clk", 0.6)
+    assert swapped == pytest.approx([4.0e-9, 0.5e-9], abs=2e-12)
+    assert min(swapped) == pytest.approx(min(delays), abs=2e-12)
+
+
+def test_comparator_clock_before_the_switch_opens_is_negative():
+    delays = measure.d7_clock_delays(edge_waves([2.0e-9, -3e-12]), "sample", "comp_clk", 0.6)
+    assert delays == pytest.approx([2.0e-9, -3e-12], abs=2e-12)
+    early = measure.d7_clock_delays(edge_waves([-5e-9]), "sample", "comp_clk", 0.6)
+    assert early == pytest.approx([-5e-9], abs=2e-12)
+
+
+def test_d7_delay_refuses_missing_edges():
+    waves = edge_waves([1e-9])
+    with pytest.raises(MeasureError):
+        measure.d7_clock_delays(waves, "sample", "absent", 0.6)
+    waves["sample"] = np.zeros_like(waves["time"])
+    with pytest.raises(MeasureError):
+        measure.d7_clock_delays(waves, "sample", "comp_clk", 0.6)
 
 
 # SPECTRUM
