@@ -22,6 +22,11 @@ def margin_ns(waves, vdda, vddd):
     return min(margins) * 1e9
 
 
+def d7_delay_ps(waves, vddd):
+    delays = measure.d7_clock_delays(waves, "v(xdut.sample)", "v(xdut.comp_clk)", vddd / 2)
+    return min(delays) * 1e12
+
+
 def sine(waves, vdda, vddd):
     codes, _ = channel_codes(waves, vddd)
     if len(codes) < SINE_FRAMES:
@@ -29,7 +34,8 @@ def sine(waves, vdda, vddd):
     codes = codes[:SINE_FRAMES]
     print("codes: " + " ".join(map(str, codes)))
     figures = measure.tone_figures(codes, SINE_CYCLES)
-    return {"sndr_db": figures["sndr_db"], "sfdr_db": figures["sfdr_db"], "decision_margin_ns": margin_ns(waves, vdda, vddd)}
+    return {"sndr_db": figures["sndr_db"], "sfdr_db": figures["sfdr_db"], "decision_margin_ns": margin_ns(waves, vdda, vddd),
+            "d7_clock_delay_ps": d7_delay_ps(waves, vddd)}
 
 
 def ripple(waves, vdda, vddd, count=16):

@@ -21,22 +21,25 @@ Rscan_in scan_in_source scan_in 50
 
 .csparam supply_vdda={vdd}
 .csparam supply_vref={vref}
+.csparam supply_vddd={vddd}
 
 .options method=gear reltol=2e-3 rshunt=1e12
 .control
 save v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(dout_valid)
-save v(xdut.clk_in) v(xdut.comp_clk) v(xdut.xcomp.sa_p) v(xdut.xcomp.sa_n) v(xdut.decision_in)
-save i(vvdda) i(vvref)
+save v(xdut.clk_in) v(xdut.comp_clk) v(xdut.xcomp.sa_p) v(xdut.xcomp.sa_n) v(xdut.decision_in) v(xdut.sample)
+save i(vvdda) i(vvref) i(vvddd)
 tran 100p 3.32u
 
 * power over 30 whole frames
+* vddd feeds the kit buffers between the controller and the analog blocks.
 meas tran current_vdda avg i(vvdda) from=0.3u to=3.3u
 meas tran current_vref avg i(vvref) from=0.3u to=3.3u
-let power = -(current_vdda*supply_vdda + current_vref*supply_vref)*1e6
+meas tran current_vddd avg i(vvddd) from=0.3u to=3.3u
+let power = -(current_vdda*supply_vdda + current_vref*supply_vref + current_vddd*supply_vddd)*1e6
 echo "power_uw = $&power"
 
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(dout_valid) v(xdut.clk_in) v(xdut.comp_clk) v(xdut.xcomp.sa_p) v(xdut.xcomp.sa_n) v(xdut.decision_in)
+wrdata waves.txt v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(dout_valid) v(xdut.clk_in) v(xdut.comp_clk) v(xdut.xcomp.sa_p) v(xdut.xcomp.sa_n) v(xdut.decision_in) v(xdut.sample)
 .endc
 .end
