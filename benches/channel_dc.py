@@ -1,10 +1,13 @@
 """channel_dc and channel_mirror: DC codes, then test-mode decisions around transitions shifted by the offset just found."""
 
 import argparse
+import math
 import os
 import subprocess
 import sys
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
@@ -31,9 +34,26 @@ def cycle_time(frame, cycle):
     return edge_time(FIRST_FRAME_EDGE + frame * FRAME + cycle)
 
 
-def dc_inputs(count):
-    """Code centres spread over +-124 LSB, in LSB of differential input."""
-    return [round(-124 + index * 247 / (count - 1)) + 0.5 for index in range(count)]
+def dc_inputs(count, reach=123.5):
+    """Evenly spaced inputs in LSB of differential input, symmetric about zero.
+
+    The step is a whole number of LSB plus part/count, with part coprime to count, so the inputs sit
+    at every odd multiple of 1/(2 count) LSB within their codes once. Of the steps that stay within
+    +-reach, the one whose ideal codes fit a line of unit gain most closely is taken, so the fit
+    resolves offset and gain to a small fraction of an LSB.
+    """
+    choices = []
+    for whole in range(1, int(2 * reach / (count - 1)) + 1):
+        for part in range(1, count):
+            step = whole + part / count
+            if math.gcd(part, count) != 1 or (count - 1) * step > 2 * reach:
+                continue
+            inputs = (np.arange(count) - (count - 1) / 2) * step
+            gain = np.polyfit(inputs, np.floor(inputs), 1)[0]
+            choices.append((round(abs(gain - 1), 4), -step, inputs.tolist()))
+    if not choices:
+        raise measure.MeasureError(f"no spacing of {count} inputs within +-{reach} LSB")
+    return min(choices)[2]
 
 
 # STIMULUS
@@ -50,11 +70,11 @@ def steps(levels, change_times, rise=100e-12):
     return pwl(points)
 
 
-def input_sources(differentials_lsb):
+def input_sources(differentials_lsb, common_mode=0.6):
     """Frame k converts differentials_lsb[k]; each level is set in the hold phase of the frame before."""
     changes = [0.0] + [cycle_time(frame - 1, 6.5) for frame in range(1, len(differentials_lsb))]
-    positive = [0.6 + value * LSB / 2 for value in differentials_lsb]
-    negative = [0.6 - value * LSB / 2 for value in differentials_lsb]
+    positive = [common_mode + value * LSB / 2 for value in differentials_lsb]
+    negative = [common_mode - value * LSB / 2 for value in differentials_lsb]
     return (f"Vinp inp_source 0 {steps(positive, changes)}\nVinn inn_source 0 {steps(negative, changes)}\n"
             "Rinp inp_source vinp 200\nRinn inn_source vinn 200\n")
 
@@ -113,29 +133,32 @@ def simulate(folder, name, stimulus, frames):
 
 
 def check_alignment(waves, frames, vddd):
-    """Every stimulus is timed from the first frame after reset, so the frames must start where expected."""
+    """Every stimulus is timed from the first frame after reset, so the frames must start where expected.
+
+    The switch opens at the falling clock edge half a cycle before cycle 3.
+    """
     holds = measure.crossings(waves["time"], measure.column(waves, "v(xdut.sample)"), vddd / 2, False)
-    expected = [cycle_time(frame, 3) for frame in range(frames)]
+    expected = [cycle_time(frame, 2.5) for frame in range(frames)]
     if len(holds) < frames or any(abs(hold - want) > 2e-9 for hold, want in zip(holds, expected)):
         raise measure.MeasureError(f"sampling ends at {[f'{t * 1e9:.1f}' for t in holds[:3]]} ns, "
                                    f"expected {[f'{t * 1e9:.1f}' for t in expected[:3]]} ns")
 
 
-def dc_run(folder, count, vdda, vddd):
+def dc_run(folder, count, vdda, vddd, common_mode):
     inputs = dc_inputs(count)
-    waves = simulate(folder, "dc", input_sources(inputs) + mode_sources(vddd), count)
+    waves = simulate(folder, "dc", input_sources(inputs, common_mode) + mode_sources(vddd), count)
     codes, _ = channel_codes(waves, vddd)
     if len(codes) < count:
         raise measure.MeasureError(f"{len(codes)} DC conversions, {count} needed")
     codes = codes[:count]
-    print("dc inputs (LSB): " + " ".join(f"{value:g}" for value in inputs))
+    print("dc inputs (LSB): " + " ".join(f"{value:.5g}" for value in inputs))
     print("dc codes: " + " ".join(map(str, codes)))
     gain, intercept, worst = measure.fit_line(inputs, codes)
     return {"code_error_lsb": worst, "offset_lsb": measure.input_offset(gain, intercept),
             "gain_error_pct": (gain - 1) * 100}, margin_ns(waves, vdda, vddd)
 
 
-def test_run(folder, name, codes, offset, vdda, vddd):
+def test_run(folder, name, codes, offset, vdda, vddd, common_mode):
     """Frame 0 loads the first code; frames 2i+1 and 2i+2 test code i below and above its transition."""
     inputs, scans, expected = [0.0], [(0, codes[0])], []
     for index, code in enumerate(codes):
@@ -145,7 +168,7 @@ def test_run(folder, name, codes, offset, vdda, vddd):
         if index + 1 < len(codes):
             scans.append((2 * index + 2, codes[index + 1]))
     frames = len(inputs)
-    waves = simulate(folder, name, input_sources(inputs) + mode_sources(vddd, scans, test_from=1), frames)
+    waves = simulate(folder, name, input_sources(inputs, common_mode) + mode_sources(vddd, scans, test_from=1), frames)
     results, _ = channel_codes(waves, vddd)
     if len(results) < frames:
         raise measure.MeasureError(f"{len(results)} conversions in {name}, {frames} needed")
@@ -155,18 +178,27 @@ def test_run(folder, name, codes, offset, vdda, vddd):
     return len(wrong), margin_ns(waves, vdda, vddd)
 
 
-def main():
+def parse_arguments(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=["dc", "mirror"])
-    arguments = parser.parse_args()
+    parser.add_argument("--common-mode", type=float, default=0.6, help="input common mode in V")
+    arguments = parser.parse_args(argv)
+    if not 0.3 <= arguments.common_mode <= 0.9:
+        parser.error(f"input common mode {arguments.common_mode} V is outside 0.3 to 0.9 V")
+    return arguments
+
+
+def main():
+    arguments = parse_arguments()
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdda, vddd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"])
-    figures, margin = dc_run(folder, 16 if arguments.bench == "dc" else 8, vdda, vddd)
+    common_mode = arguments.common_mode
+    figures, margin = dc_run(folder, 16 if arguments.bench == "dc" else 8, vdda, vddd, common_mode)
     if arguments.bench == "dc":
-        errors, test_margin = test_run(folder, "test", SINGLE_BIT_CODES, figures["offset_lsb"], vdda, vddd)
+        errors, test_margin = test_run(folder, "test", SINGLE_BIT_CODES, figures["offset_lsb"], vdda, vddd, common_mode)
         figures["test_errors"] = errors
     else:
-        errors, test_margin = test_run(folder, "mirror", MIRROR_CODES, figures["offset_lsb"], vdda, vddd)
+        errors, test_margin = test_run(folder, "mirror", MIRROR_CODES, figures["offset_lsb"], vdda, vddd, common_mode)
         figures = {"mirror_errors": errors, "mirror_offset_lsb": figures["offset_lsb"]}
     figures["decision_margin_ns"] = min(margin, test_margin)
     measure.print_figures(figures)

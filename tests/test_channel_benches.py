@@ -7,14 +7,44 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import channel_dc  # noqa: E402
 import channel_post  # noqa: E402
+import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 
-def test_dc_inputs_are_code_centres_within_range():
-    inputs = channel_dc.dc_inputs(16)
-    assert inputs[0] == -123.5 and inputs[-1] == 123.5
-    assert all(value % 1 == 0.5 for value in inputs)
-    assert inputs == sorted(inputs) and len(set(inputs)) == 16
+@pytest.mark.parametrize("count", [16, 8])
+def test_dc_inputs_spread_within_their_codes(count):
+    inputs = np.array(channel_dc.dc_inputs(count))
+    assert inputs.size == count and np.all(np.diff(inputs) > 0)
+    assert np.all(np.abs(inputs) <= 124)
+    assert np.diff(inputs) == pytest.approx(np.full(count - 1, inputs[1] - inputs[0]))
+    positions = np.sort((inputs % 1) * 2 * count)
+    assert positions == pytest.approx(np.arange(1, 2 * count, 2))
+
+
+def test_dc_fit_resolves_offset_below_half_an_lsb():
+    inputs = np.array(channel_dc.dc_inputs(16))
+    gain, intercept, worst = measure.fit_line(inputs, np.floor(inputs) + 128)
+    assert measure.input_offset(gain, intercept) == pytest.approx(0.0, abs=1e-9)
+    assert gain == pytest.approx(1.0, abs=1e-3)
+    assert worst < 0.5
+    for offset in (0.3, -0.3):
+        gain, intercept, _ = measure.fit_line(inputs, np.floor(inputs - offset) + 128)
+        assert measure.input_offset(gain, intercept) == pytest.approx(offset, abs=0.05)
+    codes = np.floor(inputs) + 128
+    codes[np.argmin(inputs % 1)] += 1
+    assert measure.fit_line(inputs, codes)[2] > 1.3
+
+
+def test_common_mode_option():
+    assert channel_dc.parse_arguments(["dc"]).common_mode == 0.6
+    assert channel_dc.parse_arguments(["dc", "--common-mode", "0.55"]).common_mode == 0.55
+    text = channel_dc.input_sources([10.0, -10.0], 0.65)
+    positive = [float(word) for word in text.split("pwl(")[1].split(")")[0].split()][1::2]
+    assert positive[0] == pytest.approx(0.65 + 5 * channel_dc.LSB)
+    assert positive[-1] == pytest.approx(0.65 - 5 * channel_dc.LSB)
+    for wrong in (["dc", "--common-mode", "low"], ["dc", "--common-mode", "1.5"], ["dc", "--common-mode"]):
+        with pytest.raises(SystemExit):
+            channel_dc.parse_arguments(wrong)
 
 
 def test_steps_hold_each_level_from_its_time():
@@ -30,7 +60,7 @@ def sample_waves(shift=0.0, frames=3):
     time = np.arange(0, channel_dc.cycle_time(frames, 0), 50e-12)
     sample = np.zeros_like(time)
     for frame in range(frames):
-        track = (time >= channel_dc.cycle_time(frame, 0) + shift) & (time < channel_dc.cycle_time(frame, 3) + shift)
+        track = (time >= channel_dc.cycle_time(frame, -0.5) + shift) & (time < channel_dc.cycle_time(frame, 2.5) + shift)
         sample[track] = 1.2
     return {"time": time, "v(xdut.sample)": sample}
 
@@ -39,6 +69,8 @@ def test_alignment_accepts_the_expected_frames_and_refuses_a_shift():
     channel_dc.check_alignment(sample_waves(), 3, 1.2)
     with pytest.raises(MeasureError):
         channel_dc.check_alignment(sample_waves(shift=channel_dc.PERIOD), 3, 1.2)
+    with pytest.raises(MeasureError):
+        channel_dc.check_alignment(sample_waves(shift=channel_dc.PERIOD / 2), 3, 1.2)
     with pytest.raises(MeasureError):
         channel_dc.check_alignment({"time": np.arange(3.0)}, 3, 1.2)
 

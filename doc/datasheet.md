@@ -32,7 +32,7 @@ A scan may therefore last as long as the tester needs.
 In test mode the channel applies a scanned code X as if its bits above the lowest set bit had been decided, fires the comparator once at the step of that lowest set bit, and returns the raw decision on dout[0] with dout_valid.
 The decision is 1 when the input lies above the transition into code X.
 
-1. Convert 16 DC inputs spread over +-124 LSB in normal mode and fit a line to the codes. The fit gives the offset (in LSB of input) and the gain.
+1. Convert 16 DC inputs in normal mode and fit a line to the codes. The inputs are evenly spaced from -123.28 to +123.28 LSB in steps of 16 7/16 LSB, so each sits at a different sixteenth of an LSB within its code. The fit then gives the offset (in LSB of input) and the gain to a small fraction of an LSB. Inputs at code centres would leave the offset uncertain by half an LSB.
 2. For each of the fifteen codes 128, 64, 32, 16, 8, 4, 2, 1, 192, 224, 240, 248, 252, 254 and 255, shift X into the scan register with scan_en high, then hold test_mode high.
 3. Apply the input 1 LSB below the transition into X, shifted by the offset from step 1, and read dout[0] at dout_valid. It must be 0.
 4. Apply the input 1 LSB above that transition and read dout[0]. It must be 1.
