@@ -153,9 +153,19 @@ def dc_run(folder, count, vdda, vddd, common_mode):
     codes = codes[:count]
     print("dc inputs (LSB): " + " ".join(f"{value:.5g}" for value in inputs))
     print("dc codes: " + " ".join(map(str, codes)))
+    return static_figures(inputs, codes), margin_ns(waves, vdda, vddd)
+
+
+def static_figures(inputs, codes):
+    """Code error against the fitted line, offset, and gain against that of ideal codes on the same inputs.
+
+    The inputs' positions within their codes leave the ideal codes a line slightly off unit gain, which
+    is taken out of the gain error.
+    """
     gain, intercept, worst = measure.fit_line(inputs, codes)
+    ideal_gain = measure.fit_line(inputs, np.floor(inputs) + 128)[0]
     return {"code_error_lsb": worst, "offset_lsb": measure.input_offset(gain, intercept),
-            "gain_error_pct": (gain - 1) * 100}, margin_ns(waves, vdda, vddd)
+            "gain_error_pct": (gain / ideal_gain - 1) * 100}
 
 
 def test_run(folder, name, codes, offset, vdda, vddd, common_mode):

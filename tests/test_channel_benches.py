@@ -35,6 +35,19 @@ def test_dc_fit_resolves_offset_below_half_an_lsb():
     assert measure.fit_line(inputs, codes)[2] > 1.3
 
 
+def test_static_figures_of_known_converters():
+    inputs = np.array(channel_dc.dc_inputs(16))
+    ideal = channel_dc.static_figures(inputs, np.floor(inputs) + 128)
+    assert ideal["gain_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert ideal["offset_lsb"] == pytest.approx(0.0, abs=1e-9)
+    assert ideal["code_error_lsb"] < 0.5
+    shifted = channel_dc.static_figures(inputs, np.floor(1.02 * inputs - 1.4) + 128)
+    assert shifted["gain_error_pct"] == pytest.approx(2.0, abs=0.2)
+    assert shifted["offset_lsb"] == pytest.approx(1.4 / 1.02, abs=0.06)
+    with pytest.raises(MeasureError):
+        channel_dc.static_figures(inputs, np.floor(inputs)[:8])
+
+
 def test_common_mode_option():
     assert channel_dc.parse_arguments(["dc"]).common_mode == 0.6
     assert channel_dc.parse_arguments(["dc", "--common-mode", "0.55"]).common_mode == 0.55
