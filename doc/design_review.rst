@@ -42,7 +42,8 @@ Findings on the plan
    * - DR4
      - Mode and scan changes in mid-frame apply half-shifted codes and mark the frame valid.
      - medium
-     - test_mode, scan_en and the scan register are read only at cycle 0. X = 0 converts normally.
+     - test_mode and the scan register are read only at cycle 0, scan_en only at the falling edge before it.
+       X = 0 converts normally.
      - ctrl_bench toggles test_mode, scan_en and rst_n at every cycle of a frame with codes 0, single-bit,
        mirror and several bits.
    * - DR5
@@ -80,9 +81,95 @@ Cases from the second reading
      - A scan that holds scan_en high for milliseconds at 85 C lets the boosted gate leak away while the
        channel tracks, and the first frame after the scan decides on a stale top plate with dout_valid high.
      - high
-     - While scan_en is high at cycle 0 the channel parks in hold exactly as in reset, and it starts tracking
-       at cycle 0 after scan_en is low, so the bootstrap capacitor is recharged before every track.
+     - While scan_en is high at the falling edge of the parked cycle the channel parks in hold exactly as in
+       reset, and it starts tracking at the first such edge with scan_en low, so the bootstrap capacitor is
+       recharged before every track.
      - Row ctrl_scan_hold: ctrl_bench holds scan_en high for 400 edges and counts every edge after the
        first frame at which sample or comp_clk is high or the DAC has left its tracking state; with the
        scan term taken out of the frame start in a copy of the controller, 356 of its 388 checked edges
        failed.
+
+Findings on the first channel
+-----------------------------
+
+The channel that converted at typical was read as a whole: netlists, controller, benches and measurements, a
+waveform of channel_sine at ss_cold, one sign-off run and short block decks at ss_cold and ff_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - CR1
+     - Every register of the controller sees every edge of the 120 MHz clock. Routed and simulated on a
+       converting run, the controller as first written draws 741 uW at typical, 2.5 times the whole
+       channel's 300 uW.
+     - high
+     - Open. The idle register groups are to be gated with sg13g2_lgcp_1 and routed by the stock flow.
+     - Not covered yet: the flow bench's power_uw, rows power_controller and goal channel_power_uw
+       (signoff/pending, flow).
+   * - CR2
+     - The D7 comparator clock rose with the edge that opened the switch, 3 ps before sample at ss_cold,
+       so the comparator integrated an input that was still tracking.
+     - medium
+     - sample is a falling-edge register. It falls half a cycle before cycle 3 and rises half a cycle
+       before cycle 0, which keeps three cycles of tracking and the whole of cycle 3 for D7.
+     - Row d7_clock_delay (channel_sine, at least 300 ps at every corner), row decision_margin_sine at every
+       corner, and ctrl_bench, which checks sample at every falling edge.
+   * - CR3
+     - At ff_cold the bootstrap cascode saw 1.755 V drain to source at every track start, two devices saw
+       1.38 V at the hold edge, and ctop fell 0.385 V below vdda, forward-biasing XMcharge's drain.
+     - high
+     - A second cascode (XMupper, gate on ctop) shares the discharge, XMpre holds their middle node at vdd
+       in track, and XMassist lifts cbot towards the input as the track starts.
+     - Row bootstrap_stress (largest voltage between any two terminals of any device over track and hold,
+       inputs 0.15 and 1.1 V, at most 1.45 V at every corner).
+   * - CR4
+     - The 16 DC inputs sat at code centres, so the fit could not see errors below half an LSB and the
+       offset that placed the test-mode inputs was good only to half an LSB.
+     - medium
+     - The inputs are evenly spaced over +-123.28 LSB in steps of 16 7/16 LSB, each at its own sixteenth
+       of an LSB within its code. The test-mode inputs and the datasheet's procedure use the fitted offset.
+     - Locked rows dc_code_error and test_mode at every corner with two mismatch samples; unit tests of
+       the input set and the fit.
+   * - CR5
+     - decision_margins looked for a flip of the decision only between firing and capture, so a latch
+       that flipped after the capture edge read as a good margin.
+     - medium
+     - The measurement searches to the next firing and compares the level at the capture edge with the
+       StrongARM's final state.
+     - The late-flip case in the measurement's unit tests (reads -0.2 ns).
+   * - CR6
+     - The fifteen test codes miss two errors that cancel inside a one-sided group (P's C6b one LSB light
+       with C5a one LSB heavy moves 125 transitions and none of the fifteen codes).
+     - medium
+     - Open. The production code set is to be chosen with the model. The datasheet no longer says that
+       every capacitor half is checked.
+     - Not covered yet: the model's coverage check and a transistor bench of the added codes
+       (signoff/pending, model and test_codes).
+   * - CR7
+     - At ss_cold comparator_input_capacitance read 16.4 fF on the winning side at 0.55 V, and
+       tdec_066 read 1.47 ns against 1.5 ns.
+     - medium
+     - CR7_FIX
+     - Rows comparator_input_capacitance and comparator_decision_055, _066 and _0875 at every corner.
+   * - CR8
+     - comparator_offset read the second of two identical decisions, which hides a latch that keeps its
+       last state.
+     - low
+     - Each measured decision is preceded by one of the other sign.
+     - Row comparator_offset_change (8 seeds at every corner).
+   * - CR9
+     - power_analog left out vddd, which feeds the 36 kit buffers of the channel.
+     - low
+     - channel_sine's power_uw counts vdda, vref and vddd.
+     - Row power_analog and goal channel_power_uw (the goal waits for the flow).
+   * - CR10
+     - No channel bench decided D7 at the lowest input common mode, where D7 takes 3.87 ns at ss_cold.
+     - low
+     - channel_dc takes its input common mode as an option.
+     - The corner crossings at ss_cold with 0.55 V and 0.65 V input common mode (the note Corner crossings).

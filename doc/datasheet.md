@@ -13,7 +13,7 @@ Cycle 0 of the first frame after reset starts at the third rising clock edge aft
 | clk | in | 120 MHz bit clock |
 | rst_n | in | asynchronous reset, active low; hold it low for at least four cycles |
 | test_mode | in | selects test mode, read at cycle 0 of a frame |
-| scan_en | in | shifts the scan register at every rising edge while high; read at cycle 0 |
+| scan_en | in | shifts the scan register at every rising edge while high; read at the falling edge before cycle 0 |
 | scan_in | in | scan data, MSB first |
 | scan_out | out | last bit of the scan register |
 | dout[7:0] | out | code, offset binary (128 for vinp - vinn just above zero) |
@@ -24,7 +24,7 @@ Cycle 0 of the first frame after reset starts at the third rising clock edge aft
 ## Reset and scan
 
 Reset parks the channel in hold: the sampling switches are open, the DAC sits in its tracking state and the comparator is in reset, so the bootstrap capacitors charge before the first track.
-While scan_en is high at cycle 0 the channel parks in the same way, dout_valid stays low, and tracking starts at cycle 0 after scan_en is low.
+While scan_en is high at the falling clock edge in the parked cycle, the channel parks in the same way and dout_valid stays low. Tracking starts at the first falling edge of a parked cycle with scan_en low, and cycle 0 follows at the next rising edge.
 A scan may therefore last as long as the tester needs.
 
 ## Test-mode procedure
@@ -39,5 +39,6 @@ The decision is 1 when the input lies above the transition into code X.
 
 The transition into code X lies at (X - 128) LSB of differential input plus the offset.
 The eight single-bit codes check side P's one-sided step, P's C5b to C1b and N's C6a.
-The seven mirror codes check side N's one-sided step, N's C5b to C1b and P's C6a, so every capacitor half is checked.
+The seven mirror codes check side N's one-sided step, N's C5b to C1b and P's C6a.
+Together the fifteen codes see every single-half weight error of 1.5 LSB, but not two errors that cancel inside a one-sided group, where the a and b halves switch together (for example side P's C6b one LSB light with C5a one LSB heavy).
 The scan register is read only at cycle 0, so the next code can be shifted in during the last test frame of the code before.
