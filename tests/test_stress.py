@@ -1,0 +1,115 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import stress  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+CELL = """.subckt pair vin vout ctl vdd vss
+* CASCODE
+XMtop boost vdd mid vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p
++ ps=2.68u pd=2.68u ; long line
+XMlow mid ctl vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMwell vout ctl boost boost sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XC boost vin cap_cmim w=5u l=5u
+.ends
+"""
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.12g}" for value in row) for row in rows) + "\n")
+    return path
+
+
+def waves(boost_peak=2.0, mid_low=0.3, peak_time=5e-9):
+    time = np.linspace(0, 10e-9, 1001)
+    boost = 1.2 + (boost_peak - 1.2) * np.exp(-((time - peak_time) / 0.2e-9) ** 2)
+    mid = np.full_like(time, 1.0)
+    mid[(time > peak_time - 0.1e-9) & (time < peak_time + 0.1e-9)] = mid_low
+    return {"time": time, "v(in)": np.full_like(time, 0.6), "v(out)": np.full_like(time, 0.6),
+            "v(ctl)": np.full_like(time, 1.2), "v(vdda)": np.full_like(time, 1.2),
+            "v(x1.boost)": boost, "v(x1.mid)": mid}
+
+
+def run(tmp_path, columns, capsys, netlist=CELL):
+    cell = tmp_path / "cell.spice"
+    cell.write_text(netlist)
+    wave = write_table(tmp_path / "stress.txt", columns)
+    stress.main(["--netlist", str(cell), "--cell", "pair", "--wave", str(wave),
+                 "--instance", "x1=in,out,ctl,vdda,0"])
+    figures = {}
+    for line in capsys.readouterr().out.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            figures[name] = float(value)
+    return figures
+
+
+def test_reads_devices_with_continuation_and_comments():
+    ports, devices = stress.read_devices(CELL, "pair")
+    assert ports == ["vin", "vout", "ctl", "vdd", "vss"]
+    assert [device for device, _, _ in devices] == ["xmtop", "xmlow", "xmwell", "xc"]
+    assert devices[0][2] == ["boost", "vdd", "mid", "vss"]
+
+
+def test_drain_to_source_peak_is_found(tmp_path, capsys):
+    figures = run(tmp_path, waves(boost_peak=2.0, mid_low=0.3), capsys)
+    assert figures["stress_max_v"] == pytest.approx(1.7, abs=0.01)
+
+
+def test_larger_of_two_peaks_wins_in_either_order(tmp_path, capsys):
+    first = waves(boost_peak=2.0, mid_low=0.5)
+    second = waves(boost_peak=1.4, mid_low=-0.6, peak_time=8e-9)
+    columns = dict(first)
+    columns["v(x1.boost)"] = np.maximum(first["v(x1.boost)"], second["v(x1.boost)"])
+    columns["v(x1.mid)"] = np.minimum(first["v(x1.mid)"], second["v(x1.mid)"])
+    figures = run(tmp_path, columns, capsys)
+    assert figures["stress_max_v"] == pytest.approx(2.0, abs=0.01)
+    columns["v(x1.mid)"] = np.minimum(waves(mid_low=-0.6)["v(x1.mid)"], waves(mid_low=0.5, peak_time=8e-9)["v(x1.mid)"])
+    figures = run(tmp_path, columns, capsys)
+    assert figures["stress_max_v"] == pytest.approx(2.6, abs=0.01)
+
+
+def test_bulk_pairs_are_kept_apart(tmp_path, capsys):
+    # boost to vss is XMtop's drain junction, 2.0 V at the peak, and is not judged
+    figures = run(tmp_path, waves(boost_peak=2.0, mid_low=1.0), capsys)
+    assert figures["stress_max_v"] == pytest.approx(1.4, abs=0.01)
+    assert figures["bulk_max_v"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_forward_bias_has_its_sign(tmp_path, capsys):
+    # XMwell's drain (vout) above its well (boost) is a forward junction, the reverse is not
+    columns = waves(boost_peak=1.2)
+    columns["v(out)"] = np.full_like(columns["time"], 1.5)
+    assert run(tmp_path, columns, capsys)["forward_max_v"] == pytest.approx(0.3, abs=0.01)
+    columns["v(out)"] = np.full_like(columns["time"], 0.9)
+    assert run(tmp_path, columns, capsys)["forward_max_v"] < 0
+
+
+def test_missing_node_fails(tmp_path, capsys):
+    columns = waves()
+    del columns["v(x1.mid)"]
+    with pytest.raises(MeasureError):
+        run(tmp_path, columns, capsys)
+
+
+def test_garbled_netlist_fails(tmp_path, capsys):
+    with pytest.raises(MeasureError):
+        run(tmp_path, waves(), capsys, CELL.replace("XC boost vin cap_cmim", "C1 boost vin"))
+    with pytest.raises(MeasureError):
+        run(tmp_path, waves(), capsys, CELL.replace("sg13_lv_pmos", "nokit_pmos"))
+    with pytest.raises(MeasureError):
+        run(tmp_path, waves(), capsys, CELL.replace(".subckt pair", ".subckt other"))
+
+
+def test_missing_wave_file_fails(tmp_path):
+    cell = tmp_path / "cell.spice"
+    cell.write_text(CELL)
+    with pytest.raises(MeasureError):
+        stress.main(["--netlist", str(cell), "--cell", "pair", "--wave", str(tmp_path / "absent.txt"),
+                     "--instance", "x1=in,out,ctl,vdda,0"])
