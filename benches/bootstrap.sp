@@ -70,51 +70,71 @@ Rsine sine_source ind 200
 Xdroop ind outd sample vdda 0 wica_bootstrap
 Xloadd outd 0 cap_cmim w=40.1u l=40.1u mm_ok=1
 
+* STRESS
+* Both ends of the input range from 200 ohm into a DAC side. The record is
+* judged from 20 ns on, because the discharged start below rings vdda up to
+* 1.5 V in the first 5 ns.
+Vstress_low stress_low_source 0 0.15
+Rstress_low stress_low_source in_low 200
+Xstress_low in_low out_low sample vdda 0 wica_bootstrap
+Xload_low out_low 0 cap_cmim w=40.1u l=40.1u mm_ok=1
+Vstress_high stress_high_source 0 1.1
+Rstress_high stress_high_source in_high 200
+Xstress_high in_high out_high sample vdda 0 wica_bootstrap
+Xload_high out_high 0 cap_cmim w=40.1u l=40.1u mm_ok=1
+
 * DISCHARGED START
 * The bootstrap capacitor of the mid-scale switch starts empty, so first_boost_v
 * shows that four hold cycles charge it fully.
 .ic v(xon4.ctop)=0 v(xon4.cbot)=0
 
-.tran 20p 935n
+.control
+tran 20p 935n
 
 * ON-RESISTANCE FIGURES
-.meas tran drop1 find par('v(in1)-v(out1)') at=155n
-.meas tran drop2 find par('v(in2)-v(out2)') at=155n
-.meas tran drop3 find par('v(in3)-v(out3)') at=155n
-.meas tran drop4 find par('v(in4)-v(out4)') at=155n
-.meas tran drop5 find par('v(in5)-v(out5)') at=155n
-.meas tran drop6 find par('v(in6)-v(out6)') at=155n
-.meas tran drop7 find par('v(in7)-v(out7)') at=155n
-.meas tran ron_015_ohm param='drop1/iprobe'
-.meas tran ron_060_ohm param='drop4/iprobe'
-.meas tran ron_105_ohm param='drop7/iprobe'
-.meas tran ron_max_ohm param='max(max(max(drop1,drop2),max(drop3,drop4)),max(max(drop5,drop6),drop7))/iprobe'
+let iprobe = 100u
+let drops = vector(7)
+foreach n 1 2 3 4 5 6 7
+  let drop = v(in$n) - v(out$n)
+  meas tran found find drop at=155n
+  let drops[$n - 1] = found
+end
+let ron_015_ohm = drops[0] / iprobe
+let ron_060_ohm = drops[3] / iprobe
+let ron_105_ohm = drops[6] / iprobe
+let ron_max_ohm = vecmax(drops) / iprobe
+echo "ron_015_ohm = $&ron_015_ohm"
+echo "ron_060_ohm = $&ron_060_ohm"
+echo "ron_105_ohm = $&ron_105_ohm"
+echo "ron_max_ohm = $&ron_max_ohm"
 
 * BOOST FIGURES
-.meas tran first_boost_v find par('v(xon4.gate)-v(in4)') at=55n
-.meas tran boost_v find par('v(xon4.gate)-v(in4)') at=255n
+let boost = v(xon4.gate) - v(in4)
+meas tran first_boost_v find boost at=55n
+meas tran boost_v find boost at=255n
 
 * CAPACITANCE FIGURE
-.meas tran charge integ i(Vramp) from=175n to=215n
-.meas tran cout_ff param='-charge/0.72*1e15'
+meas tran charge integ i(Vramp) from=175n to=215n
+let cout_ff = -charge / 0.72 * 1e15
+echo "cout_ff = $&cout_ff"
 
-* DROOP FIGURES
-.meas tran start1 find v(outd) at=163.33n
-.meas tran end1 find v(outd) at=232.33n
-.meas tran start2 find v(outd) at=263.33n
-.meas tran end2 find v(outd) at=332.33n
-.meas tran start3 find v(outd) at=363.33n
-.meas tran end3 find v(outd) at=432.33n
-.meas tran start4 find v(outd) at=463.33n
-.meas tran end4 find v(outd) at=532.33n
-.meas tran start5 find v(outd) at=563.33n
-.meas tran end5 find v(outd) at=632.33n
-.meas tran start6 find v(outd) at=663.33n
-.meas tran end6 find v(outd) at=732.33n
-.meas tran start7 find v(outd) at=763.33n
-.meas tran end7 find v(outd) at=832.33n
-.meas tran start8 find v(outd) at=863.33n
-.meas tran end8 find v(outd) at=932.33n
-.meas tran droop_mv param='1e3*max(max(max(abs(end1-start1),abs(end2-start2)),max(abs(end3-start3),abs(end4-start4))),max(max(abs(end5-start5),abs(end6-start6)),max(abs(end7-start7),abs(end8-start8))))'
+* DROOP FIGURE
+let droop = 0
+foreach start 163.33n 263.33n 363.33n 463.33n 563.33n 663.33n 763.33n 863.33n
+  meas tran held find v(outd) at=$start
+  let finish = $start + 69n
+  meas tran last find v(outd) at=$&finish
+  if abs(last - held) > droop
+    let droop = abs(last - held)
+  end
+end
+let droop_mv = droop * 1e3
+echo "droop_mv = $&droop_mv"
+
+* STRESS RECORD
+set wr_singlescale
+set wr_vecnames
+wrdata stress.txt v(sample) v(vdda) v(in_low) v(out_low) v(in_high) v(out_high) v(xstress_low.sample_b) v(xstress_low.ctop) v(xstress_low.cbot) v(xstress_low.gate) v(xstress_low.pgate) v(xstress_low.mid) v(xstress_low.upper) v(xstress_high.sample_b) v(xstress_high.ctop) v(xstress_high.cbot) v(xstress_high.gate) v(xstress_high.pgate) v(xstress_high.mid) v(xstress_high.upper)
+.endc
 
 .end

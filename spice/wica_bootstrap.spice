@@ -1,9 +1,10 @@
 .subckt wica_bootstrap vin vout sample vdd vss
 
-* In track the gate and ctop sit at vin + vdd (up to 2.25 V at ff_cold), yet no
-* gate-source, gate-drain or drain-source voltage exceeds vdd in steady state.
-* Only at the sample edges does XMcascode briefly see up to 1.75 V drain-source.
-* The n-wells of XMcharge and XMtop ride on ctop.
+* In track the gate and ctop sit at vin + vdd (up to 2.3 V at ff_cold). No device
+* sees more than 1.45 V between drain, gate and source at any edge, or more than
+* vdd in steady state. The n-wells of XMcharge and XMtop ride on ctop. The NMOS
+* with a gate or drain on the boosted nodes see up to vin + vdd to their bulk,
+* on a junction or under a formed channel, never across the oxide.
 
 * HOLD DRIVE
 XMinvp sample_b sample vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -14,7 +15,14 @@ XMinvn sample_b sample vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p 
 * parasitic never loads the boosted node.
 XCboot ctop cbot cap_cmim w=16u l=16u mm_ok=1 ; 0.39 pF, 12x the 31 fF on the boosted node
 XMcharge vdd gate ctop ctop sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; tops up ctop well inside the hold
+
+* BOTTOM PLATE
+* XMassist lifts cbot towards vin as soon as the track starts, before the gate
+* turns XMbottom on. Left floating there, cbot was pulled 0.33 V below vss by the
+* charge that ctop hands to the gate, and ctop fell 0.4 V below vdd, which
+* forward-biased XMcharge's drain against its well.
 XMground cbot sample_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMassist cbot sample vin vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; wider lifts ctop faster than the gate of XMcharge
 
 * TRACK PATH
 XMtop gate pgate ctop ctop sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; gate up in under 1 ns
@@ -24,7 +32,16 @@ XMfollow pgate gate cbot vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps
 XMrelease pgate sample vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * GATE DISCHARGE
-XMcascode gate vdd mid vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; keeps XMoff below vdd
+* A single cascode on vdd had 1.75 V across it at every edge, because its source
+* can't rise above vdd - Vt while the gate is at vin + vdd. XMupper takes its
+* gate from ctop, so in track it sits as a diode below the gate and in the
+* discharge its source stays one Vgs below ctop. The 2.3 V from the gate to vss
+* is then shared by XMupper, XMcascode and XMoff. XMpre holds mid at vdd in
+* track. Both cascodes are wide so that the gate still falls in about 100 ps,
+* which the held SFDR needs.
+XMupper gate ctop upper vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMcascode upper vdd mid vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMpre mid sample_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMoff mid sample_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * SWITCH

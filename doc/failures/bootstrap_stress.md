@@ -1,0 +1,44 @@
+# Sampling switch overstressed its devices
+
+The first sampling switch put 1.77 V between drain and source of XMcascode at the hold edge with the input at 1.1 V, against the 1.45 V that the architecture allows at any edge (ff_cold, schematic).
+At the track edge cbot fell 0.33 V below vss, which put 1.65 V from gate to source on XMkick, and ctop fell 0.41 V below vdd, which forward-biased the drain of XMcharge against its n-well.
+
+The figures below come from a one-off deck holding only the two stress instances of the bootstrap bench (input at 0.15 V and 1.1 V, 200 ohm, a DAC side as load) at ff_cold, schematic, measured by benches/stress.py as the bootstrap bench does.
+SFDR is the held differential signal of the bootstrap_sfdr deck at ff_cold.
+
+## Causes
+
+- A cascode with its gate on vdd can't lift its source above vdd - Vt, about 0.85 V at ff_cold. With the gate node at vin + vdd (2.3 V), it has 1.45 V or more across it whenever it conducts, and more once XMoff has pulled mid to ground.
+- At the track edge XMground lets go of cbot before XMbottom holds it. The charge that ctop hands to the gate then comes out of cbot's own parasitic, so cbot and ctop dip together.
+
+## Attempts
+
+| attempt | change | stress | SFDR |
+|---|---|---|---|
+| 0 | first circuit | 1.77 V, XMcascode | 69.3 dB |
+| 1 | XMpre holds mid at vdd in track, XMassist (gate on sample) lifts cbot at the track edge, XMground 0.3u/0.5u | 1.85 V, XMcascode at the hold edge | not run |
+| 2 | attempt 1 with XMoff 0.4u | 1.69 V, XMcascode | not run |
+| 3 | XMground back to 2u, XMoff 0.3u, so cbot drags the gate down by vin before the slow discharge | 1.435 V | 55.7 dB (50.3 dB at tt) |
+| 4 | attempt 3 with XMoff 0.6u and 1u | 1.54 V and 1.63 V | 59.2 dB and 63.4 dB |
+| 5 | XMoff gated by a NOR of sample and cbot, so the gate discharges only once cbot is low | 1.53 V, mid kicked above vdd | 54.3 dB |
+| 6 | a second cascode XMupper above XMcascode with its gate on ctop, XMoff 2u again | 1.444 V | 63.3 dB |
+| 7 | attempt 6 with both cascodes 4u | 1.437 V | 67.4 dB |
+| 8 | attempt 7 with XMassist 1u (the present circuit) | 1.43 V | 67.3 dB |
+
+Attempts 3 to 5 show that the gate must fall fast and at once at the hold edge.
+While the switch stays on with cbot already falling, XMbottom draws the input down through the switch, and the held signal loses 5 to 15 dB of SFDR.
+
+## Fix
+
+The gate discharges through two cascodes in series.
+XMupper takes its gate from ctop, so in track it sits as a diode just below the boosted gate, and in the discharge its source stays one Vgs below ctop while XMcascode holds mid one Vgs below vdd.
+The gate-to-vss voltage is then shared by XMupper, XMcascode and XMoff, and the discharge is as fast as before.
+XMassist lifts cbot towards vin as soon as sample rises, so cbot no longer dips below vss and ctop stays within 0.2 V of vdd.
+
+The bootstrap bench now holds the row bootstrap_stress at every corner (`signoff sim signoff/wica.toml bootstrap --corner CORNER`, schematic).
+Its record starts at 20 ns, because the bench's discharged start rings vdda up to 1.5 V in the first 5 ns.
+
+## Remaining
+
+- At the hold edge XMground still pulls cbot down while XMbottom is on for the last part of the gate's fall. The input source supplies that current for about 100 ps, and the held SFDR stays within its row at every corner.
+- The bulk of XMbottom, XMupper, XMcascode and XMswitch is on vss, so their gate or drain is up to vin + vdd (2.3 V at ff_cold) above their bulk in track. That voltage lies across a reverse junction or a depletion layer under a formed channel, not across the oxide, and the kit offers no isolated p-well for sg13_lv. The bench prints it as bulk_max_v, and no row judges it.
