@@ -52,12 +52,20 @@ compose highs values 7n 4.167n 4.167n
 compose names values 055 066 0875
 let tc = 2n
 let cin_ff = 0
+let ta3 = 0
+let tb3 = 0
+let ta4 = 0
+let tb4 = 0
 let k = 0
 while k < 3
   let cm = cms[k]
   let per = pers[k]
   let high = highs[k]
   let tstop = tc + 5 * per
+  let ta3 = tc + 2 * per + high - 1.1n
+  let tb3 = tc + 2 * per + (per + high) / 2
+  let ta4 = ta3 + per
+  let tb4 = tb3 + per
   alterparam vcm = $&cm
   alterparam per = $&per
   alterparam thigh = $&high
@@ -96,14 +104,33 @@ while k < 3
   end
 
   * INPUT CHARGE
+  * The charge in each window is taken with and without the step, and only the
+  * difference counts, because at 0.55 V and ss_cold the pair's drains are
+  * still settling in the window and move charge through the gates on their own.
   alterparam cload = 0.1p
+  alterparam cstep = 0
+  reset
+  tran 5p $&tstop
+  let t1 = ta3 - 0.2n
+  let t2 = ta3 + 0.8n
+  meas tran q integ i(vprobe) from=$&t1 to=$&t2
+  set base_win = "$&q"
+  let t1 = tb3 - 0.2n
+  let t2 = tb3 + 0.8n
+  meas tran q integ i(vprobe) from=$&t1 to=$&t2
+  set base_rst3 = "$&q"
+  let t1 = ta4 - 0.2n
+  let t2 = ta4 + 0.8n
+  meas tran q integ i(vprobe) from=$&t1 to=$&t2
+  set base_lose = "$&q"
+  let t1 = tb4 - 0.2n
+  let t2 = tb4 + 0.8n
+  meas tran q integ i(vprobe) from=$&t1 to=$&t2
+  set base_rst4 = "$&q"
+
   alterparam cstep = 10m
   reset
   tran 5p $&tstop
-  let ta3 = tc + 2 * per + high - 1.1n
-  let tb3 = tc + 2 * per + (per + high) / 2
-  let ta4 = ta3 + per
-  let tb4 = tb3 + per
   let t1 = ta3 - 0.2n
   let t2 = ta3 + 0.8n
   meas tran qwin integ i(vprobe) from=$&t1 to=$&t2
@@ -116,9 +143,9 @@ while k < 3
   let t1 = tb4 - 0.2n
   let t2 = tb4 + 0.8n
   meas tran qrst4 integ i(vprobe) from=$&t1 to=$&t2
-  let cwin = qwin / 10m * 1e15
-  let close = qlose / 10m * 1e15
-  let crst = -(qrst3 + qrst4) / 2 / 10m * 1e15
+  let cwin = (qwin - $base_win) / 10m * 1e15
+  let close = (qlose - $base_lose) / 10m * 1e15
+  let crst = -(qrst3 - $base_rst3 + qrst4 - $base_rst4) / 2 / 10m * 1e15
   echo "cm $&cm: cin eval winning $&cwin fF, eval losing $&close fF, reset $&crst fF"
   if cwin > cin_ff
     let cin_ff = cwin

@@ -1,6 +1,6 @@
 WICA comparator: offset at 0.55 V and 0.875 V common mode
 
-.param vcm=0.55 vd=0 per=16.667n thigh=7n
+.param vcm=0.55 vd=0 vpre=0 per=16.667n thigh=7n
 .param tc=2n
 
 * SUPPLIES
@@ -20,9 +20,10 @@ Rclk clk_src clk_in 50
 Xclkbuf clk clk_in vddd 0 sg13g2_buf_2
 
 * INPUTS
+* The input moves from vpre to vd in the reset phase after the first decision.
 Vcm cm 0 {vcm}
-Vdp inp_s cm {vd/2}
-Vdn inn_s cm {-vd/2}
+Vdp inp_s cm pwl(0 {vpre/2} {tc+thigh+0.2n} {vpre/2} {tc+thigh+0.25n} {vd/2})
+Vdn inn_s cm pwl(0 {-vpre/2} {tc+thigh+0.2n} {-vpre/2} {tc+thigh+0.25n} {-vd/2})
 Rinp inp_s inp 200
 Rinn inn_s inn 200
 Cinp inp 0 2.4p
@@ -40,6 +41,10 @@ Xloadn loadn outn vddd 0 sg13g2_buf_1
 * Successive approximation on the differential input over +-102.4 mV in
 * 12 steps, so the trip point is known to 0.05 mV. Each step is a fresh
 * transient of two decisions, and the second decision is read before clk falls.
+* The first decision is taken at the mirrored input moved 5 mV further from
+* zero. Every second decision above a positive trip point, or below a negative
+* one, then follows a decision of the other sign, so a latch that keeps its
+* previous state moves the trip point found.
 compose cms values 0.55 0.875
 compose pers values 16.667n 8.333n
 compose highs values 7n 4.167n
@@ -60,7 +65,12 @@ while k < 2
   let step = 0
   while step < 12
     let mid = (low + high_end) / 2
+    let pre = -mid - 5m
+    if mid < 0
+      let pre = -mid + 5m
+    end
     alterparam vd = $&mid
+    alterparam vpre = $&pre
     reset
     tran 10p $&tstop
     meas tran vp find v(outp) at=$&tread
