@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all rtl spice test signoff check sine clean
+.PHONY: all rtl spice test signoff check sine crossings clean
 
 all: rtl spice
 
@@ -24,6 +24,9 @@ check: test signoff
 sine: all
 	$(SIGNOFF) sim signoff/wica.toml channel_sine --corner $(CORNER)
 	@cat build/signoff/wica.sim.channel_sine/spec/channel_sine/$(CORNER)/post.log
+
+crossings: all
+	$(PYTHON) benches/crossings.py $(CROSSINGS_OPTIONS)
 
 clean:
 	rm -rf build

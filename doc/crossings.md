@@ -1,0 +1,40 @@
+# Corner crossings
+
+The sign-off corners pair slow devices with low supply and fast devices with high supply, with passives that follow the devices.
+Before the corners count as closed, each block's shortest bench also runs where the specification's ranges cross those pairings.
+`make crossings` runs them through benches/crossings.py, which reads benches/crossings.toml (the sign-off configuration plus the corners below and the two channel runs).
+CI never runs it, and `make crossings CROSSINGS_OPTIONS=--blocks-only` leaves out the channel.
+
+| corner | devices | vdd | temp | passives |
+|---|---|---|---|---|
+| ff_hot_low | ff | 1.08 V | 85 C | bcs |
+| ss_cold_high | ss | 1.32 V | -40 C | wcs |
+| ff_passives_wcs | ff | 1.32 V | -40 C | wcs |
+| ss_passives_bcs | ss | 1.08 V | -40 C | bcs |
+
+## Block benches
+
+Every figure below is from the schematic, one run of `signoff sim benches/crossings.toml BENCH --corner CORNER -j 2` for each bench and corner, made by `python3 benches/crossings.py --blocks-only` on the circuits of this revision.
+The block has no decoupling bench of its own, so wica_decap is seen only through the other benches.
+
+| row | limit | ff_hot_low | ss_cold_high | ff_passives_wcs | ss_passives_bcs |
+|---|---|---|---|---|---|
+| comparator_decision_055 | at most 6 ns | 0.894 | 3.214 | 1.051 | 3.870 |
+| comparator_decision_066 | at most 1.5 ns | 0.685 | 1.124 | 0.608 | 1.472 |
+| comparator_decision_0875 | at most 1.5 ns | 0.601 | 0.587 | 0.404 | 0.972 |
+| comparator_input_capacitance | at most 6 fF | 3.97 | 5.10 | 4.06 | 4.67 |
+| bootstrap_on_resistance | at most 250 ohm | 155.3 | 98.4 | 89.0 | 192.2 |
+| bootstrap_output_capacitance | at most 6 fF | 5.17 | 5.22 | 5.16 | 5.22 |
+| bootstrap_stress | at most 1.45 V | 1.186 | **1.474, missed** | 1.420 | 1.291 |
+| cdac_gain_error | within 0.3 % | -0.087 | -0.010 | -0.007 | **-0.352, missed** |
+| cdac_settling | at most 0.25 LSB | 0.011 | 0.016 | 0.019 | 0.147 |
+
+## Misses
+
+- bootstrap_stress at ss_cold_high reads 1.474 V, on XMswitch from vout to its gate at the first track of the bench. The load of the 1.1 V instance starts discharged, so the gate rises to vin + vdd while vout still sits 1.1 V below the input behind 300 ohm and 2.4 pF. No later track of the bench reaches 1.45 V. A gate rising slower by a third (XMtop 2.5u in place of 4u) still gave 1.469 V in a one-off deck of the same bench, because XMcharge needs the gate to follow ctop closely at the same edge. The case stays on the pending list.
+- cdac_gain_error at ss_passives_bcs reads -0.352 %, because the array is 10 % smaller with bcs capacitors while the slow devices keep their junction and overlap share of the top plate. C0b is trimmed for the sign-off corners, where passives follow the devices. The case stays on the pending list for the DAC.
+
+## Channel at the ends of the input common mode
+
+benches/crossings.toml holds two command benches that run channel_dc at ss_cold with the input common mode at 0.55 V and 0.65 V (`python3 benches/channel_dc.py dc --common-mode 0.55`, and 0.65).
+They cost about 7 CPU minutes each and were not run for this note.
