@@ -9,7 +9,7 @@ At 0.55 V and ss_cold the decision takes 3.9 ns, and with the 0.1 pF test load t
 That brought 0.12 fC into the winning input with no step at all.
 
 Fix: every window is integrated twice, once with the step and once without it, and only the difference counts.
-The circuit is unchanged, so its load on the DAC's top plate is the same as before.
+The circuit was not changed for this row.
 
 | corner | 0.55 V winning | 0.55 V losing | 0.66 V | 0.875 V | reset | row figure |
 |---|---|---|---|---|---|---|
@@ -18,7 +18,8 @@ The circuit is unchanged, so its load on the DAC's top plate is the same as befo
 | ss_hot | 3.29 fF | 3.28 fF | 3.53 fF | 3.72 fF | 2.10 fF | 3.72 fF |
 | ff_cold | 3.76 fF | 3.75 fF | 3.92 fF | 4.06 fF | 2.15 fF | 4.06 fF |
 
-The figures come from `signoff sim signoff/wica.toml comparator --corner CORNER` on the schematic.
+The figures come from `signoff sim signoff/wica.toml comparator --corner CORNER` on the schematic, with the pair at 2u and the tail at 0.5u.
+Since then the pair was widened to 2.5u for the noise row (see the note on the comparator noise), and the row figure is now 4.84 fF at tt, 4.75 fF at ss_cold, 4.64 fF at ss_hot and 5.07 fF at ff_cold, from the same command.
 The winning input at 0.55 V and ss_cold still reads 1 fF above the others, with the comparator in a different state late in a slow decision, and it lies within the 6 fF row.
 
 The reset-phase figure fell from about 3.4 fF to 2.1 fF with the fix, which shows that the old reset windows also held charge that the step did not cause.
