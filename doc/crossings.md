@@ -14,15 +14,16 @@ CI never runs it, and `make crossings CROSSINGS_OPTIONS=--blocks-only` leaves ou
 
 ## Block benches
 
-Every figure below is from the schematic, one run of `signoff sim benches/crossings.toml BENCH --corner CORNER -j 2` for each bench and corner, made by `python3 benches/crossings.py --blocks-only` on the circuits of this revision.
-The block has no decoupling bench of its own, so wica_decap is seen only through the other benches.
+Every figure below is from the schematic, one run of `signoff sim benches/crossings.toml BENCH --corner CORNER` for each bench and corner.
+The bootstrap and cdac rows come from `python3 benches/crossings.py --blocks-only` with the comparator's earlier pair (2u, tail 0.5u). The comparator rows were run again on its present pair (2.5u, tail 0.4u) with the same command line for each corner.
+wica_decap has no bench of its own, so it is seen only through the other benches.
 
 | row | limit | ff_hot_low | ss_cold_high | ff_passives_wcs | ss_passives_bcs |
 |---|---|---|---|---|---|
-| comparator_decision_055 | at most 6 ns | 0.894 | 3.214 | 1.051 | 3.870 |
-| comparator_decision_066 | at most 1.5 ns | 0.685 | 1.124 | 0.608 | 1.472 |
-| comparator_decision_0875 | at most 1.5 ns | 0.601 | 0.587 | 0.404 | 0.972 |
-| comparator_input_capacitance | at most 6 fF | 3.97 | 5.10 | 4.06 | 4.67 |
+| comparator_decision_055 | at most 6 ns | 0.912 | 2.803 | 1.005 | 3.473 |
+| comparator_decision_066 | at most 1.5 ns | 0.718 | 1.094 | 0.616 | 1.468 |
+| comparator_decision_0875 | at most 1.5 ns | 0.640 | 0.613 | 0.425 | 1.019 |
+| comparator_input_capacitance | at most 6 fF | 4.96 | 4.75 | 5.07 | 4.75 |
 | bootstrap_on_resistance | at most 250 ohm | 155.3 | 98.4 | 89.0 | 192.2 |
 | bootstrap_output_capacitance | at most 6 fF | 5.17 | 5.22 | 5.16 | 5.22 |
 | bootstrap_stress | at most 1.45 V | 1.186 | **1.474, missed** | 1.420 | 1.291 |
@@ -32,7 +33,7 @@ The block has no decoupling bench of its own, so wica_decap is seen only through
 ## Misses
 
 - bootstrap_stress at ss_cold_high reads 1.474 V, on XMswitch from vout to its gate at the first track of the bench. The load of the 1.1 V instance starts discharged, so the gate rises to vin + vdd while vout still sits 1.1 V below the input behind 300 ohm and 2.4 pF. No later track of the bench reaches 1.45 V. A gate rising slower by a third (XMtop 2.5u in place of 4u) still gave 1.469 V in a one-off deck of the same bench, because XMcharge needs the gate to follow ctop closely at the same edge. The case stays on the pending list.
-- cdac_gain_error at ss_passives_bcs reads -0.352 %, because the array is 10 % smaller with bcs capacitors while the slow devices keep their junction and overlap share of the top plate. C0b is trimmed for the sign-off corners, where passives follow the devices. The case stays on the pending list for the DAC.
+- cdac_gain_error at ss_passives_bcs reads -0.352 % with the comparator's earlier pair. The present pair adds about 1 fF to the top plate, which moved the gain error at tt from -0.048 % to -0.070 %, so this case will read lower still. It misses because the array is 10 % smaller with bcs capacitors while the slow devices keep their junction and overlap share of the top plate. C0b is trimmed for the sign-off corners, where passives follow the devices. The case stays on the pending list for the DAC.
 
 ## Channel at the ends of the input common mode
 
