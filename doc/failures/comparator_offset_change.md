@@ -20,4 +20,39 @@ Attempts, worst seed of 8 at ss_cold unless stated:
 A double-tail comparator (a preamplifier integrating onto its drain nodes, then a separate latch) met the row with 1.2 mV worst at ss_cold and 0.8 mV at tt, with 12.5 uW at tt.
 It is not used, because the specification names a StrongARM comparator.
 
-The row stands unmet on the pending list with its best figure. The next StrongARM step is a larger pair with a shorter evaluation of the pair's drains, traded against the 6 fF input budget.
+## Attempt 4 at every corner
+
+The offset bench now precedes each measured decision with one of the other sign, so a latch that keeps its previous state would move the trip point found.
+It gives the same worst seed at tt as the bench that repeated one input (2.9 mV), so the StrongARM shows no such hysteresis.
+Worst of 8 seeds, `signoff sim signoff/wica.toml comparator_offset --corner CORNER`, schematic:
+
+| corner | worst offset change | seeds over 2.1 mV |
+|---|---|---|
+| tt | 2.9 mV | 3 |
+| ss_cold | 2.85 mV | 3 |
+| ss_hot | 3.9 mV | 3 |
+| ff_cold | 2.7 mV | 1 |
+
+## Further attempts
+
+Each starts from attempt 4. The offset change is the worst of 8 seeds at tt, and the decision time at 0.66 V comes from the comparator bench at ss_cold (limit 1.5 ns, 1.472 ns now).
+
+| attempt | change | worst offset change | decision at 0.66 V, ss_cold |
+|---|---|---|---|
+| 8 | tail 0.4u | 2.65 mV | 1.576 ns |
+| 9 | latch NMOS 2u/0.39u | 2.85 mV | 1.528 ns |
+| 10 | latch PMOS 2u/0.39u | 3.25 mV | 1.575 ns |
+| 11 | pair 2.5u/0.13u (input capacitance 4.84 fF at tt) | 2.8 mV | 1.364 ns |
+| 12 | pair 2.5u/0.13u and tail 0.4u, kept for the noise row | 2.5 mV | 1.468 ns |
+
+Attempt 12 is the present circuit, because it meets the noise row at every corner and the decision rows.
+Its offset change, worst of 8 seeds (`signoff sim signoff/wica.toml comparator_offset --corner CORNER`, schematic):
+
+| corner | worst offset change |
+|---|---|
+| tt | 2.5 mV |
+| ss_hot | 3.4 mV |
+| ss_cold | 2.45 mV |
+| ff_cold | 2.1 mV, met |
+
+The row stands unmet on the pending list with these figures (met only at ff_cold, with no margin). The next StrongARM step is a larger pair with a shorter evaluation of the pair's drains, traded against the 6 fF input budget.
