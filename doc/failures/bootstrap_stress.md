@@ -35,8 +35,16 @@ XMupper takes its gate from ctop, so in track it sits as a diode just below the 
 The gate-to-vss voltage is then shared by XMupper, XMcascode and XMoff, and the discharge is as fast as before.
 XMassist lifts cbot towards vin as soon as sample rises, so cbot no longer dips below vss and ctop stays within 0.2 V of vdd.
 
-The bootstrap bench now holds the row bootstrap_stress at every corner (`signoff sim signoff/wica.toml bootstrap --corner CORNER`, schematic).
-Its record starts at 20 ns, because the bench's discharged start rings vdda up to 1.5 V in the first 5 ns.
+The bootstrap bench now holds the row bootstrap_stress at every corner, and the other rows of the switch still hold (`signoff sim signoff/wica.toml bootstrap --corner CORNER` and the same for bootstrap_sfdr, schematic):
+
+| corner | stress | on-resistance | hold capacitance | held SFDR |
+|---|---|---|---|---|
+| tt | 1.324 V | 122.8 ohm | 5.20 fF | 70.1 dB |
+| ss_cold | 1.314 V | 177.3 ohm | 5.22 fF | 75.2 dB |
+| ss_hot | 1.281 V | 183.2 ohm | 5.24 fF | 74.5 dB |
+| ff_cold | 1.395 V | 92.7 ohm | 5.16 fF | 67.3 dB |
+
+The bench's record starts at 20 ns, because its discharged start rings vdda up to 1.5 V in the first 5 ns.
 
 ## Remaining
 
