@@ -27,8 +27,11 @@ Vinn inn_source 0 0.6
 Rinp inp_source vinp 200
 Rinn inn_source vinn 200
 
-* TRACK UNTIL 20 NS, THEN HOLD
-Vsample sample_source 0 pwl(0 {vddd} 20n {vddd} 20.1n 0)
+* HOLD, TRACK FROM 8 NS TO 20 NS, THEN HOLD
+* The first hold charges the bootstrap capacitors, as reset does in the channel. Tracking from the
+* operating point leaves them part-charged, and at ss_cold the switch was then still half on 9 ns
+* into the hold.
+Vsample sample_source 0 pwl(0 0 8n 0 8.1n {vddd} 20n {vddd} 20.1n 0)
 Rsample sample_source sample_drive 50
 Xbuffer_sample sample sample_drive vddd 0 sg13g2_buf_4
 Xswitch_p vinp top_p sample vdda 0 wica_bootstrap
@@ -150,6 +153,6 @@ Cload_n outn_buffered 0 2f
 .meas tran weight_1a param='abs(v_n12-v_n11)/(bottom_after-bottom_before)*128'
 .meas tran weight_1b param='abs(v_n13-v_n12)/(bottom_after-bottom_before)*128'
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12
 .tran 5p 85n
 .end
