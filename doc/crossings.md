@@ -15,7 +15,7 @@ CI never runs it, and `make crossings CROSSINGS_OPTIONS=--blocks-only` leaves ou
 ## Block benches
 
 Every figure below is from the schematic, one run of `signoff sim benches/crossings.toml BENCH --corner CORNER` for each bench and corner.
-The bootstrap and cdac rows come from `python3 benches/crossings.py --blocks-only` with the comparator's earlier pair (2u, tail 0.5u). The comparator rows were run again on its present pair (2.5u, tail 0.4u) with the same command line for each corner.
+The bootstrap rows come from `python3 benches/crossings.py --blocks-only` with the comparator's earlier pair (2u, tail 0.5u). The comparator rows were run again on its present pair (2.5u, tail 0.4u) with the same command line for each corner.
 wica_decap has no bench of its own, so it is seen only through the other benches.
 
 | row | limit | ff_hot_low | ss_cold_high | ff_passives_wcs | ss_passives_bcs |
@@ -27,15 +27,24 @@ wica_decap has no bench of its own, so it is seen only through the other benches
 | bootstrap_on_resistance | at most 250 ohm | 155.3 | 98.4 | 89.0 | 192.2 |
 | bootstrap_output_capacitance | at most 6 fF | 5.17 | 5.22 | 5.16 | 5.22 |
 | bootstrap_stress | at most 1.45 V | 1.186 | **1.474, missed** | 1.420 | 1.291 |
-| cdac_gain_error | within 0.3 % | -0.087 | -0.010 | -0.007 | **-0.352, missed** |
-| cdac_settling | at most 0.25 LSB | 0.011 | 0.016 | 0.019 | 0.147 |
+| cdac_gain_error | within 0.3 % | -0.241 | -0.080 | -0.081 | -0.245 |
+| cdac_settling | at most 0.25 LSB | 0.009 | 0.004 | 0.015 | 0.002 |
+
+The cdac rows come from `signoff sim benches/crossings.toml cdac --corner ff_hot_low,ss_cold_high,ff_passives_wcs,ss_passives_bcs -j 4`, run again after the DAC bench was made to hold before it tracks (see the design failure note on the DAC bench start). Its first run had tracked from the operating point and read -0.352 % at ss_passives_bcs.
+They are on the extracted DAC.
 
 ## Misses
 
 - bootstrap_stress at ss_cold_high reads 1.474 V, on XMswitch from vout to its gate at the first track of the bench. The load of the 1.1 V instance starts discharged, so the gate rises to vin + vdd while vout still sits 1.1 V below the input behind 300 ohm and 2.4 pF. No later track of the bench reaches 1.45 V. A gate rising slower by a third (XMtop 2.5u in place of 4u) still gave 1.469 V in a one-off deck of the same bench, because XMcharge needs the gate to follow ctop closely at the same edge. The case stays on the pending list.
-- cdac_gain_error at ss_passives_bcs reads -0.352 % with the comparator's earlier pair. The present pair adds about 1 fF to the top plate, which moved the gain error at tt from -0.048 % to -0.070 %, so this case will read lower still. It misses because the array is 10 % smaller with bcs capacitors while the slow devices keep their junction and overlap share of the top plate. C0b is trimmed for the sign-off corners, where passives follow the devices. The case stays on the pending list for the DAC.
 
 ## Channel at the ends of the input common mode
 
 benches/crossings.toml holds two command benches that run channel_dc at ss_cold with the input common mode at 0.55 V and 0.65 V (`python3 benches/channel_dc.py dc --common-mode 0.55`, and 0.65).
-They cost about 7 CPU minutes each and were not run for this note.
+Both channel runs were made once with `signoff sim benches/crossings.toml channel_dc_cm055 --corner ss_cold -j 1` (and channel_dc_cm065), on the extracted DAC with the schematic switch and comparator, without mismatch.
+
+| input common mode | code_error_lsb | test_errors | decision_margin_ns |
+|---|---|---|---|
+| 0.55 V | 0.463 | 0 | 0.873 |
+| 0.65 V | 0.463 | 0 | 2.399 |
+
+Both meet dc_code_error (at most 1 LSB) and test_mode (no wrong decision). At 0.55 V the worst margin is the slow D7 of the lowest common mode, still positive.
