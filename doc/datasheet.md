@@ -42,3 +42,25 @@ The eight single-bit codes check side P's one-sided step, P's C5b to C1b and N's
 The seven mirror codes check side N's one-sided step, N's C5b to C1b and P's C6a.
 Together the fifteen codes see every single-half weight error of 1.5 LSB, but not two errors that cancel inside a one-sided group, where the a and b halves switch together (for example side P's C6b one LSB light with C5a one LSB heavy).
 The scan register is read only at cycle 0, so the next code can be shifted in during the last test frame of the code before.
+
+## DAC layout
+
+Each DAC side (wica_cdac) measures 93.7 um by 72.4 um (6781 um2, figure wica_cdac.area_um2 of `signoff run signoff/wica_cdac.toml`, drawn layout).
+The 127 units are 3.5 um cap_cmim squares on a 16 by 8 grid at a 5.0 um pitch.
+Every half is placed point-symmetric about the array's centre, and C6a and C6b share the edge columns.
+C0b, the gain trim, is a 1.15 um MIM on a full unit plate next to the centre.
+A ring of 52 dummy units with both plates on vss stands 2 um off the array.
+
+| item | where |
+|---|---|
+| top plate (port top) | TopMetal1, one strap a row and a spine between columns 7 and 8 |
+| bottom plates | Metal5, Metal4 lines under each column, 14 Metal3 tracks below the array |
+| drivers ctl13 (left) to ctl0 (right) | one row along the bottom edge, a ptap and an ntap each |
+| vref, vss | Metal1 rails along the driver row, vss also feeds the dummy ring |
+| ctl13 to ctl0 | Metal1 gate pads of the drivers |
+
+The extracted top plate carries 13.9 to 14.0 fF to nodes that never switch (row cdac_top_wiring, same run), against the 4 fF that the gain budget gave the wiring.
+Most of it is the extraction's substrate capacitance of TopMetal1 over the MIM area, which the Metal5 bottom plates shield in silicon.
+The trim is at the smallest MIM that the rules allow, and the DAC's gain error stays within 0.3 % at every corner on the extracted layout.
+
+![wica_cdac layout](wica_cdac_layout.png)
