@@ -2,6 +2,7 @@
 
 WICA converts a differential input of 1.8 V peak-to-peak (each input 0.6 V +- 0.45 V) into an 8-bit offset-binary code at 10 MS/s.
 A conversion takes twelve cycles of the 120 MHz clock: three of tracking, one decision without switching, seven decisions with switching, and one in which dout loads and the DAC returns to its tracking state.
+The sampling switches close at the falling clock edge in the last cycle of the frame before and open at the falling edge in cycle 2, half a cycle before the comparator fires for D7 at the start of cycle 3.
 Cycle 0 of the first frame after reset starts at the third rising clock edge after rst_n is released, because the reset is synchronised by two flip-flops.
 
 ## Ports
