@@ -27,11 +27,12 @@ Vinn inn_source 0 0.6
 Rinp inp_source vinp 200
 Rinn inn_source vinn 200
 
-* HOLD, TRACK FROM 8 NS TO 20 NS, THEN HOLD
-* The first hold charges the bootstrap capacitors, as reset does in the channel. Tracking from the
-* operating point leaves them part-charged, and at ss_cold the switch was then still half on 9 ns
-* into the hold.
-Vsample sample_source 0 pwl(0 0 8n 0 8.1n {vddd} 20n {vddd} 20.1n 0)
+* TRACK AT THE OPERATING POINT, HOLD FROM 0.5 NS TO 8 NS, TRACK TO 20 NS, THEN HOLD
+* The first hold charges the bootstrap capacitors, as reset does in the channel. Tracking straight
+* from the operating point leaves them part-charged, and at ss_cold the switch was then still half
+* on 9 ns into the hold. The operating point itself is taken in track, where the top plates are
+* driven.
+Vsample sample_source 0 pwl(0 {vddd} 0.5n {vddd} 0.6n 0 8n 0 8.1n {vddd} 20n {vddd} 20.1n 0)
 Rsample sample_source sample_drive 50
 Xbuffer_sample sample sample_drive vddd 0 sg13g2_buf_4
 Xswitch_p vinp top_p sample vdda 0 wica_bootstrap
