@@ -118,7 +118,7 @@ def simulate(folder, name, stimulus, frames):
     deck.write_text(
         f"{name}\n.include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
         f".include wica_channel.spice\n.include {ROOT}/benches/channel_rig.spice\n{stimulus}\n"
-        ".options method=gear reltol=2e-3 rshunt=1e12\n.control\n"
+        ".control\n"
         f"save {' '.join(SAVED)}\ntran 100p {stop:.6g}\nset wr_singlescale\nset wr_vecnames\n"
         f"wrdata {name}.txt {' '.join(SAVED)}\n.endc\n.end\n")
     log = folder / f"{name}.log"

@@ -23,7 +23,6 @@ Rscan_in scan_in_source scan_in 50
 .csparam supply_vref={vref}
 .csparam supply_vddd={vddd}
 
-.options method=gear reltol=2e-3 rshunt=1e12
 .control
 save v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(dout_valid)
 save v(xdut.clk_in) v(xdut.comp_clk) v(xdut.xcomp.sa_p) v(xdut.xcomp.sa_n) v(xdut.decision_in) v(xdut.sample)

@@ -155,7 +155,9 @@ waveform of channel_sine at ss_cold, one sign-off run and short block decks at s
      - At ss_cold comparator_input_capacitance read 16.4 fF on the winning side at 0.55 V, and
        tdec_066 read 1.47 ns against 1.5 ns.
      - medium
-     - CR7_FIX
+     - The bench was at fault for the capacitance. Its window also caught about 0.12 fC that the comparator
+       moves with no input step, so each window is now integrated with and without the step. The decision
+       time was met (1.47 ns), and the input pair since widened to 2.5 um for the noise row keeps it at 1.47 ns.
      - Rows comparator_input_capacitance and comparator_decision_055, _066 and _0875 at every corner.
    * - CR8
      - comparator_offset read the second of two identical decisions, which hides a latch that keeps its
