@@ -127,7 +127,8 @@ waveform of channel_sine at ss_cold, one sign-off run and short block decks at s
      - A second cascode (XMupper, gate on ctop) shares the discharge, XMpre holds their middle node at vdd
        in track, and XMassist lifts cbot towards the input as the track starts.
      - Row bootstrap_stress (largest voltage between any two terminals of any device over track and hold,
-       inputs 0.15 and 1.1 V, at most 1.45 V at every corner).
+       inputs 0.15 and 1.1 V, at most 1.45 V at every corner). The pairs to the bulk are printed and not
+       judged, and the crossing at ss, 1.32 V, -40 C reads 1.474 V; both stand on the pending list.
    * - CR4
      - The 16 DC inputs sat at code centres, so the fit could not see errors below half an LSB and the
        offset that placed the test-mode inputs was good only to half an LSB.
