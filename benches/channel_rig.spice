@@ -1,8 +1,7 @@
 * SIMULATOR OPTIONS
-* XSPICE sets the truncation-error tolerance to 1 where the controller runs in d_cosim. xtrtol=7
-* restores the usual SPICE value and halves the run time; the 32 sine codes stayed the same and the
-* decision margin moved by 0.11 ns.
-.options method=gear reltol=2e-3 rshunt=1e12 xtrtol=7
+* XSPICE sets the truncation-error tolerance to 1 with the controller in d_cosim. Keep it: xtrtol=7
+* halved the run time but moved one DC code at ff_cold, past the code-error limit.
+.options method=gear reltol=2e-3 rshunt=1e12
 
 * SUPPLIES
 * Square ripple in series with vdda and vddd, zero unless a bench sets its size and period.

@@ -12,4 +12,6 @@ With the drawn DAC extracted, the mismatch samples and every row at four corners
 
 Cause: XSPICE sets the truncation-error tolerance trtol to 1 whenever a code model is in the circuit, so every channel run took about 74,000 time points for 3.3 us. KLU in place of SPARSE gave no gain (440.7 against 439.4 CPU s for the sine deck at tt).
 
-Fix: the channel rig sets xtrtol=7, the usual SPICE value. Run alone at tt, the sine deck took 217 CPU s against 439 (xtrtol=3 took 295). The 32 codes were the same, the SNDR the same 48.11 dB, and the decision margin read 3.26 ns against 3.15 ns (3.21 ns with xtrtol=3).
+A first fix set xtrtol=7, the usual SPICE value, in the channel rig. Run alone at tt, the sine deck took 217 CPU s against 439 (xtrtol=3 took 295), with the same 32 codes and SNDR (48.11 dB) and a decision margin of 3.26 ns against 3.15 ns. The whole clean-clone CI then took 18 min 55 s, but dc_code_error read 1.0015 LSB at ff_cold, mismatch sample 1 (limit 1 LSB), where the run with trtol at 1 had read 0.471 LSB. The DC inputs sit at every sixteenth of an LSB within their codes, so the nearest lies 0.2 mV from a transition, and the coarser time step moved one such decision.
+
+Fix: the tolerance is back at 1, so CI stays near 31 minutes on 8 cores, over the 25 minutes planned. Shortening the channel runs without loosening their accuracy is still open.
