@@ -14,4 +14,4 @@ Cause: XSPICE sets the truncation-error tolerance trtol to 1 whenever a code mod
 
 A first fix set xtrtol=7, the usual SPICE value, in the channel rig. Run alone at tt, the sine deck took 217 CPU s against 439 (xtrtol=3 took 295), with the same 32 codes and SNDR (48.11 dB) and a decision margin of 3.26 ns against 3.15 ns. The whole clean-clone CI then took 18 min 55 s, but dc_code_error read 1.0015 LSB at ff_cold, mismatch sample 1 (limit 1 LSB), where the run with trtol at 1 had read 0.471 LSB. The DC inputs sit at every sixteenth of an LSB within their codes, so the nearest lies 0.2 mV from a transition, and the coarser time step moved one such decision.
 
-Fix: the tolerance is back at 1, so CI stays near 31 minutes on 8 cores, over the 25 minutes planned. Shortening the channel runs without loosening their accuracy is still open.
+Fix: the tolerance is back at 1. The next clean-clone CI, with comparator_offset at every corner as well, took 25 min 40 s and 178 CPU minutes, the channel runs 20 to 40 % faster each than in the first, for a reason we did not find. Shortening the channel runs without loosening their accuracy is still open.
