@@ -64,4 +64,21 @@ The extracted top plate carries 13.9 to 14.0 fF to nodes that never switch (row 
 Most of it is the extraction's substrate capacitance of TopMetal1 over the MIM area, which the Metal5 bottom plates shield in silicon.
 The trim is at the smallest MIM that the rules allow, and the DAC's gain error stays within 0.3 % at every corner on the extracted layout.
 
+The extracted units keep their mismatch draw. Two mismatch samples of the extracted DAC (`signoff sim signoff/wica.toml cdac --corner tt --samples 2 -j 2`, side N's half weights in units of 1/128 of its top plate) gave different weights:
+
+| half | no mismatch | sample 1 | sample 2 |
+|---|---|---|---|
+| C6b | 31.917 | 31.926 | 31.916 |
+| C6a | 31.918 | 31.926 | 31.923 |
+| C5a | 15.961 | 15.962 | 15.954 |
+| C5b | 15.961 | 15.948 | 15.961 |
+| C4a | 7.984 | 7.986 | 7.993 |
+| C4b | 7.985 | 7.975 | 7.979 |
+| C3a | 4.006 | 4.005 | 4.007 |
+| C3b | 4.008 | 4.011 | 4.013 |
+| C2a | 2.007 | 2.009 | 2.003 |
+| C2b | 2.008 | 2.007 | 2.010 |
+| C1a | 1.004 | 1.004 | 1.004 |
+| C1b | 1.004 | 1.003 | 1.006 |
+
 ![wica_cdac layout](wica_cdac_layout.png)
