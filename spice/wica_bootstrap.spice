@@ -25,7 +25,7 @@ XMground cbot sample_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p 
 XMassist cbot sample vin vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; wider lifts ctop faster than the gate of XMcharge
 
 * TRACK PATH
-XMtop gate pgate ctop ctop sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; gate up in under 1 ns
+XMtop gate pgate ctop ctop sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; slow enough for vout to follow a full-scale step
 XMbottom cbot gate vin vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMkick pgate sample cbot vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; starts XMtop while cbot is still low
 XMfollow pgate gate cbot vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds pgate at vin above vdd - Vt
@@ -47,5 +47,5 @@ XMoff mid sample_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4
 * SWITCH
 * Two fingers put vout on the shared inner drain, which keeps the hold load near
 * 5.2 fF.
-XMswitch vout gate vin vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; 166 ohm at ss_cold and vin 1.05 V
+XMswitch vout gate vin vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; 172 ohm at ss_cold and vin 1.05 V
 .ends

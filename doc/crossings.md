@@ -15,7 +15,7 @@ CI never runs it, and `make crossings CROSSINGS_OPTIONS=--blocks-only` leaves ou
 ## Block benches
 
 Every figure below is from the schematic, one run of `signoff sim benches/crossings.toml BENCH --corner CORNER` for each bench and corner.
-The bootstrap rows come from `python3 benches/crossings.py --blocks-only` with the comparator's earlier pair (2u, tail 0.5u). The comparator rows were run again on its present pair (2.5u, tail 0.4u) with the same command line for each corner.
+The comparator rows were run on its present pair (2.5u, tail 0.4u). The bootstrap rows were run again once XMtop was cut to 1u (see Misses).
 wica_decap has no bench of its own, so it is seen only through the other benches.
 
 | row | limit | ff_hot_low | ss_cold_high | ff_passives_wcs | ss_passives_bcs |
@@ -24,18 +24,18 @@ wica_decap has no bench of its own, so it is seen only through the other benches
 | comparator_decision_066 | at most 1.5 ns | 0.718 | 1.094 | 0.616 | 1.468 |
 | comparator_decision_0875 | at most 1.5 ns | 0.640 | 0.613 | 0.425 | 1.019 |
 | comparator_input_capacitance | at most 6 fF | 4.96 | 4.75 | 5.07 | 4.75 |
-| bootstrap_on_resistance | at most 250 ohm | 155.3 | 98.4 | 89.0 | 192.2 |
+| bootstrap_on_resistance | at most 250 ohm | 153.1 | 96.7 | 88.0 | 185.1 |
 | bootstrap_output_capacitance | at most 6 fF | 5.17 | 5.22 | 5.16 | 5.22 |
-| bootstrap_stress | at most 1.45 V | 1.186 | **1.474, missed** | 1.420 | 1.291 |
+| bootstrap_stress | at most 1.45 V | 1.153 | 1.435 | 1.392 | 1.236 |
 | cdac_gain_error | within 0.3 % | -0.241 | -0.080 | -0.081 | -0.245 |
 | cdac_settling | at most 0.25 LSB | 0.009 | 0.004 | 0.015 | 0.002 |
 
 The cdac rows come from `signoff sim benches/crossings.toml cdac --corner ff_hot_low,ss_cold_high,ff_passives_wcs,ss_passives_bcs -j 4`, run again after the DAC bench was made to hold before it tracks (see the design failure note on the DAC bench start). Its first run had tracked from the operating point and read -0.352 % at ss_passives_bcs.
 They are on the extracted DAC.
 
-## Misses
+## Misses and repairs
 
-- bootstrap_stress at ss_cold_high reads 1.474 V, on XMswitch from vout to its gate at the first track of the bench. The load of the 1.1 V instance starts discharged, so the gate rises to vin + vdd while vout still sits 1.1 V below the input behind 300 ohm and 2.4 pF. No later track of the bench reaches 1.45 V. A gate rising slower by a third (XMtop 2.5u in place of 4u) still gave 1.469 V in a one-off deck of the same bench, because XMcharge needs the gate to follow ctop closely at the same edge. The case stays on the pending list.
+- bootstrap_stress at ss_cold_high first read 1.474 V, on XMswitch from vout to its gate at the first track of the bench. The load of the 1.1 V instance starts discharged, so the gate rose to vin + vdd while vout still sat 0.9 V below the input behind 200 ohm and 2.4 pF. A slower gate lets vout follow. With XMtop at 2.5u in place of 4u a one-off deck gave 1.469 V, at 2u the bench gave 1.464 V, and at 1u it gave 1.435 V, which is kept. The gate then rises in about 0.9 ns on a full-scale step, well inside the 25 ns track. The design failure note on the switch's overstress lists these attempts with the rows at the four sign-off corners.
 
 ## Channel at the ends of the input common mode
 

@@ -23,7 +23,10 @@ SFDR is the held differential signal of the bootstrap_sfdr deck at ff_cold.
 | 5 | XMoff gated by a NOR of sample and cbot, so the gate discharges only once cbot is low | 1.53 V, mid kicked above vdd | 54.3 dB |
 | 6 | a second cascode XMupper above XMcascode with its gate on ctop, XMoff 2u again | 1.444 V | 63.3 dB |
 | 7 | attempt 6 with both cascodes 4u | 1.437 V | 67.4 dB |
-| 8 | attempt 7 with XMassist 1u (the present circuit) | 1.43 V | 67.3 dB |
+| 8 | attempt 7 with XMassist 1u | 1.43 V | 67.3 dB |
+| 9 | attempt 8 with XMtop 2.5u, at ss, 1.32 V, -40 C (corner crossing ss_cold_high) | 1.469 V, XMswitch from vout to gate | not run |
+| 10 | XMtop 2u, ss_cold_high | 1.464 V | not run |
+| 11 | XMtop 1u (the present circuit), ss_cold_high | 1.435 V | 69.9 dB |
 
 Attempts 3 to 5 show that the gate must fall fast and at once at the hold edge.
 While the switch stays on with cbot already falling, XMbottom draws the input down through the switch, and the held signal loses 5 to 15 dB of SFDR.
@@ -35,14 +38,18 @@ XMupper takes its gate from ctop, so in track it sits as a diode just below the 
 The gate-to-vss voltage is then shared by XMupper, XMcascode and XMoff, and the discharge is as fast as before.
 XMassist lifts cbot towards vin as soon as sample rises, so cbot no longer dips below vss and ctop stays within 0.2 V of vdd.
 
-The bootstrap bench now holds the row bootstrap_stress at every corner, and the other rows of the switch still hold (`signoff sim signoff/wica.toml bootstrap --corner CORNER` and the same for bootstrap_sfdr, schematic):
+At the corner crossing of slow devices with high supply and cold (ss_cold_high), attempt 8 still put 1.474 V across XMswitch from vout to gate at a track that starts with vout 0.9 V below a 1.1 V input. The gate rose to vin + vdd in about 0.3 ns while vout lagged behind 200 ohm and the DAC side. XMtop at 1u slows the gate's rise to about 0.9 ns on such a step, so vout follows it. The held SFDR only depends on the hold edge and is unchanged or better.
+
+The bootstrap bench holds the row bootstrap_stress at every corner, and the other rows of the switch still hold (`signoff sim signoff/wica.toml bootstrap --corner CORNER -j 2` and the same for bootstrap_sfdr, schematic, attempt 11):
 
 | corner | stress | on-resistance | hold capacitance | held SFDR |
 |---|---|---|---|---|
-| tt | 1.324 V | 122.8 ohm | 5.20 fF | 70.1 dB |
-| ss_cold | 1.314 V | 177.3 ohm | 5.22 fF | 75.2 dB |
-| ss_hot | 1.281 V | 183.2 ohm | 5.24 fF | 74.5 dB |
-| ff_cold | 1.395 V | 92.7 ohm | 5.16 fF | 67.3 dB |
+| tt | 1.286 V | 120.9 ohm | 5.20 fF | 71.3 dB |
+| ss_cold | 1.265 V | 172.0 ohm | 5.22 fF | 74.5 dB |
+| ss_hot | 1.236 V | 179.6 ohm | 5.24 fF | 74.5 dB |
+| ff_cold | 1.367 V | 91.4 ohm | 5.16 fF | 69.9 dB |
+
+The corner crossings give 1.153 V (ff_hot_low), 1.435 V (ss_cold_high), 1.392 V (ff_passives_wcs) and 1.236 V (ss_passives_bcs), all recorded in the corner-crossing results.
 
 The bench's record starts at 20 ns, because its discharged start rings vdda up to 1.5 V in the first 5 ns.
 
