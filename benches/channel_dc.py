@@ -13,6 +13,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 from channel_post import channel_codes, margin_ns  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model import converter, parameters  # noqa: E402
+from model.figures import FigureError  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 1 / 120e6
 FIRST_EDGE = 2e-9
@@ -144,7 +148,20 @@ def check_alignment(waves, frames, vddd):
                                    f"expected {[f'{t * 1e9:.1f}' for t in expected[:3]]} ns")
 
 
-def dc_run(folder, count, vdda, vddd, common_mode):
+def model_difference(folder, inputs, codes, common_mode):
+    """Largest difference between the transistors' codes and the model's on the same DC inputs.
+
+    The model's noise is left out because the transistors are silent in a transient.
+    """
+    model, _ = parameters.simulate(folder)
+    quiet = converter.Parameters(**{**vars(model), "comparator_noise": 0.0, "sampled_noise": 0.0})
+    held = converter.sample(np.asarray(inputs) * quiet.lsb, quiet)
+    predicted = converter.convert(held, quiet, common_mode)
+    print("model codes: " + " ".join(map(str, predicted)))
+    return int(np.max(np.abs(np.asarray(codes) - predicted)))
+
+
+def dc_run(folder, count, vdda, vddd, common_mode, with_model=False):
     inputs = dc_inputs(count)
     waves = simulate(folder, "dc", input_sources(inputs, common_mode) + mode_sources(vddd), count)
     codes, _ = channel_codes(waves, vddd)
@@ -153,7 +170,12 @@ def dc_run(folder, count, vdda, vddd, common_mode):
     codes = codes[:count]
     print("dc inputs (LSB): " + " ".join(f"{value:.5g}" for value in inputs))
     print("dc codes: " + " ".join(map(str, codes)))
-    return static_figures(inputs, codes), margin_ns(waves, vdda, vddd)
+    result = static_figures(inputs, codes)
+    # A mismatch sample of the block decks is not the channel's own draw, so the model is compared
+    # only in the run without mismatch.
+    if with_model and not os.environ.get("SIGNOFF_SEED"):
+        result["model_diff_lsb"] = model_difference(folder, inputs, codes, common_mode)
+    return result, margin_ns(waves, vdda, vddd)
 
 
 def static_figures(inputs, codes):
@@ -203,7 +225,8 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdda, vddd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"])
     common_mode = arguments.common_mode
-    figures, margin = dc_run(folder, 16 if arguments.bench == "dc" else 8, vdda, vddd, common_mode)
+    figures, margin = dc_run(folder, 16 if arguments.bench == "dc" else 8, vdda, vddd, common_mode,
+                             with_model=arguments.bench == "dc")
     if arguments.bench == "dc":
         errors, test_margin = test_run(folder, "test", SINGLE_BIT_CODES, figures["offset_lsb"], vdda, vddd, common_mode)
         figures["test_errors"] = errors
@@ -217,5 +240,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (measure.MeasureError, KeyError, OSError) as error:
+    except (measure.MeasureError, parameters.ParameterError, FigureError, KeyError, OSError) as error:
         sys.exit(f"channel_dc: {error}")
