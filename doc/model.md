@@ -41,6 +41,8 @@ Random draws use fixed seeds.
 | comparator noise (an estimate) | benches/model_comparator.sp | .noise at the integration-phase operating point, as in the comparator's noise bench, largest of the three common modes |
 | a0, a1, a3, b1, b3 | benches/model_bootstrap.sp | the switch pair on eight frames of a 4.6875 MHz sine, 0.8 V peak differential, least-squares fit to the held values |
 
+The comparator deck holds the same instances as the comparator's offset bench, so a sample draws the same mismatch in both.
+Over the 8 samples at tt its trip points at 0.55 and 0.875 V lie within 0.15 mV of that bench's (for example -14.1 and -12.9 mV against -14.125 and -12.975 mV on sample 1), from `signoff sim signoff/wica.toml comparator_offset --corner tt -j 2`.
 The ripple is the square of the ripple row (20 mV peak-to-peak at 2.71 MHz on vdda and vddd).
 A deck that ngspice fails, or a figure that is missing or unreadable, stops the bench with an error.
 
