@@ -83,7 +83,7 @@ channel_dc converts its 16 DC inputs on transistors (extracted DAC) and then run
 | tt | 1 | 53 at -73.969 LSB, 202 at +73.969 LSB | 54, 201 |
 | ss_cold | 1 | 53 at -73.969 LSB, 202 at +73.969 LSB | 54, 201 |
 
-The other 14 codes agree. Both differing inputs lie 0.03 LSB from the transition at 74 LSB, and at tt the model places that transition 0.004 LSB from its held input, so the two disagree on which side of it the input falls.
+The other 14 codes agree. Both differing inputs lie 0.03 LSB from the ideal transition at 74 LSB. The model's held inputs lie 0.004 LSB (tt) and 0.075 LSB (ss_cold) below its transition into 202, and 0.018 and 0.049 LSB beyond its transition into 54, so model and transistors disagree only on which side of a transition an input falls.
 The row agreement (at most 1 LSB) is met at both corners with no margin.
 
 ## Cost
