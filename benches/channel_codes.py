@@ -5,10 +5,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT))
 import channel_dc  # noqa: E402
 import measure  # noqa: E402
-import test_codes  # noqa: E402
+from model import test_codes  # noqa: E402
 
 
 def added_codes():

@@ -2,14 +2,16 @@ import argparse
 import functools
 import itertools
 import sys
+from pathlib import Path
 
-HALVES = ["C6a", "C6b", "C5a", "C5b", "C4a", "C4b", "C3a", "C3b", "C2a", "C2b", "C1a", "C1b", "C0a", "C0b"]
-UNITS = {"C6": 32, "C5": 16, "C4": 8, "C3": 4, "C2": 2, "C1": 1, "C0": 1}
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model import converter  # noqa: E402
+
 SIDES = ("P", "N")
 FIFTEEN = [128, 64, 32, 16, 8, 4, 2, 1, 192, 224, 240, 248, 252, 254, 255]
 
 # C0b never switches, so an error of its own is a gain error, which the DC fit reads.
-SWITCHED = HALVES[:-1]
+SWITCHED = [f"C{half}" for half in converter.HALVES]
 
 SINGLE_ERROR = 1.5      # LSB
 PAIR_ERROR = 1.0        # LSB
@@ -20,77 +22,38 @@ class CodeError(Exception):
     pass
 
 
-def nominal_weights():
-    return {(side, half): UNITS[half[:2]] for side in SIDES for half in HALVES}
-
-
 # SWITCHING SEQUENCE
 
-def halves_at_vref(code):
-    """Halves of each side at vref when the comparator fires for the lowest set bit of a test code.
+def transition(code, errors=None):
+    """Transition into a test code in LSB of differential input, with weight errors in LSB on some halves.
 
-    The bits above it are applied as decided, as the controller does in test mode.
+    The model's weights are in units of 1/128 of a side's top plate, so one unit is one LSB.
     """
     if not 1 <= code <= 255:
         raise CodeError(f"test code {code} is outside 1 to 255")
-    states = {side: {half[:2]: "M" if half == "C6a" else "L" for half in HALVES[::2]} for side in SIDES}
-    extra = {side: set() for side in SIDES}
-    lowest = (code & -code).bit_length() - 1
-
-    for bit in range(7, lowest, -1):
-        value = (code >> bit) & 1
-        if bit == 7:
-            side = "N" if value else "P"
-            for capacitor, state in states[side].items():
-                if capacitor != "C0":
-                    states[side][capacitor] = "H" if state == "M" else "M"
-            extra[side].add("C0a")
-        elif bit == 6:
-            side = "P" if value else "N"
-            states[side]["C6"] = "M" if states[side]["C6"] == "H" else "L"
-        else:
-            side = "N" if value else "P"
-            capacitor = f"C{bit}"
-            states[side][capacitor] = "H" if states[side][capacitor] == "M" else "M"
-
-    at_vref = {}
-    for side in SIDES:
-        halves = set(extra[side])
-        for capacitor, state in states[side].items():
-            if capacitor == "C0":
-                continue
-            if state in ("M", "H"):
-                halves.add(capacitor + "a")
-            if state == "H":
-                halves.add(capacitor + "b")
-        at_vref[side] = halves
-    return at_vref
+    weights = {"P": converter.UNITS.copy(), "N": converter.UNITS.copy()}
+    for (side, half), error in (errors or {}).items():
+        if side not in SIDES or half not in SWITCHED:
+            raise CodeError(f"no switching half {side} {half}")
+        weights[side][SWITCHED.index(half)] += error
+    parameters = converter.Parameters(weights_p=weights["P"], weights_n=weights["N"])
+    return converter.transition(parameters, code) / parameters.lsb
 
 
+@functools.lru_cache(maxsize=None)
 def coefficients(code):
-    """Change of a test code's transition, in LSB, per LSB of weight error of each half.
-
-    Weights are in units of 1/128 of a side's top-plate capacitance, so a half at vref lifts its
-    top plate by its weight in LSB. Track leaves C6a at vref on both sides.
-    """
-    at_vref = halves_at_vref(code)
+    """Shift of a test code's transition, in LSB, per LSB of weight error of each half that it holds."""
+    nominal = transition(code)
     lifted = {}
-    for side, sign in (("P", -1), ("N", 1)):
-        for half in HALVES:
-            lift = (half in at_vref[side]) - (half == "C6a")
-            if lift:
-                lifted[side, half] = sign * lift
+    for side, half in itertools.product(SIDES, SWITCHED):
+        shift = round(transition(code, {(side, half): 1.0}) - nominal, 6)
+        if shift:
+            lifted[side, half] = shift
     return lifted
 
 
-def transition(code, weights):
-    """Differential input in LSB at which the decision of a test code changes."""
-    return sum(coefficient * weights[key] for key, coefficient in coefficients(code).items())
-
-
 def check_sequence():
-    weights = nominal_weights()
-    wrong = [code for code in range(1, 256) if transition(code, weights) != code - 128]
+    wrong = [code for code in range(1, 256) if abs(transition(code) - (code - 128)) > 1e-6]
     if wrong:
         raise CodeError(f"the switching sequence puts the transitions of codes {wrong[:8]} off their ideal place")
 
@@ -118,18 +81,12 @@ def case_name(case):
     return " with ".join(f"{side} {half} {error:+g}" for side, half, error in case)
 
 
-@functools.lru_cache(maxsize=None)
-def cached_coefficients(code):
-    return coefficients(code)
-
-
 def shifts(case, codes):
     """Shift in LSB of each code's transition under an error case."""
     for side, half, _ in case:
-        if side not in SIDES or half not in HALVES:
-            raise CodeError(f"no half {side} {half}")
-    return {code: sum(cached_coefficients(code).get((side, half), 0) * error for side, half, error in case)
-            for code in codes}
+        if side not in SIDES or half not in SWITCHED:
+            raise CodeError(f"no switching half {side} {half}")
+    return {code: sum(coefficients(code).get((side, half), 0) * error for side, half, error in case) for code in codes}
 
 
 def seen_by(case, codes):
@@ -201,7 +158,7 @@ def report(codes, stream=None):
     cases = error_cases()
     missed = unseen(codes, cases)
     print(f"codes: {' '.join(map(str, codes))}", file=stream)
-    print("transitions (LSB): " + " ".join(f"{transition(code, nominal_weights()):+d}" for code in codes), file=stream)
+    print("transitions (LSB): " + " ".join(f"{transition(code):+.0f}" for code in codes), file=stream)
     for name, about in (("single", f"{SINGLE_ERROR:g} LSB on one half"),
                         ("compensating", f"{PAIR_ERROR:g} LSB light on one half, heavy on another of the same side"),
                         ("other pair", f"{PAIR_ERROR:g} LSB on each of two halves, any other signs and sides")):

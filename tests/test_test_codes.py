@@ -4,12 +4,12 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import channel_codes  # noqa: E402
 import measure  # noqa: E402
-import test_codes  # noqa: E402
-from test_codes import CodeError  # noqa: E402
+from model import converter, test_codes  # noqa: E402
+from model.test_codes import CodeError  # noqa: E402
 
 
 def moved(case, codes=range(1, 256)):
@@ -19,20 +19,26 @@ def moved(case, codes=range(1, 256)):
 # SWITCHING SEQUENCE
 
 def test_every_ideal_transition_lies_at_its_code():
-    weights = test_codes.nominal_weights()
-    assert [test_codes.transition(code, weights) for code in range(1, 256)] == [code - 128 for code in range(1, 256)]
+    found = [test_codes.transition(code) for code in range(1, 256)]
+    assert found == pytest.approx([code - 128 for code in range(1, 256)], abs=1e-9)
     test_codes.check_sequence()
 
 
-def test_halves_at_vref_of_a_mirror_code():
-    at_vref = test_codes.halves_at_vref(224)
-    assert at_vref["N"] == {"C6a", "C6b", "C5a", "C4a", "C3a", "C2a", "C1a", "C0a"}
-    assert at_vref["P"] == set()
-    assert test_codes.halves_at_vref(128) == {"P": {"C6a"}, "N": {"C6a"}}
+def test_halves_that_a_mirror_code_holds():
+    group = ["C6b", "C5a", "C4a", "C3a", "C2a", "C1a", "C0a"]
+    assert test_codes.coefficients(224) == {**{("N", half): 1 for half in group}, ("P", "C6a"): 1}
+    assert test_codes.coefficients(64) == {("P", half): -1 for half in group}
+    assert test_codes.coefficients(128) == {}
 
 
 def test_a_wrong_sequence_fails(monkeypatch):
-    monkeypatch.setitem(test_codes.UNITS, "C5", 15)
+    step = converter._apply_step
+
+    def no_c6_step(bit, value, state_p, state_n, rows):
+        if bit != 6:
+            step(bit, value, state_p, state_n, rows)
+
+    monkeypatch.setattr(converter, "_apply_step", no_c6_step)
     with pytest.raises(CodeError):
         test_codes.check_sequence()
 
@@ -87,6 +93,8 @@ def test_unknown_half_fails():
         test_codes.shifts((("P", "C7a", 1.5),), [64])
     with pytest.raises(CodeError):
         test_codes.shifts((("Q", "C6a", 1.5),), [64])
+    with pytest.raises(CodeError):
+        test_codes.transition(64, {("P", "C0b"): 1.5})
 
 
 def test_command_line(capsys):
