@@ -1,9 +1,21 @@
 # WICA datasheet
 
-WICA converts a differential input of 1.8 V peak-to-peak (each input 0.6 V +- 0.45 V) into an 8-bit offset-binary code at 10 MS/s.
-A conversion takes twelve cycles of the 120 MHz clock: three of tracking, one decision without switching, seven decisions with switching, and one in which dout loads and the DAC returns to its tracking state.
-The sampling switches close at the falling clock edge in the last cycle of the frame before and open at the falling edge in cycle 2, half a cycle before the comparator fires for D7 at the start of cycle 3.
-Cycle 0 of the first frame after reset starts at the third rising clock edge after rst_n is released, because the reset is synchronised by two flip-flops.
+WICA is an 8-bit, 10 MS/s differential charge-redistribution SAR ADC on IHP SG13G2 with the 1.2 V sg13_lv devices.
+It is the readout channel of a linear image sensor and sits beside the pixel sequencer's logic.
+Two bootstrapped switches sample the inputs onto two binary cap_cmim arrays of 128 units a side, a StrongARM comparator decides, and a synchronous controller on sg13g2_stdcell runs the conversion.
+The first decision needs no switching, the MSB step switches one side only, and every later bit steps up one side, so both top plates stay within the input range.
+A test mode lets a production tester check the capacitor weights with a few dozen frames instead of a linearity ramp.
+
+| parameter | value |
+|---|---|
+| resolution | 8 bit, offset binary |
+| conversion rate | 10 MS/s, twelve cycles of a 120 MHz clock |
+| input range | 1.8 V peak-to-peak differential (each input 0.6 V +- 0.45 V), 1 LSB = 7.03 mV |
+| input common mode | 0.6 V +- 50 mV |
+| reference | 0.9 V on vref, the DAC high level |
+| supplies | vdda and vddd 1.08 to 1.32 V |
+| temperature | -40 to 85 C |
+| DAC | 2.42 pF a side, 3.5 um cap_cmim units, drawn common-centroid |
 
 ## Ports
 
@@ -22,27 +34,125 @@ Cycle 0 of the first frame after reset starts at the third rising clock edge aft
 | vdda, vssa | supply | analog supply, 1.08 to 1.32 V |
 | vddd, vssd | supply | digital supply, 1.08 to 1.32 V |
 
+## Frame timing
+
+A conversion takes twelve cycles of the 120 MHz clock: three of tracking, one decision without switching, seven decisions with switching, and one in which dout loads and the DAC returns to its tracking state.
+The sampling switches close at the falling clock edge in the last cycle of the frame before and open at the falling edge in cycle 2, half a cycle before the comparator fires for D7 at the start of cycle 3.
+D7 needs no DAC step, so its comparator clock stays high for the whole of cycle 3.
+Every later decision is made in the low half of its cycle, and the DAC step that it sets starts at the next rising edge.
+
+```
+cycle      11    0     1     2     3     4     5     6     7     8     9     10    11
+clk        |‾‾|__|‾‾|__|‾‾|__|‾‾|__|‾‾|__|‾‾|__|‾‾|__|‾‾|__|‾‾|__|‾‾|__|‾‾|__|‾‾|__|‾‾|__
+sample     ___|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|________________________________________________________
+comp_clk   ________________________|‾‾‾‾‾|__|‾‾|__|‾‾|__|‾‾|__|‾‾|__|‾‾|__|‾‾|__|‾‾|_____
+decides                             D7    D6    D5    D4    D3    D2    D1    D0
+DAC         track                        |MSB  |C6 dn|C5 up|C4 up|C3 up|C2 up|C1 up|track
+dout_valid ________________________________________________________________________|‾‾‾‾‾
+dout                                                                               |code
+```
+
+| cycle | DAC state, stepped at the start of the cycle by the decision before |
+|---|---|
+| 11 and 0 to 3 | tracking state: C6 half a at vref, every other half at vssa, on both sides |
+| 4 | MSB step: the side with the lower input (N if D7 = 1) steps C6 to C1 up by one state and takes C0a to vref, which is vref/2 in all |
+| 5 | C6 of side P (D6 = 1) or N (D6 = 0) steps down by one state (vref/4) |
+| 6 to 10 | C5 to C1 of side N (decision 1) or P (decision 0) step up by one state |
+| 11 | dout loads with dout_valid, and the DAC returns to its tracking state |
+
+Cycle 0 of the first frame after reset starts at the third rising clock edge after rst_n is released, because the reset is synchronised by two flip-flops.
+
+## Results
+
+The figures below come from one sign-off run of the whole channel on a clean clone (WICA, section Results), unless a row names another run.
+In every transistor row the DAC is the extracted layout, and the sampling switch, the comparator, the decoupling cells and the kit buffers are schematics with junction areas.
+Rows marked logic come from the controller's RTL in Icarus.
+The model's rows and the routed controller's rows are not measured yet.
+
+| row | condition | limit | worst figure | where | source |
+|---|---|---|---|---|---|
+| sndr_typical | 32 conversions of a -1 dBFS sine at 4.6875 MHz | at least 44 dB | 48.11 dB | tt | transistors |
+| sndr | the same at every corner | at least 44 dB | 48.11 dB | tt (48.91 ss_cold, 49.25 ss_hot, 49.62 ff_cold) | transistors |
+| dc_code_error | 16 DC inputs after offset and gain are removed, 2 mismatch seeds | at most 1 LSB | 0.476 LSB | tt seed 1 | transistors |
+| test_mode | wrong decisions at the single-bit codes, 2 mismatch seeds | 0 | 0 | every corner | transistors |
+| mirror_codes | wrong decisions at the mirror codes | 0 | 0 | every corner | transistors |
+| test_codes_errors | wrong decisions at the six added production codes | 0 | 0 | tt only | transistors, own run (below) |
+| ripple_spread | 16 conversions under 20 mV square supply ripple | at most 1 LSB | 0 LSB | every corner | transistors |
+| power_analog | vdda, vref and vddd at 10 MS/s | at most 300 uW | 34.4 uW | tt | transistors |
+| decision_margin_sine | resolution to capturing edge | at least 0 ns | 2.32 ns | ss_cold | transistors |
+| d7_clock_delay | switch open to D7 comparator clock | at least 300 ps | 4143 ps | ss_hot | transistors |
+| comparator_offset_change | 0.55 V against 0.875 V common mode, 8 seeds | at most 2.1 mV | 3.4 mV, **missed** | ss_hot seed 4 | comparator schematic |
+| cdac_gain_error | DAC step with switch and comparator on the top plate | within +-0.3 % | -0.261 % | ff_cold | extracted DAC |
+| bootstrap_sfdr | held signal, 4.6875 MHz, -1 dBFS | at least 60 dB | 67.3 dB | ff_cold | switch schematic |
+| ctrl_failures, ctrl_reset_unknowns | controller bench and reset test | 0 | 0, 0 | logic | RTL |
+
+The sine bench also printed an SFDR of 52.8 dB at tt (54.1 to 54.7 dB at the other corners), which no row judges.
+The row test_codes_errors comes from `signoff sim signoff/wica.toml channel_codes --corner tt` on the extracted DAC, which gave 0 wrong decisions of 12 with an offset of 0.000 LSB from its 8 DC inputs and a decision margin of 3.07 ns.
+
+## Plots
+
+The transistor channel at tt converts a -1 dBFS sine near Nyquist (`signoff sim signoff/wica.toml channel_sine --corner tt`, extracted DAC, other blocks schematic, plotted by `python3 doc/plot_sine.py`).
+The 32 codes are read in phase order, which folds them into one period of the input.
+The run gave an SNDR of 48.11 dB and an SFDR of 52.8 dB.
+
+![channel_sine codes and spectrum at tt](sine_tt.png)
+
+The model's spectrum and DNL and INL at the worst corner will be placed here once the model takes its parameters from the block benches.
+
+A picture of the routed controller will be placed here once the controller has been through the flow.
+
 ## Reset and scan
 
 Reset parks the channel in hold: the sampling switches are open, the DAC sits in its tracking state and the comparator is in reset, so the bootstrap capacitors charge before the first track.
 While scan_en is high at the falling clock edge in the parked cycle, the channel parks in the same way and dout_valid stays low. Tracking starts at the first falling edge of a parked cycle with scan_en low, and cycle 0 follows at the next rising edge.
 A scan may therefore last as long as the tester needs.
 
-## Test-mode procedure
+## Test mode
 
 In test mode the channel applies a scanned code X as if its bits above the lowest set bit had been decided, fires the comparator once at the step of that lowest set bit, and returns the raw decision on dout[0] with dout_valid.
-The decision is 1 when the input lies above the transition into code X.
+The decision is 1 when the input lies above the transition into code X, which lies at (X - 128) LSB of differential input plus the channel's offset.
+Each transition is set by the weights of the capacitor halves that are at vref when the comparator fires, so a weight error moves every transition that holds the half.
+
+### Procedure
 
 1. Convert 16 DC inputs in normal mode and fit a line to the codes. The inputs are evenly spaced from -123.28 to +123.28 LSB in steps of 16 7/16 LSB, so each sits at a different sixteenth of an LSB within its code. The fit then gives the offset (in LSB of input) and the gain to a small fraction of an LSB. Inputs at code centres would leave the offset uncertain by half an LSB.
-2. For each of the fifteen codes 128, 64, 32, 16, 8, 4, 2, 1, 192, 224, 240, 248, 252, 254 and 255, shift X into the scan register with scan_en high, then hold test_mode high.
+2. For each of the 21 production codes below, shift X into the scan register with scan_en high, then hold test_mode high.
 3. Apply the input 1 LSB below the transition into X, shifted by the offset from step 1, and read dout[0] at dout_valid. It must be 0.
 4. Apply the input 1 LSB above that transition and read dout[0]. It must be 1.
 
-The transition into code X lies at (X - 128) LSB of differential input plus the offset.
-The eight single-bit codes check side P's one-sided step, P's C5b to C1b and N's C6a.
-The seven mirror codes check side N's one-sided step, N's C5b to C1b and P's C6a.
-Together the fifteen codes see every single-half weight error of 1.5 LSB, but not two errors that cancel inside a one-sided group, where the a and b halves switch together (for example side P's C6b one LSB light with C5a one LSB heavy).
 The scan register is read only at cycle 0, so the next code can be shifted in during the last test frame of the code before.
+The whole procedure takes 16 conversions, one frame that loads the first code and 42 test frames, about 6 us at 10 MS/s.
+
+| codes | transitions (LSB) | halves that they check |
+|---|---|---|
+| 128 | 0 | the comparator alone |
+| 64, 32, 16, 8, 4, 2, 1 | -64, -96, -112, -120, -124, -126, -127 | side P's one-sided step, P's C5b to C1b and N's C6a |
+| 192, 224, 240, 248, 252, 254, 255 | +64, +96, +112, +120, +124, +126, +127 | side N's one-sided step, N's C5b to C1b and P's C6a |
+| 177, 124, 237, 119, 219, 110 | +49, -4, +109, -9, +91, -18 | the halves of each one-sided group against one another |
+
+### What the codes detect
+
+The one-sided step switches C6b and the a halves of C5 to C0 of one side together, so the fifteen single-bit and mirror codes see that group only as a whole.
+The six added codes were chosen on the model's switching sequence (`python3 model/test_codes.py`) so that each half of a group is at vref in a different set of tested transitions.
+A weight error is counted in LSB, one LSB being 1/128 of a side's top-plate capacitance.
+An error case is seen when it moves at least one tested transition, and every case below moves one by at least the size of its error.
+
+| error case | cases | seen by the 21 codes | seen by the fifteen |
+|---|---|---|---|
+| one half 1.5 LSB heavy or light (13 switching halves a side) | 52 | 52 | 52 |
+| one half 1 LSB light and another half of the same side 1 LSB heavy | 312 | 312 | 228 |
+| any other pair of halves, 1 LSB each, either sign, either side | 988 | 988 | 988 |
+
+The 84 compensating pairs that the fifteen miss are exactly those with both halves in one one-sided group (for example side P's C6b one LSB light with C5a one LSB heavy, which moves 125 of the 255 transitions).
+
+The set does not see:
+
+- An error of C0b, which never switches. It changes only the gain, which step 1 measures.
+- An error too small to move a tested transition past a test input. The test inputs lie 1 LSB from each transition, so a part fails only when a transition moves by more than about 1 LSB, and the offset's uncertainty and the comparator's noise blur that edge. A compensating pair of exactly 1 LSB moves its transitions by exactly 1 LSB onto a test input, so the test fails it reliably only when it is larger.
+- Errors on three or more halves that cancel on every tested transition.
+- A comparator offset that moves between common modes, which shifts transitions in the same way as a weight error and is not told apart from one.
+
+The transistor benches apply every code of the set: the single-bit codes in the row test_mode and the mirror codes in mirror_codes at every corner, and the six added codes in test_codes_errors at tt.
 
 ## DAC layout
 
