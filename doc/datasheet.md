@@ -87,7 +87,8 @@ The model's rows and the routed controller's rows are not measured yet.
 | ctrl_failures, ctrl_reset_unknowns | controller bench and reset test | 0 | 0, 0 | logic | RTL |
 
 The sine bench also printed an SFDR of 52.8 dB at tt (54.1 to 54.7 dB at the other corners), which no row judges.
-The row test_codes_errors comes from `signoff sim signoff/wica.toml channel_codes --corner tt` on the extracted DAC, which gave 0 wrong decisions of 12 with an offset of 0.000 LSB from its 8 DC inputs and a decision margin of 3.07 ns.
+The row test_codes_errors comes from `signoff sim signoff/wica.toml channel_codes --corner tt` on the extracted DAC, which gave 0 wrong decisions of 12 with an offset of 0.000 LSB from its 8 DC inputs and a decision margin of 3.07 ns (3.8 minutes of wall time on one core).
+The same bench at ss_cold and ff_cold, outside the row, also gave 0 wrong decisions, with decision margins of 2.65 ns and 3.43 ns.
 
 ## Plots
 
