@@ -98,7 +98,19 @@ The run gave an SNDR of 48.11 dB and an SFDR of 52.8 dB.
 
 ![channel_sine codes and spectrum at tt](sine_tt.png)
 
-The model's spectrum and DNL and INL at the worst corner will be placed here once the model takes its parameters from the block benches.
+The model takes its half weights, comparator offset and noise, held-signal distortion and supply coupling from the block decks at each corner and mismatch sample.
+We ran its bench at the four corners with 8 fixed-seed mismatch samples each (`signoff sim signoff/wica.toml model --corner CORNER -j 2 --out build/signoff/model_CORNER`).
+The lowest SNDR near Nyquist was 48.32 dB at ff_cold sample 1, and the largest |DNL| was 0.377 LSB at ss_hot sample 4, with no missing code at any corner.
+The plot rebuilds both records from those runs' deck logs and checks them against the figures that the runs printed (`python3 doc/plot_model.py --sine-run build/signoff/model_ff_cold/spec/model/ff_cold_sample_1 --ramp-run build/signoff/model_ss_hot/spec/model/ss_hot_sample_4`).
+
+![model spectrum and DNL and INL at the worst corners](model_worst.png)
+
+| corner | lowest SNDR (dB) | largest DNL (LSB) |
+|---|---|---|
+| tt | 48.42 | 0.280 |
+| ss_cold | 48.52 | 0.264 |
+| ss_hot | 48.37 | 0.377 |
+| ff_cold | 48.32 | 0.243 |
 
 A picture of the routed controller will be placed here once the controller has been through the flow.
 
