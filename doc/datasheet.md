@@ -67,7 +67,7 @@ Cycle 0 of the first frame after reset starts at the third rising clock edge aft
 The figures below come from one sign-off run of the whole channel on a clean clone (WICA, section Results), unless a row names another run.
 In every transistor row the DAC is the extracted layout, and the sampling switch, the comparator, the decoupling cells and the kit buffers are schematics with junction areas.
 Rows marked logic come from the controller's RTL in Icarus.
-The model's rows and the routed controller's rows are not measured yet.
+That run held no model rows, and the model's figures from later runs are given with its plot below. The routed controller's rows are not measured yet.
 
 | row | condition | limit | worst figure | where | source |
 |---|---|---|---|---|---|
@@ -98,7 +98,7 @@ The run gave an SNDR of 48.11 dB and an SFDR of 52.8 dB.
 
 ![channel_sine codes and spectrum at tt](sine_tt.png)
 
-The model takes its half weights, comparator offset and noise, held-signal distortion and supply coupling from the block decks at each corner and mismatch sample.
+The model takes its half weights, comparator offset and noise (a .noise estimate), held-signal distortion and supply coupling from the block decks at each corner and mismatch sample. Those decks simulate the extracted DAC and the schematics of the other blocks.
 We ran its bench at the four corners with 8 fixed-seed mismatch samples each (`signoff sim signoff/wica.toml model --corner CORNER -j 2 --out build/signoff/model_CORNER`).
 The lowest SNDR near Nyquist was 48.32 dB at ff_cold sample 1, and the largest |DNL| was 0.377 LSB at ss_hot sample 4, with no missing code at any corner.
 The plot rebuilds both records from those runs' deck logs and checks them against the figures that the runs printed (`python3 doc/plot_model.py --sine-run build/signoff/model_ff_cold/spec/model/ff_cold_sample_1 --ramp-run build/signoff/model_ss_hot/spec/model/ss_hot_sample_4`).
