@@ -57,13 +57,16 @@ Findings on the plan
      - medium
      - Offset change of at most 2.1 mV (0.3 LSB) on every one of 8 seeds; the model's ramp takes at
        least 256 points per LSB.
-     - Row comparator_offset_change (8 seeds). The model and its DNL row are not built yet.
+     - Row comparator_offset_change (8 seeds), and the locked row model_dnl. The model takes the trip point
+       at 0.55, 0.7 and 0.875 V on the same draws and reads at worst 0.377 LSB (ss_hot) from a ramp of 256
+       points per LSB.
    * - DR7
      - The compute budget contradicted itself and left out the block decks, the model runs and the faults.
      - medium
      - The CPU time of each channel bench is measured and recorded in the README, and vddd has a damped
        decap of 20 pF.
-     - README benchmark table, CI wall time.
+     - README benchmark table, CI wall time. A model run with its three block decks takes 13 to 18 CPU s,
+       so its 32 runs take about 8 CPU minutes (the model note).
 
 Cases from the second reading
 -----------------------------
@@ -128,7 +131,8 @@ waveform of channel_sine at ss_cold, one sign-off run and short block decks at s
        in track, and XMassist lifts cbot towards the input as the track starts.
      - Row bootstrap_stress (largest voltage between any two terminals of any device over track and hold,
        inputs 0.15 and 1.1 V, at most 1.45 V at every corner). The pairs to the bulk are printed and not
-       judged, and the crossing at ss, 1.32 V, -40 C reads 1.474 V; both stand on the pending list.
+       judged and stand on the pending list. The crossing at ss, 1.32 V, -40 C read 1.474 V until XMtop was
+       cut to 1u (1.435 V, the corner-crossing results).
    * - CR4
      - The 16 DC inputs sat at code centres, so the fit could not see errors below half an LSB and the
        offset that placed the test-mode inputs was good only to half an LSB.
@@ -148,10 +152,12 @@ waveform of channel_sine at ss_cold, one sign-off run and short block decks at s
      - The fifteen test codes miss two errors that cancel inside a one-sided group (P's C6b one LSB light
        with C5a one LSB heavy moves 125 transitions and none of the fifteen codes).
      - medium
-     - Open. The production code set is to be chosen with the model. The datasheet no longer says that
-       every capacitor half is checked.
-     - Not covered yet: the model's coverage check and a transistor bench of the added codes
-       (signoff/pending, model and test_codes).
+     - The production set adds 177, 124, 237, 119, 219 and 110 to the fifteen codes. They were chosen on
+       the model's switching sequence so that every single-half error of 1.5 LSB and every pair of 1 LSB
+       errors on two halves (1352 cases, 312 of them compensating) moves a tested transition. The fifteen
+       alone miss the 84 pairs inside a one-sided group. The datasheet states what the set sees and misses.
+     - model/test_codes.py and its unit tests, which also reproduce the two cases of this finding; row
+       test_codes_errors (channel_codes, the six added codes in test mode at tt, extracted DAC).
    * - CR7
      - At ss_cold comparator_input_capacitance read 16.4 fF on the winning side at 0.55 V, and
        tdec_066 read 1.47 ns against 1.5 ns.
