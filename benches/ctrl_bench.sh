@@ -10,9 +10,16 @@ for tool in iverilog vvp; do
 done
 
 # BUILD
-iverilog -g2012 -Wall -o "$work/ctrl_bench.vvp" "$root/benches/ctrl_bench.sv" "$root/rtl/wica_ctrl.sv" \
+# The clock gates are the kit's sg13g2_lgcp_1; Icarus reads the kit's cell models and
+# prints a 'sorry' for each edge-sensitive ifnone path in their specify blocks.
+models="${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+cells=("$models/sg13g2_stdcell.v" "$models/sg13g2_udp.v")
+for file in "${cells[@]}"; do
+    [[ -f "$file" ]] || { echo "missing cell model: $file" >&2; exit 1; }
+done
+iverilog -g2012 -o "$work/ctrl_bench.vvp" "$root/benches/ctrl_bench.sv" "$root/rtl/wica_ctrl.sv" "${cells[@]}" \
     > "$work/build.log" 2>&1 || { cat "$work/build.log" >&2; exit 1; }
-iverilog -g2012 -Wall -o "$work/ctrl_reset.vvp" "$root/benches/ctrl_reset.sv" "$root/rtl/wica_ctrl.sv" \
+iverilog -g2012 -o "$work/ctrl_reset.vvp" "$root/benches/ctrl_reset.sv" "$root/rtl/wica_ctrl.sv" "${cells[@]}" \
     >> "$work/build.log" 2>&1 || { cat "$work/build.log" >&2; exit 1; }
 
 # RUN

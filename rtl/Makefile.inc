@@ -1,16 +1,24 @@
 # CONTROLLER IMAGES
 # d_cosim (simulation="ivlng") loads a plain vvp image whose only root module is the wrapper.
+# The clock gates are the kit's sg13g2_lgcp_1, simulated with the kit's own cell models.
 IVERILOG ?= iverilog
+PDK_ROOT ?= /opt/pdk
+CELL_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 RTL_BUILD := build/rtl
 CTRL_SOURCES := rtl/wica_ctrl.sv rtl/wica_ctrl_cosim.sv
 
-.PHONY: rtl ctrl_bench
+.PHONY: rtl ctrl_bench flow
 
 rtl: $(RTL_BUILD)/wica_ctrl_cosim.vvp
 
 $(RTL_BUILD)/wica_ctrl_cosim.vvp: $(CTRL_SOURCES)
 	@mkdir -p $(RTL_BUILD)
-	$(IVERILOG) -g2012 -Wall -s wica_ctrl_cosim -o $@ $(CTRL_SOURCES)
+	$(IVERILOG) -g2012 -s wica_ctrl_cosim -o $@ $(CTRL_SOURCES) \
+		$(CELL_MODELS)/sg13g2_stdcell.v $(CELL_MODELS)/sg13g2_udp.v > $(RTL_BUILD)/build.log 2>&1 \
+		|| { cat $(RTL_BUILD)/build.log; rm -f $@; exit 1; }
 
 ctrl_bench:
 	bash benches/ctrl_bench.sh
+
+flow:
+	python3 flow/flow.py

@@ -28,35 +28,30 @@ module wica_ctrl (
     localparam logic [3:0] HOLD = 4'd11; // also the parked state
 
     function automatic logic [1:0] step_up(input logic [1:0] state);
-        return (state == LOW) ? MID : HIGH;
+        step_up = {1'b0, state[1]};
     endfunction
 
     function automatic logic [1:0] step_down(input logic [1:0] state);
-        return (state == HIGH) ? MID : LOW;
+        step_down = {state[0], 1'b1};
     endfunction
 
-    // REGISTERS
+    // FREE-RUNNING REGISTERS
     logic        reset_meta, reset_sync;
     logic [3:0]  cycle;
-    logic        test;           // frame runs in test mode
-    logic [7:0]  code;           // decisions, or the scan code X in test mode
-    logic        verdict;        // test-mode decision
     logic        fire_d7;
     logic        fire;
-    logic [13:1] state_p, state_n;
+
+    // GATED REGISTERS
     logic [7:0]  scan;
+    logic        test;           // frame runs in test mode
+    logic        verdict;        // test-mode decision
+    logic [7:0]  code;           // decisions, or the scan code X in test mode
+    logic [13:1] state_p, state_n;
 
     // RESET SYNCHRONISER
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) {reset_sync, reset_meta} <= 2'b00;
         else        {reset_sync, reset_meta} <= {reset_meta, 1'b1};
-
-    // SCAN REGISTER
-    always_ff @(posedge clk or negedge reset_sync)
-        if (!reset_sync)  scan <= '0;
-        else if (scan_en) scan <= {scan[6:0], scan_in};
-
-    assign scan_out = scan[7];
 
     // STEP DECODE
     // Bit k is decided in cycle 10 - k. In test mode only the lowest set bit j of the code
@@ -94,23 +89,6 @@ module wica_ctrl (
         if (!reset_sync) sample <= 1'b0;
         else             sample <= (cycle == HOLD) ? !scan_en : (cycle < 4'd2);
 
-    // MODE LATCH
-    always_ff @(posedge clk or negedge reset_sync)
-        if (!reset_sync) test <= 1'b0;
-        else if (start)  test <= test_mode && scan != '0;
-
-    // DECISIONS
-    always_ff @(posedge clk or negedge reset_sync)
-        if (!reset_sync) code <= '0;
-        else if (start) begin
-            if (test_mode) code <= scan;
-        end else if (!test && decide_bit && cycle != 4'd10)
-            code[bit_index] <= decision;
-
-    always_ff @(posedge clk or negedge reset_sync)
-        if (!reset_sync)                       verdict <= 1'b0;
-        else if (test && (fire || fire_d7))    verdict <= decision;
-
     // COMPARATOR CLOCK
     // comp_clk is the one gated output. Both enables change only at the rising edge,
     // while clk is high, so the AND with the low clock phase cannot glitch.
@@ -125,50 +103,135 @@ module wica_ctrl (
 
     assign comp_clk = fire_d7 | (~clk & fire);
 
-    // DAC STEPS
+    // CLOCK GATES
+    // A gate per capacitor opens at the MSB step, at the capacitor's own decision and at the
+    // return to tracking, which are the only edges that can move its state or its code bit.
+    logic       load_code;
+    logic       scan_clk, mode_clk;
+    logic       mode_enable;
+    logic [6:0] cap_clk;
+    logic [6:0] cap_enable;
+
+    assign load_code   = start && test_mode;
+    assign mode_enable = (start && (test_mode || test)) || (test && (fire || fire_d7));
+
+    assign cap_enable[0] = cycle == 4'd3 || cycle == 4'd10 || dout_valid || load_code;
+    for (genvar k = 1; k < 7; k++) begin : enables
+        assign cap_enable[k] = cycle == 4'd3 || cycle == 4'(10 - k) || cycle == 4'd10 || load_code;
+    end
+
+    sg13g2_lgcp_1 scan_gate (.GCLK(scan_clk), .CLK(clk), .GATE(scan_en));
+    sg13g2_lgcp_1 mode_gate (.GCLK(mode_clk), .CLK(clk), .GATE(mode_enable));
+
+    for (genvar k = 0; k < 7; k++) begin : cap_gates
+        sg13g2_lgcp_1 gate (.GCLK(cap_clk[k]), .CLK(clk), .GATE(cap_enable[k]));
+    end
+
+    // SCAN REGISTER
+    always_ff @(posedge scan_clk or negedge reset_sync)
+        if (!reset_sync) scan <= '0;
+        else             scan <= {scan[6:0], scan_in};
+
+    assign scan_out = scan[7];
+
+    // MODE AND VERDICT
+    always_ff @(posedge mode_clk or negedge reset_sync)
+        if (!reset_sync) begin
+            test    <= 1'b0;
+            verdict <= 1'b0;
+        end else begin
+            if (start)                      test    <= test_mode && scan != '0;
+            if (test && (fire || fire_d7))  verdict <= decision;
+        end
+
+    // NEXT DAC STATE AND CODE
     // The next state uses the decision straight from the comparator, so the step lands on
     // the same edge that captures it.
-    always_ff @(posedge clk or negedge reset_sync)
-        if (!reset_sync) begin
-            state_p <= TRACK;
-            state_n <= TRACK;
-        end else if (cycle == 4'd10) begin
-            state_p <= TRACK;
-            state_n <= TRACK;
+    logic [13:1] next_p, next_n;
+    logic [7:0]  next_code;
+
+    always_comb begin
+        next_p = state_p;
+        next_n = state_n;
+        if (cycle == 4'd10) begin
+            next_p = TRACK;
+            next_n = TRACK;
         end else if (decide_bit && apply_step) begin
             case (cycle)
                 4'd3: // one-sided step of the lower side, C0b stays at vss
                     if (bit_value) begin
-                        for (int k = 1; k < 7; k++) state_n[2*k+1 -: 2] <= step_up(state_n[2*k+1 -: 2]);
-                        state_n[1] <= 1'b0;
+                        for (int k = 1; k < 7; k++) next_n[2*k+1 -: 2] = step_up(state_n[2*k+1 -: 2]);
+                        next_n[1] = 1'b0;
                     end else begin
-                        for (int k = 1; k < 7; k++) state_p[2*k+1 -: 2] <= step_up(state_p[2*k+1 -: 2]);
-                        state_p[1] <= 1'b0;
+                        for (int k = 1; k < 7; k++) next_p[2*k+1 -: 2] = step_up(state_p[2*k+1 -: 2]);
+                        next_p[1] = 1'b0;
                     end
                 4'd4: // C6 of the higher side steps down
-                    if (bit_value) state_p[13:12] <= step_down(state_p[13:12]);
-                    else           state_n[13:12] <= step_down(state_n[13:12]);
+                    if (bit_value) next_p[13:12] = step_down(state_p[13:12]);
+                    else           next_n[13:12] = step_down(state_n[13:12]);
                 default: // C5 to C1 of the higher side step up
                     for (int k = 1; k < 6; k++)
                         if (bit_index == 3'(k)) begin
-                            if (bit_value) state_n[2*k+1 -: 2] <= step_up(state_n[2*k+1 -: 2]);
-                            else           state_p[2*k+1 -: 2] <= step_up(state_p[2*k+1 -: 2]);
+                            if (bit_value) next_n[2*k+1 -: 2] = step_up(state_n[2*k+1 -: 2]);
+                            else           next_p[2*k+1 -: 2] = step_up(state_p[2*k+1 -: 2]);
                         end
             endcase
         end
+    end
 
-    assign ctl_p = {state_p, 1'b1};
-    assign ctl_n = {state_n, 1'b1};
+    // Code bit 0 is kept as well, so the code register itself is the output word.
+    always_comb begin
+        next_code = code;
+        if (load_code)
+            next_code = scan;
+        else if (!test && decide_bit)
+            next_code[bit_index] = decision;
+    end
 
-    // OUTPUT WORD
-    always_ff @(posedge clk or negedge reset_sync)
+    // CAPACITOR GROUPS
+    // Group 0 holds C0a of both sides, code bits 7 and 0 and dout_valid.
+    logic c0_p, c0_n, code_msb, code_lsb;
+
+    always_ff @(posedge cap_clk[0] or negedge reset_sync)
         if (!reset_sync) begin
-            dout       <= '0;
+            {c0_p, c0_n} <= 2'b11;
+            {code_msb, code_lsb} <= 2'b00;
             dout_valid <= 1'b0;
         end else begin
-            dout_valid <= (cycle == 4'd10);
-            if (cycle == 4'd10)
-                dout <= test ? {7'b0, fire ? decision : verdict} : {code[7:1], decision};
+            {c0_p, c0_n} <= {next_p[1], next_n[1]};
+            {code_msb, code_lsb} <= {next_code[7], next_code[0]};
+            dout_valid <= cycle == 4'd10;
         end
+
+    assign state_p[1] = c0_p;
+    assign state_n[1] = c0_n;
+    assign code[7]    = code_msb;
+    assign code[0]    = code_lsb;
+
+    for (genvar k = 1; k < 7; k++) begin : caps
+        logic [1:0] half_p, half_n;
+        logic       code_bit;
+
+        always_ff @(posedge cap_clk[k] or negedge reset_sync)
+            if (!reset_sync) begin
+                half_p   <= TRACK[2*k+1 -: 2];
+                half_n   <= TRACK[2*k+1 -: 2];
+                code_bit <= 1'b0;
+            end else begin
+                half_p   <= next_p[2*k+1 -: 2];
+                half_n   <= next_n[2*k+1 -: 2];
+                code_bit <= next_code[k];
+            end
+
+        assign state_p[2*k+1 -: 2] = half_p;
+        assign state_n[2*k+1 -: 2] = half_n;
+        assign code[k] = code_bit;
+    end
+
+    // OUTPUTS
+    // dout is the code register, which holds until the next frame's D7 is captured.
+    assign ctl_p = {state_p, 1'b1};
+    assign ctl_n = {state_n, 1'b1};
+    assign dout  = test ? {7'b0, verdict} : code;
 
 endmodule
