@@ -135,6 +135,12 @@ module ctrl_bench;
         end
 
     // OUTPUT CHECKS
+    // Outputs are checked 1 ns after each edge, or later with +check_ps=N for a netlist with delays.
+    real check_delay = 1.0;
+    int  check_ps;
+
+    initial if ($value$plusargs("check_ps=%d", check_ps)) check_delay = check_ps / 1000.0;
+
     localparam logic [13:0] TRACK = 14'b01_11_11_11_11_11_11;
 
     logic reset_seen = 1'b0;
@@ -142,7 +148,7 @@ module ctrl_bench;
 
     // Icarus returns true from $isunknown on a fully known concatenation, so the XOR reduction is used.
     always @(posedge clk) begin
-        #1;
+        #(check_delay);
         if (reset_seen) begin
             if ((^{sample, comp_clk, ctl_p, ctl_n, dout, dout_valid, scan_out}) === 1'bx)
                 fail($sformatf("unknown output %b %b %b %b %b %b %b", sample, comp_clk, ctl_p, ctl_n, dout, dout_valid, scan_out));
@@ -163,7 +169,7 @@ module ctrl_bench;
     // sample changes at the falling edge: it rises in the second half of the parked cycle
     // unless a scan is in progress, and falls in the second half of cycle 2.
     always @(negedge clk) begin
-        #1;
+        #(check_delay);
         if (reset_seen && ref_sync && comp_clk !== comp_high(ref_cycle, 1'b1))
             fail($sformatf("comp_clk %b in the second half of cycle %0d", comp_clk, ref_cycle));
         if (reset_seen && sample !== (ref_sync && (ref_cycle <= 1 || (ref_cycle == 11 && !scan_en))))
@@ -189,7 +195,7 @@ module ctrl_bench;
     always @(posedge sample)
         if (!rst_n || !ref_sync) fail("sample rose in reset");
     always @(posedge clk) begin
-        #1;
+        #(check_delay);
         if (!ref_sync && (sample !== 1'b0 || comp_clk !== 1'b0 || dout_valid !== 1'b0) && reset_seen)
             fail("channel not parked in reset");
     end
@@ -204,7 +210,7 @@ module ctrl_bench;
 
     always @(posedge clk) begin
         scan_high_edges = (rst_n && scan_en) ? scan_high_edges + 1 : 0;
-        #1;
+        #(check_delay);
         if (reset_seen && scan_high_edges > 12) begin
             scan_hold_checks++;
             if (sample !== 1'b0 || comp_clk !== 1'b0 || ctl_p !== TRACK || ctl_n !== TRACK) begin
@@ -262,12 +268,36 @@ module ctrl_bench;
     logic [7:0] test_codes [15] = '{128, 64, 32, 16, 8, 4, 2, 1, 192, 224, 240, 248, 252, 254, 255};
     logic [7:0] scan_codes [12] = '{0, 1, 128, 16, 255, 254, 192, 165, 90, 129, 60, 150};
 
+    // ROUTED NETLIST
+    // With +sdf=FILE the netlist takes its delays from the flow; with +vcd=FILE the bench runs the
+    // power workload alone and dumps the controller's activity.
+    string sdf_file, vcd_file;
+
+    initial if ($value$plusargs("sdf=%s", sdf_file)) $sdf_annotate(sdf_file, dut);
+
+    task automatic power_workload();
+        wait_frame_start();
+        $dumpfile(vcd_file);
+        $dumpvars(0, dut);
+        for (int n = 0; n < 128; n++) begin
+            level = 114.0 * $sin(2.0 * 3.14159265358979 * 15.0 * n / 32.0) + 0.37;
+            convert(level, result);
+            conversions++;
+            if (result !== ideal_code(level)) fail($sformatf("code %0d at %.4f LSB, expected %0d", result, level, ideal_code(level)));
+        end
+        $display("power frames = %0d", conversions);
+        $display("failures = %0d", failures);
+        $finish;
+    endtask
+
     initial begin
         scan_in = 1'b0;
         #(DRIVE_DELAY);
         edges(1);
         reset_seen = 1'b1;
         reset_channel();
+
+        if ($value$plusargs("vcd=%s", vcd_file)) power_workload();
 
         // Sweep over full scale
         for (real v = -130.0 + 1.0 / 32; v < 130.0; v += 1.0 / 16) begin

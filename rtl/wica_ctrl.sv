@@ -116,16 +116,13 @@ module wica_ctrl (
     assign mode_enable = (start && (test_mode || test)) || (test && (fire || fire_d7));
 
     assign cap_enable[0] = cycle == 4'd3 || cycle == 4'd10 || dout_valid || load_code;
-    for (genvar k = 1; k < 7; k++) begin : enables
+    for (genvar k = 1; k < 7; k++)
         assign cap_enable[k] = cycle == 4'd3 || cycle == 4'(10 - k) || cycle == 4'd10 || load_code;
-    end
 
     sg13g2_lgcp_1 scan_gate (.GCLK(scan_clk), .CLK(clk), .GATE(scan_en));
     sg13g2_lgcp_1 mode_gate (.GCLK(mode_clk), .CLK(clk), .GATE(mode_enable));
 
-    for (genvar k = 0; k < 7; k++) begin : cap_gates
-        sg13g2_lgcp_1 gate (.GCLK(cap_clk[k]), .CLK(clk), .GATE(cap_enable[k]));
-    end
+    sg13g2_lgcp_1 cap_gate [6:0] (.GCLK(cap_clk), .CLK(clk), .GATE(cap_enable));
 
     // SCAN REGISTER
     always_ff @(posedge scan_clk or negedge reset_sync)
@@ -189,43 +186,30 @@ module wica_ctrl (
     end
 
     // CAPACITOR GROUPS
-    // Group 0 holds C0a of both sides, code bits 7 and 0 and dout_valid.
-    logic c0_p, c0_n, code_msb, code_lsb;
-
+    // Group 0 holds C0a of both sides, code bits 7 and 0 and dout_valid. Registers are
+    // declared flat, so that no instance name of the routed netlist holds a hierarchy divider.
     always_ff @(posedge cap_clk[0] or negedge reset_sync)
         if (!reset_sync) begin
-            {c0_p, c0_n} <= 2'b11;
-            {code_msb, code_lsb} <= 2'b00;
-            dout_valid <= 1'b0;
+            {state_p[1], state_n[1]} <= 2'b11;
+            {code[7], code[0]}       <= 2'b00;
+            dout_valid               <= 1'b0;
         end else begin
-            {c0_p, c0_n} <= {next_p[1], next_n[1]};
-            {code_msb, code_lsb} <= {next_code[7], next_code[0]};
-            dout_valid <= cycle == 4'd10;
+            {state_p[1], state_n[1]} <= {next_p[1], next_n[1]};
+            {code[7], code[0]}       <= {next_code[7], next_code[0]};
+            dout_valid               <= cycle == 4'd10;
         end
 
-    assign state_p[1] = c0_p;
-    assign state_n[1] = c0_n;
-    assign code[7]    = code_msb;
-    assign code[0]    = code_lsb;
-
     for (genvar k = 1; k < 7; k++) begin : caps
-        logic [1:0] half_p, half_n;
-        logic       code_bit;
-
         always_ff @(posedge cap_clk[k] or negedge reset_sync)
             if (!reset_sync) begin
-                half_p   <= TRACK[2*k+1 -: 2];
-                half_n   <= TRACK[2*k+1 -: 2];
-                code_bit <= 1'b0;
+                state_p[2*k+1 -: 2] <= TRACK[2*k+1 -: 2];
+                state_n[2*k+1 -: 2] <= TRACK[2*k+1 -: 2];
+                code[k]             <= 1'b0;
             end else begin
-                half_p   <= next_p[2*k+1 -: 2];
-                half_n   <= next_n[2*k+1 -: 2];
-                code_bit <= next_code[k];
+                state_p[2*k+1 -: 2] <= next_p[2*k+1 -: 2];
+                state_n[2*k+1 -: 2] <= next_n[2*k+1 -: 2];
+                code[k]             <= next_code[k];
             end
-
-        assign state_p[2*k+1 -: 2] = half_p;
-        assign state_n[2*k+1 -: 2] = half_n;
-        assign code[k] = code_bit;
     end
 
     // OUTPUTS

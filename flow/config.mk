@@ -1,0 +1,38 @@
+WICA_FLOW := $(abspath $(dir $(DESIGN_CONFIG)))
+KIT_LIB := $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+
+export DESIGN_NAME = wica_ctrl
+export DESIGN_NICKNAME = wica_ctrl
+export PLATFORM = ihp-sg13g2
+
+export VERILOG_FILES = $(WICA_FLOW)/../rtl/wica_ctrl.sv
+export SDC_FILE = $(WICA_FLOW)/wica_ctrl.sdc
+export WICA_SDC = $(SDC_FILE)
+
+export NUM_CORES = 2
+
+# FLOORPLAN AND PLACEMENT
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.60
+export GPL_TIMING_DRIVEN = 0
+export GPL_ROUTABILITY_DRIVEN = 0
+
+# CORNERS
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
+export SETUP_SLACK_MARGIN = 0.1
+export HOLD_SLACK_MARGIN = 0.05
+
+# CLOCK TREE
+# The port budgets follow the tree, so timing is repaired only after the SDC is read again
+# with the tree built.
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+export CTS_BUF_LIST = sg13g2_buf_2
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(WICA_FLOW)/post_cts.tcl
+
+# ROUTING
+export MAKE_TRACKS = $(WICA_FLOW)/tracks.tcl
+export FASTROUTE_TCL = $(WICA_FLOW)/fastroute.tcl

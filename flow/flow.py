@@ -1,0 +1,183 @@
+#!/usr/bin/env python3
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FLOW = ROOT / "flow"
+DESIGN = "wica_ctrl"
+CORNER_LIBS = {
+    "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
+    "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
+    "typical": "sg13g2_stdcell_typ_1p20V_25C.lib",
+}
+POWER_FRAMES = 128
+MIN_ANNOTATED = 0.9   # share of the netlist's pins that the VCD must annotate
+CHECK_PS = 2000       # bench checks after each edge, past the routed clock-to-output delay
+
+
+class FlowError(Exception):
+    pass
+
+
+# REPORT READERS
+# Each reader takes the text of one report and raises FlowError when its line is missing or garbled.
+
+def worst_slack(text, side):
+    values = re.findall(rf"^worst slack {side} (\S+)\s*$", text, re.M)
+    if len(values) != 1:
+        raise FlowError(f"expected one 'worst slack {side}' line, found {len(values)}")
+    try:
+        return float(values[0])
+    except ValueError:
+        raise FlowError(f"unreadable worst slack {side}: {values[0]!r}")
+
+
+def drc_violations(text):
+    counts = re.findall(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.", text)
+    if not counts:
+        raise FlowError("no DRT-0199 violation count in the detailed-route log")
+    if "[INFO DRT-0198] Complete detail routing." not in text:
+        raise FlowError("detailed routing did not complete")
+    return int(counts[-1])
+
+
+def antenna_violations(text):
+    nets = re.findall(r"\[INFO ANT-0002\] Found (\d+) net violations\.", text)
+    pins = re.findall(r"\[INFO ANT-0001\] Found (\d+) pin violations\.", text)
+    if len(nets) != 1 or len(pins) != 1:
+        raise FlowError("expected one ANT-0002 and one ANT-0001 line from check_antennas")
+    return max(int(nets[0]), int(pins[0]))
+
+
+def annotated_share(text):
+    match = re.search(r"^Annotated pins:\s*(\d+)\s*$", text, re.M)
+    total = re.search(r"^Pins:\s*(\d+)\s*$", text, re.M)
+    if not match or not total or int(total.group(1)) == 0:
+        raise FlowError("no activity annotation report")
+    return int(match.group(1)) / int(total.group(1))
+
+
+def total_power_uw(text):
+    match = re.search(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+100\.0%\s*$", text, re.M)
+    if not match:
+        raise FlowError("no Total line in the power report")
+    try:
+        parts = [float(value) for value in match.groups()]
+    except ValueError:
+        raise FlowError(f"unreadable Total line: {match.group(0)!r}")
+    internal, switching, leakage, total = parts
+    if total <= 0 or abs(internal + switching + leakage - total) > 0.01 * total:
+        raise FlowError(f"power report does not add up: {match.group(0)!r}")
+    return total * 1e6
+
+
+def simulation_failures(text, frames):
+    counts = re.findall(r"^failures = (\d+)$", text, re.M)
+    if len(counts) != 1 or "$finish called" not in text:
+        raise FlowError("the gate-level run did not reach its end")
+    if f"power frames = {frames}" not in text:
+        raise FlowError(f"the gate-level run did not convert {frames} frames")
+    return int(counts[0])
+
+
+def annotation_errors(log, sdf):
+    """Fails on any SDF error outside the header's operating conditions, which Icarus can't select."""
+    header = {number for number, line in enumerate(sdf.splitlines(), 1)
+              if re.match(r"\s*\((VOLTAGE|PROCESS|TEMPERATURE) ", line)}
+    for line in re.findall(r"^SDF ERROR: .*$", log, re.M):
+        where = re.match(r"SDF ERROR: .*?:(\d+): Chosen value not defined\.$", line)
+        if not where or int(where.group(1)) not in header:
+            raise FlowError(f"the routed delays were not all annotated: {line}")
+
+
+# STEPS
+def run(command, log, env=None, cwd=None):
+    with open(log, "w") as stream:
+        status = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT,
+                                env={**os.environ, **(env or {})}, cwd=cwd).returncode
+    if status != 0:
+        raise FlowError(f"{command[0]} failed with status {status}, see {log}")
+    return Path(log).read_text(errors="replace")
+
+
+def openroad(script, log, **variables):
+    return run(["openroad", "-no_init", "-threads", "1", "-exit", str(FLOW / script)], log,
+               env={key.upper(): str(value) for key, value in variables.items()})
+
+
+def main():
+    work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/flow").resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell"
+    flow_home = os.environ.get("FLOW_HOME")
+    if not flow_home:
+        raise FlowError("FLOW_HOME is not set")
+    for path in [kit / "lib" / name for name in CORNER_LIBS.values()] + [kit / "verilog/sg13g2_stdcell.v"]:
+        if not path.is_file():
+            raise FlowError(f"missing kit file {path}")
+    libs = {corner: kit / "lib" / name for corner, name in CORNER_LIBS.items()}
+    sdc = FLOW / "wica_ctrl.sdc"
+
+    # ROUTED LAYOUT
+    run(["make", "-C", flow_home, f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={work}"], work / "make.log")
+    results = work / "results/ihp-sg13g2" / DESIGN / "base"
+    logs = work / "logs/ihp-sg13g2" / DESIGN / "base"
+    for name in ("6_final.odb", "6_final.v", "6_final.spef", "6_final.gds"):
+        if not (results / name).is_file():
+            raise FlowError(f"the flow left no {name}")
+    figures = {"drc_violations": drc_violations((logs / "5_2_route.log").read_text(errors="replace"))}
+
+    # TIMING, ONE CORNER AT A TIME
+    slack = {}
+    for corner in ("slow", "fast"):
+        extra = {"wica_antenna": 1} if corner == "slow" else {}
+        text = openroad("timing.tcl", work / f"timing_{corner}.log", wica_lib=libs[corner],
+                        wica_results=results, wica_sdc=sdc, **extra)
+        slack[corner] = (worst_slack(text, "max"), worst_slack(text, "min"))
+        if corner == "slow":
+            figures["antenna_violations"] = antenna_violations(text)
+
+    # GATE-LEVEL ACTIVITY AT TYPICAL
+    sdf, vcd = work / "wica_ctrl.sdf", work / "power.vcd"
+    openroad("sdf.tcl", work / "sdf.log", wica_lib=libs["typical"], wica_results=results, wica_sdc=sdc, wica_sdf=sdf)
+    models = kit / "verilog"
+    run(["iverilog", "-g2012", "-gspecify", "-ginterconnect", "-o", str(work / "gates.vvp"),
+         str(ROOT / "benches/ctrl_bench.sv"), str(results / "6_final.v"),
+         str(models / "sg13g2_stdcell.v"), str(models / "sg13g2_udp.v")], work / "gates_build.log")
+    text = run(["vvp", "-n", str(work / "gates.vvp"), f"+sdf={sdf}", f"+vcd={vcd}", f"+check_ps={CHECK_PS}"],
+               work / "gates.log", cwd=work)
+    annotation_errors(text, sdf.read_text())
+    gate_failures = simulation_failures(text, POWER_FRAMES)
+
+    # POWER
+    text = openroad("power.tcl", work / "power.log", wica_lib=libs["typical"], wica_results=results,
+                    wica_sdc=sdc, wica_vcd=vcd, wica_scope="ctrl_bench/dut")
+    share = annotated_share(text)
+    if share < MIN_ANNOTATED:
+        raise FlowError(f"the VCD annotates only {share:.0%} of the pins")
+    figures["power_uw"] = total_power_uw(text)
+
+    for corner, (setup, hold) in slack.items():
+        figures[f"setup_slack_{corner}_ns"] = setup
+        figures[f"hold_slack_{corner}_ns"] = hold
+    figures["setup_slack_ns"] = min(setup for setup, _ in slack.values())
+    figures["hold_slack_ns"] = min(hold for _, hold in slack.values())
+    figures["gate_failures"] = gate_failures
+    figures["activity_annotated_pct"] = round(100 * share, 1)
+    return figures
+
+
+if __name__ == "__main__":
+    try:
+        figures = main()
+    except (FlowError, OSError) as error:
+        print(f"flow: {error}", file=sys.stderr)
+        sys.exit(1)
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    if figures["gate_failures"]:
+        print("flow: the routed netlist failed its own bench", file=sys.stderr)
+        sys.exit(1)
