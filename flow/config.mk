@@ -11,6 +11,9 @@ export WICA_SDC = $(SDC_FILE)
 
 export NUM_CORES = 2
 
+# Large buffers cost more power at 120 MHz than any path here needs.
+export DONT_USE_CELLS = sg13g2_buf_8 sg13g2_buf_16 sg13g2_inv_8 sg13g2_inv_16
+
 # FLOORPLAN AND PLACEMENT
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.60
@@ -21,15 +24,17 @@ export GPL_ROUTABILITY_DRIVEN = 0
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
-export SETUP_SLACK_MARGIN = 0.1
 export HOLD_SLACK_MARGIN = 0.05
 
 # CLOCK TREE
-# The port budgets follow the tree, so timing is repaired only after the SDC is read again
-# with the tree built.
+# Only the free-running clock gets a tree. Each clock gate drives its few registers itself, so a
+# gated clock adds no buffers that toggle and no latency beyond the gate. The port budgets
+# follow the tree, so timing is repaired only after the SDC is read again with the tree built.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 export CTS_BUF_LIST = sg13g2_buf_2
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers $(CTS_BUF_DISTANCE) \
+    -sink_clustering_size $(CTS_CLUSTER_SIZE) -buf_list $(CTS_BUF_LIST) -dont_use_dummy_load -no_insertion_delay -clk_nets clk
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(WICA_FLOW)/post_cts.tcl
 

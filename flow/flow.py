@@ -53,11 +53,14 @@ def antenna_violations(text):
 
 
 def annotated_share(text):
-    match = re.search(r"^Annotated pins:\s*(\d+)\s*$", text, re.M)
-    total = re.search(r"^Pins:\s*(\d+)\s*$", text, re.M)
-    if not match or not total or int(total.group(1)) == 0:
+    annotated = re.findall(r"^vcd\s+(\d+)\s*$", text, re.M)
+    missing = re.findall(r"^unannotated\s+(\d+)\s*$", text, re.M)
+    if len(annotated) != 1 or len(missing) != 1:
         raise FlowError("no activity annotation report")
-    return int(match.group(1)) / int(total.group(1))
+    total = int(annotated[0]) + int(missing[0])
+    if total == 0:
+        raise FlowError("the activity annotation report counts no pins")
+    return int(annotated[0]) / total
 
 
 def total_power_uw(text):

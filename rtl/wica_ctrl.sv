@@ -17,39 +17,42 @@ module wica_ctrl (
     output logic        scan_out
 );
 
-    // CAPACITOR STATES
-    // Two bits per capacitor, {half a, half b}, each high when its bottom plate is at vss.
-    localparam logic [1:0] LOW  = 2'b11;
-    localparam logic [1:0] MID  = 2'b01;
-    localparam logic [1:0] HIGH = 2'b00;
-
-    localparam logic [13:1] TRACK = {MID, LOW, LOW, LOW, LOW, LOW, 1'b1}; // C6 = M, C5 to C0 = L
-
     localparam logic [3:0] HOLD = 4'd11; // also the parked state
 
-    function automatic logic [1:0] step_up(input logic [1:0] state);
-        step_up = {1'b0, state[1]};
-    endfunction
-
-    function automatic logic [1:0] step_down(input logic [1:0] state);
-        step_down = {state[0], 1'b1};
-    endfunction
-
     // FREE-RUNNING REGISTERS
-    logic        reset_meta, reset_sync;
-    logic [3:0]  cycle;
-    logic        fire_d7;
-    logic        fire;
+    logic [3:0] cycle;
 
     // GATED REGISTERS
-    logic [7:0]  scan;
-    logic        test;           // frame runs in test mode
-    logic        verdict;        // test-mode decision
-    logic [7:0]  code;           // decisions, or the scan code X in test mode
-    logic [13:1] state_p, state_n;
+    logic       reset_meta, reset_sync;
+    logic [7:0] scan;
+    logic       test;           // frame runs in test mode
+    logic       verdict;        // test-mode decision
+    logic [7:0] code;           // decisions, or the scan code X in test mode
+    logic [6:1] known;          // capacitor k has taken the step of its bit in this frame
+    logic       up_p7, up_n7;   // side P or N has taken the one-sided step of D7
+    logic       fire_d7;
+
+    // CLOCK GATES
+    // Only the sequence counter, sample and the gates see every edge. Each group below a gate
+    // is clocked only in the cycles in which one of its registers can change.
+    logic       reset_clk, scan_clk, fire_clk, clk_b;
+    logic [3:0] group_clk;
+    logic       fire_enable;
+    logic [3:0] group_enable;
+
+    assign clk_b = ~clk;
+
+    sg13g2_lgcp_1 reset_gate (.GCLK(reset_clk), .CLK(clk), .GATE(!reset_sync));
+    sg13g2_lgcp_1 scan_gate (.GCLK(scan_clk), .CLK(clk), .GATE(scan_en));
+    sg13g2_lgcp_1 group_gate [3:0] (.GCLK(group_clk), .CLK(clk), .GATE(group_enable));
+
+    // The comparator clock of D6 to D0 is the low phase of clk, so its gate runs on the
+    // inverted clock and its latch takes the enable while clk is high.
+    sg13g2_lgcp_1 fire_gate (.GCLK(fire_clk), .CLK(clk_b), .GATE(fire_enable));
 
     // RESET SYNCHRONISER
-    always_ff @(posedge clk or negedge rst_n)
+    // Its gate closes once reset_sync is high, and rst_n reopens it.
+    always_ff @(posedge reset_clk or negedge rst_n)
         if (!rst_n) {reset_sync, reset_meta} <= 2'b00;
         else        {reset_sync, reset_meta} <= {reset_meta, 1'b1};
 
@@ -59,14 +62,16 @@ module wica_ctrl (
     logic       start;
     logic [2:0] bit_index;
     logic       decide_bit;
-    logic       bit_value;
     logic       apply_step;
+    logic       fire_cycle;
+    logic       load_code;
     logic [7:0] fire_bit;
 
     assign start      = (cycle == HOLD) && sample;
+    assign load_code  = start && test_mode;
     assign decide_bit = (cycle >= 4'd3) && (cycle <= 4'd10);
     assign bit_index  = 3'(4'd10 - cycle);
-    assign bit_value  = test ? code[bit_index] : decision;
+    assign fire_cycle = decide_bit && fire_bit[bit_index];
 
     always_comb
         for (int k = 0; k < 8; k++)
@@ -90,39 +95,10 @@ module wica_ctrl (
         else             sample <= (cycle == HOLD) ? !scan_en : (cycle < 4'd2);
 
     // COMPARATOR CLOCK
-    // comp_clk is the one gated output. Both enables change only at the rising edge,
-    // while clk is high, so the AND with the low clock phase cannot glitch.
-    always_ff @(posedge clk or negedge reset_sync)
-        if (!reset_sync) begin
-            fire_d7 <= 1'b0;
-            fire    <= 1'b0;
-        end else begin
-            fire_d7 <= (cycle == 4'd2) && fire_bit[7];
-            fire    <= (cycle >= 4'd3) && (cycle <= 4'd9) && fire_bit[3'(4'd9 - cycle)];
-        end
-
-    assign comp_clk = fire_d7 | (~clk & fire);
-
-    // CLOCK GATES
-    // A gate per capacitor opens at the MSB step, at the capacitor's own decision and at the
-    // return to tracking, which are the only edges that can move its state or its code bit.
-    logic       load_code;
-    logic       scan_clk, mode_clk;
-    logic       mode_enable;
-    logic [6:0] cap_clk;
-    logic [6:0] cap_enable;
-
-    assign load_code   = start && test_mode;
-    assign mode_enable = (start && (test_mode || test)) || (test && (fire || fire_d7));
-
-    assign cap_enable[0] = cycle == 4'd3 || cycle == 4'd10 || dout_valid || load_code;
-    for (genvar k = 1; k < 7; k++)
-        assign cap_enable[k] = cycle == 4'd3 || cycle == 4'(10 - k) || cycle == 4'd10 || load_code;
-
-    sg13g2_lgcp_1 scan_gate (.GCLK(scan_clk), .CLK(clk), .GATE(scan_en));
-    sg13g2_lgcp_1 mode_gate (.GCLK(mode_clk), .CLK(clk), .GATE(mode_enable));
-
-    sg13g2_lgcp_1 cap_gate [6:0] (.GCLK(cap_clk), .CLK(clk), .GATE(cap_enable));
+    // D7 fires for the whole of cycle 3 from fire_d7, D6 to D0 in the low phase of their
+    // cycle from fire_gate. fire_d7 changes only while fire_clk is low, so the OR cannot glitch.
+    assign fire_enable = fire_cycle && cycle != 4'd3;
+    assign comp_clk    = fire_d7 | fire_clk;
 
     // SCAN REGISTER
     always_ff @(posedge scan_clk or negedge reset_sync)
@@ -131,91 +107,91 @@ module wica_ctrl (
 
     assign scan_out = scan[7];
 
-    // MODE AND VERDICT
-    always_ff @(posedge mode_clk or negedge reset_sync)
-        if (!reset_sync) begin
-            test    <= 1'b0;
-            verdict <= 1'b0;
-        end else begin
-            if (start)                      test    <= test_mode && scan != '0;
-            if (test && (fire || fire_d7))  verdict <= decision;
-        end
-
-    // NEXT DAC STATE AND CODE
-    // The next state uses the decision straight from the comparator, so the step lands on
-    // the same edge that captures it.
-    logic [13:1] next_p, next_n;
-    logic [7:0]  next_code;
+    // DECISIONS
+    // A decision is written at the edge that ends its cycle, straight from the comparator.
+    // known is cleared as the DAC returns to tracking; code is kept as the output word.
+    logic [7:0] next_code;
+    logic [7:1] next_known;
+    logic       next_test, next_verdict;
 
     always_comb begin
-        next_p = state_p;
-        next_n = state_n;
-        if (cycle == 4'd10) begin
-            next_p = TRACK;
-            next_n = TRACK;
-        end else if (decide_bit && apply_step) begin
-            case (cycle)
-                4'd3: // one-sided step of the lower side, C0b stays at vss
-                    if (bit_value) begin
-                        for (int k = 1; k < 7; k++) next_n[2*k+1 -: 2] = step_up(state_n[2*k+1 -: 2]);
-                        next_n[1] = 1'b0;
-                    end else begin
-                        for (int k = 1; k < 7; k++) next_p[2*k+1 -: 2] = step_up(state_p[2*k+1 -: 2]);
-                        next_p[1] = 1'b0;
-                    end
-                4'd4: // C6 of the higher side steps down
-                    if (bit_value) next_p[13:12] = step_down(state_p[13:12]);
-                    else           next_n[13:12] = step_down(state_n[13:12]);
-                default: // C5 to C1 of the higher side step up
-                    for (int k = 1; k < 6; k++)
-                        if (bit_index == 3'(k)) begin
-                            if (bit_value) next_n[2*k+1 -: 2] = step_up(state_n[2*k+1 -: 2]);
-                            else           next_p[2*k+1 -: 2] = step_up(state_p[2*k+1 -: 2]);
-                        end
-            endcase
-        end
-    end
-
-    // Code bit 0 is kept as well, so the code register itself is the output word.
-    always_comb begin
-        next_code = code;
+        next_code  = code;
+        next_known = {up_p7 || up_n7, known};
         if (load_code)
             next_code = scan;
         else if (!test && decide_bit)
             next_code[bit_index] = decision;
+        if (cycle == 4'd10)
+            next_known = '0;
+        else if (decide_bit)
+            next_known[bit_index] = apply_step;
     end
 
-    // CAPACITOR GROUPS
-    // Group 0 holds C0a of both sides, code bits 7 and 0 and dout_valid. Registers are
-    // declared flat, so that no instance name of the routed netlist holds a hierarchy divider.
-    always_ff @(posedge cap_clk[0] or negedge reset_sync)
+    assign next_test    = start ? test_mode && scan != '0 : test;
+    assign next_verdict = test && fire_cycle ? decision : verdict;
+
+    // Group 0: D7, D0, dout_valid, fire_d7, the mode and the verdict, clocked in cycles 2, 3 and
+    // 10, after a result, and in test mode at a frame's start and its one decision.
+    // Groups 1 to 3: the decisions of C6 and C5, C4 and C3, C2 and C1, clocked in their own
+    // two cycles and in cycle 10.
+    assign group_enable[0] = cycle == 4'd2 || cycle == 4'd3 || cycle == 4'd10 || dout_valid
+                             || (start && (test_mode || test)) || (test && fire_cycle);
+    assign group_enable[1] = cycle == 4'd4 || cycle == 4'd5 || cycle == 4'd10 || load_code;
+    assign group_enable[2] = cycle == 4'd6 || cycle == 4'd7 || cycle == 4'd10 || load_code;
+    assign group_enable[3] = cycle == 4'd8 || cycle == 4'd9 || cycle == 4'd10 || load_code;
+
+    always_ff @(posedge group_clk[0] or negedge reset_sync)
         if (!reset_sync) begin
-            {state_p[1], state_n[1]} <= 2'b11;
-            {code[7], code[0]}       <= 2'b00;
-            dout_valid               <= 1'b0;
+            {code[7], code[0]}   <= 2'b00;
+            {up_p7, up_n7}       <= 2'b00;
+            {test, verdict}      <= 2'b00;
+            dout_valid           <= 1'b0;
+            fire_d7              <= 1'b0;
         end else begin
-            {state_p[1], state_n[1]} <= {next_p[1], next_n[1]};
-            {code[7], code[0]}       <= {next_code[7], next_code[0]};
-            dout_valid               <= cycle == 4'd10;
+            {code[7], code[0]}   <= {next_code[7], next_code[0]};
+            {up_p7, up_n7}       <= {next_known[7] && !next_code[7], next_known[7] && next_code[7]};
+            {test, verdict}      <= {next_test, next_verdict};
+            dout_valid           <= cycle == 4'd10;
+            fire_d7              <= cycle == 4'd2 && fire_bit[7];
         end
 
-    for (genvar k = 1; k < 7; k++) begin : caps
-        always_ff @(posedge cap_clk[k] or negedge reset_sync)
+    for (genvar g = 1; g < 4; g++) begin : pairs
+        always_ff @(posedge group_clk[g] or negedge reset_sync)
             if (!reset_sync) begin
-                state_p[2*k+1 -: 2] <= TRACK[2*k+1 -: 2];
-                state_n[2*k+1 -: 2] <= TRACK[2*k+1 -: 2];
-                code[k]             <= 1'b0;
+                code[8 - 2*g -: 2]  <= 2'b00;
+                known[8 - 2*g -: 2] <= 2'b00;
             end else begin
-                state_p[2*k+1 -: 2] <= next_p[2*k+1 -: 2];
-                state_n[2*k+1 -: 2] <= next_n[2*k+1 -: 2];
-                code[k]             <= next_code[k];
+                code[8 - 2*g -: 2]  <= next_code[8 - 2*g -: 2];
+                known[8 - 2*g -: 2] <= next_known[8 - 2*g -: 2];
             end
     end
 
-    // OUTPUTS
+    // DAC CONTROLS
+    // Two bits per capacitor, {half a, half b}, each high when its bottom plate is at vss.
+    // The state follows from the decisions taken so far: after D7 the lower side steps every
+    // capacitor up one state, after D6 C6 of the higher side steps down, and after Dk (k = 5
+    // to 1) Ck of side N (Dk = 1) or P (Dk = 0) steps up. The inputs of this logic change only
+    // at the edges that step the DAC, so a glitch can only fall in the DAC's own settling time.
+    logic [5:1] up_p, up_n;
+    logic       down_p6, down_n6;
+
+    assign down_p6 = known[6] &&  code[6];
+    assign down_n6 = known[6] && !code[6];
+
+    for (genvar k = 1; k < 6; k++) begin : steps
+        assign up_p[k] = known[k] && !code[k];
+        assign up_n[k] = known[k] &&  code[k];
+        assign ctl_p[2*k+1 -: 2] = {!(up_p7 || up_p[k]), !(up_p7 && up_p[k])};
+        assign ctl_n[2*k+1 -: 2] = {!(up_n7 || up_n[k]), !(up_n7 && up_n[k])};
+    end
+
+    assign ctl_p[13:12] = {!up_p7 && down_p6, !up_p7 || down_p6};
+    assign ctl_n[13:12] = {!up_n7 && down_n6, !up_n7 || down_n6};
+    assign ctl_p[1:0]   = {!up_p7, 1'b1};  // C0b never switches
+    assign ctl_n[1:0]   = {!up_n7, 1'b1};
+
+    // OUTPUT WORD
     // dout is the code register, which holds until the next frame's D7 is captured.
-    assign ctl_p = {state_p, 1'b1};
-    assign ctl_n = {state_n, 1'b1};
-    assign dout  = test ? {7'b0, verdict} : code;
+    assign dout = test ? {7'b0, verdict} : code;
 
 endmodule
