@@ -11,10 +11,15 @@ export WICA_SDC = $(SDC_FILE)
 
 export NUM_CORES = 2
 
-# Large buffers cost more power at 120 MHz than any path here needs.
-export DONT_USE_CELLS = sg13g2_buf_8 sg13g2_buf_16 sg13g2_inv_8 sg13g2_inv_16
+# Large buffers cost more power at 120 MHz than any path here needs. The resizer also takes
+# delay cells for buffers when it sizes up, and no path here needs a delay cell.
+export DONT_USE_CELLS = sg13g2_buf_8 sg13g2_buf_16 sg13g2_inv_8 sg13g2_inv_16 \
+    sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1
 
 # FLOORPLAN AND PLACEMENT
+# The channel puts a kit buffer on every controller output, and its inputs come from the
+# sequencer's own cells, so the controller's ports need no buffers of their own.
+export DONT_BUFFER_PORTS = 1
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.60
 export GPL_TIMING_DRIVEN = 0

@@ -86,14 +86,25 @@ def simulation_failures(text, frames):
     return int(counts[0])
 
 
-def annotation_errors(log, sdf):
-    """Fails on any SDF error outside the header's operating conditions, which Icarus can't select."""
-    header = {number for number, line in enumerate(sdf.splitlines(), 1)
-              if re.match(r"\s*\((VOLTAGE|PROCESS|TEMPERATURE) ", line)}
-    for line in re.findall(r"^SDF ERROR: .*$", log, re.M):
-        where = re.match(r"SDF ERROR: .*?:(\d+): Chosen value not defined\.$", line)
-        if not where or int(where.group(1)) not in header:
-            raise FlowError(f"the routed delays were not all annotated: {line}")
+def simulation_delays(sdf):
+    """The SDF without what Icarus can't annotate: the header's operating conditions, which give
+    no typical value, and wires into top-level ports, which have no cell pin (about 1 ps each)."""
+    kept = []
+    for line in sdf.splitlines():
+        if re.match(r"\s*\((VOLTAGE|PROCESS|TEMPERATURE) ", line):
+            continue
+        if re.match(r"\s*\(INTERCONNECT \S+ [^\s/]+ \(", line):
+            continue
+        kept.append(line)
+    if not any("(IOPATH" in line for line in kept):
+        raise FlowError("the SDF holds no cell delays")
+    return "\n".join(kept) + "\n"
+
+
+def annotation_errors(log):
+    errors = re.findall(r"^SDF ERROR: .*$", log, re.M)
+    if errors:
+        raise FlowError(f"the routed delays were not all annotated: {errors[0]}")
 
 
 # STEPS
@@ -146,13 +157,15 @@ def main():
     # GATE-LEVEL ACTIVITY AT TYPICAL
     sdf, vcd = work / "wica_ctrl.sdf", work / "power.vcd"
     openroad("sdf.tcl", work / "sdf.log", wica_lib=libs["typical"], wica_results=results, wica_sdc=sdc, wica_sdf=sdf)
+    gate_sdf = work / "wica_ctrl_gates.sdf"
+    gate_sdf.write_text(simulation_delays(sdf.read_text()))
     models = kit / "verilog"
     run(["iverilog", "-g2012", "-gspecify", "-ginterconnect", "-o", str(work / "gates.vvp"),
          str(ROOT / "benches/ctrl_bench.sv"), str(results / "6_final.v"),
          str(models / "sg13g2_stdcell.v"), str(models / "sg13g2_udp.v")], work / "gates_build.log")
-    text = run(["vvp", "-n", str(work / "gates.vvp"), f"+sdf={sdf}", f"+vcd={vcd}", f"+check_ps={CHECK_PS}"],
+    text = run(["vvp", "-n", str(work / "gates.vvp"), f"+sdf={gate_sdf}", f"+vcd={vcd}", f"+check_ps={CHECK_PS}"],
                work / "gates.log", cwd=work)
-    annotation_errors(text, sdf.read_text())
+    annotation_errors(text)
     gate_failures = simulation_failures(text, POWER_FRAMES)
 
     # POWER

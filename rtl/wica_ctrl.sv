@@ -17,10 +17,40 @@ module wica_ctrl (
     output logic        scan_out
 );
 
-    localparam logic [3:0] HOLD = 4'd11; // also the parked state
+    // SEQUENCE CODE
+    // The counter runs through a Gray sequence, so that one bit changes at each edge and the
+    // decode logic behind it toggles as little as possible. gray(n) is the state of cycle n.
+    function automatic logic [3:0] gray(input int n);
+        case (n)
+            0:  gray = 4'b0000;
+            1:  gray = 4'b0001;
+            2:  gray = 4'b0011;
+            3:  gray = 4'b0111;
+            4:  gray = 4'b0110;
+            5:  gray = 4'b0100;
+            6:  gray = 4'b1100;
+            7:  gray = 4'b1101;
+            8:  gray = 4'b1111;
+            9:  gray = 4'b1011;
+            10: gray = 4'b1010;
+            default: gray = 4'b1000;
+        endcase
+    endfunction
+
+    // Three bits tell each state from the other eleven, the four unused codes taken as free.
+    function automatic logic [3:0] gray_mask(input int n);
+        case (n % 3)
+            0:       gray_mask = 4'b1101;
+            1:       gray_mask = 4'b1011;
+            default: gray_mask = 4'b1110;
+        endcase
+    endfunction
+
+    localparam logic [3:0] HOLD = 4'b1000; // cycle 11, also the parked state
 
     // FREE-RUNNING REGISTERS
-    logic [3:0] cycle;
+    // Synthesis must keep the Gray code: a one-hot recoding costs eight more free-running registers.
+    (* fsm_encoding = "none" *) logic [3:0] cycle;
 
     // GATED REGISTERS
     logic       reset_meta, reset_sync;
@@ -35,14 +65,13 @@ module wica_ctrl (
     // CLOCK GATES
     // Only the sequence counter, sample and the gates see every edge. Each group below a gate
     // is clocked only in the cycles in which one of its registers can change.
-    logic       reset_clk, scan_clk, fire_clk, clk_b;
+    logic       scan_clk, fire_clk, clk_b;
     logic [3:0] group_clk;
     logic       fire_enable;
     logic [3:0] group_enable;
 
     assign clk_b = ~clk;
 
-    sg13g2_lgcp_1 reset_gate (.GCLK(reset_clk), .CLK(clk), .GATE(!reset_sync));
     sg13g2_lgcp_1 scan_gate (.GCLK(scan_clk), .CLK(clk), .GATE(scan_en));
     sg13g2_lgcp_1 group_gate [3:0] (.GCLK(group_clk), .CLK(clk), .GATE(group_enable));
 
@@ -51,8 +80,9 @@ module wica_ctrl (
     sg13g2_lgcp_1 fire_gate (.GCLK(fire_clk), .CLK(clk_b), .GATE(fire_enable));
 
     // RESET SYNCHRONISER
-    // Its gate closes once reset_sync is high, and rst_n reopens it.
-    always_ff @(posedge reset_clk or negedge rst_n)
+    // It sits behind the gate of group 0, which stays open until reset_sync is high; rst_n
+    // clears reset_sync and so reopens it.
+    always_ff @(posedge group_clk[0] or negedge rst_n)
         if (!rst_n) {reset_sync, reset_meta} <= 2'b00;
         else        {reset_sync, reset_meta} <= {reset_meta, 1'b1};
 
@@ -67,10 +97,20 @@ module wica_ctrl (
     logic       load_code;
     logic [7:0] fire_bit;
 
-    assign start      = (cycle == HOLD) && sample;
+    logic [11:0] in_cycle;  // one-hot decode of the counter
+
+    for (genvar n = 0; n < 12; n++)
+        assign in_cycle[n] = (cycle & gray_mask(n)) == (gray(n) & gray_mask(n));
+
+    assign start      = in_cycle[11] && sample;
     assign load_code  = start && test_mode;
-    assign decide_bit = (cycle >= 4'd3) && (cycle <= 4'd10);
-    assign bit_index  = 3'(4'd10 - cycle);
+    assign decide_bit = |in_cycle[10:3];
+
+    always_comb begin
+        bit_index = 3'd0;
+        for (int k = 0; k < 8; k++)
+            if (in_cycle[10 - k]) bit_index = 3'(k);
+    end
     assign fire_cycle = decide_bit && fire_bit[bit_index];
 
     always_comb
@@ -80,11 +120,17 @@ module wica_ctrl (
     assign apply_step = !test || (code & ((8'd1 << bit_index) - 8'd1)) != '0;
 
     // SEQUENCE
+    logic [3:0] next_cycle;
+
+    always_comb begin
+        next_cycle = start ? gray(0) : HOLD;
+        for (int n = 0; n < 11; n++)
+            if (in_cycle[n]) next_cycle = gray(n + 1);
+    end
+
     always_ff @(posedge clk or negedge reset_sync)
-        if (!reset_sync)           cycle <= HOLD;
-        else if (cycle == HOLD) begin
-            if (start)             cycle <= 4'd0;
-        end else                   cycle <= cycle + 4'd1;
+        if (!reset_sync) cycle <= HOLD;
+        else             cycle <= next_cycle;
 
     // Timing exception: sample switches at the falling edge, half a cycle ahead of the frame,
     // so the switch is open well before the D7 comparator clock rises at the start of cycle 3.
@@ -92,12 +138,12 @@ module wica_ctrl (
     // of the parked cycle.
     always_ff @(negedge clk or negedge reset_sync)
         if (!reset_sync) sample <= 1'b0;
-        else             sample <= (cycle == HOLD) ? !scan_en : (cycle < 4'd2);
+        else             sample <= in_cycle[11] ? !scan_en : in_cycle[0] || in_cycle[1];
 
     // COMPARATOR CLOCK
     // D7 fires for the whole of cycle 3 from fire_d7, D6 to D0 in the low phase of their
     // cycle from fire_gate. fire_d7 changes only while fire_clk is low, so the OR cannot glitch.
-    assign fire_enable = fire_cycle && cycle != 4'd3;
+    assign fire_enable = fire_cycle && !in_cycle[3];
     assign comp_clk    = fire_d7 | fire_clk;
 
     // SCAN REGISTER
@@ -121,7 +167,7 @@ module wica_ctrl (
             next_code = scan;
         else if (!test && decide_bit)
             next_code[bit_index] = decision;
-        if (cycle == 4'd10)
+        if (in_cycle[10])
             next_known = '0;
         else if (decide_bit)
             next_known[bit_index] = apply_step;
@@ -130,15 +176,16 @@ module wica_ctrl (
     assign next_test    = start ? test_mode && scan != '0 : test;
     assign next_verdict = test && fire_cycle ? decision : verdict;
 
-    // Group 0: D7, D0, dout_valid, fire_d7, the mode and the verdict, clocked in cycles 2, 3 and
-    // 10, after a result, and in test mode at a frame's start and its one decision.
+    // Group 0: the reset synchroniser, D7, D0, dout_valid, fire_d7, the mode and the verdict,
+    // clocked in cycles 2, 3 and 10, after a result, until reset_sync is high, and in test mode
+    // at a frame's start and its one decision.
     // Groups 1 to 3: the decisions of C6 and C5, C4 and C3, C2 and C1, clocked in their own
     // two cycles and in cycle 10.
-    assign group_enable[0] = cycle == 4'd2 || cycle == 4'd3 || cycle == 4'd10 || dout_valid
+    assign group_enable[0] = !reset_sync || in_cycle[2] || in_cycle[3] || in_cycle[10] || dout_valid
                              || (start && (test_mode || test)) || (test && fire_cycle);
-    assign group_enable[1] = cycle == 4'd4 || cycle == 4'd5 || cycle == 4'd10 || load_code;
-    assign group_enable[2] = cycle == 4'd6 || cycle == 4'd7 || cycle == 4'd10 || load_code;
-    assign group_enable[3] = cycle == 4'd8 || cycle == 4'd9 || cycle == 4'd10 || load_code;
+    assign group_enable[1] = in_cycle[4] || in_cycle[5] || in_cycle[10] || load_code;
+    assign group_enable[2] = in_cycle[6] || in_cycle[7] || in_cycle[10] || load_code;
+    assign group_enable[3] = in_cycle[8] || in_cycle[9] || in_cycle[10] || load_code;
 
     always_ff @(posedge group_clk[0] or negedge reset_sync)
         if (!reset_sync) begin
@@ -151,8 +198,8 @@ module wica_ctrl (
             {code[7], code[0]}   <= {next_code[7], next_code[0]};
             {up_p7, up_n7}       <= {next_known[7] && !next_code[7], next_known[7] && next_code[7]};
             {test, verdict}      <= {next_test, next_verdict};
-            dout_valid           <= cycle == 4'd10;
-            fire_d7              <= cycle == 4'd2 && fire_bit[7];
+            dout_valid           <= in_cycle[10];
+            fire_d7              <= in_cycle[2] && fire_bit[7];
         end
 
     for (genvar g = 1; g < 4; g++) begin : pairs
