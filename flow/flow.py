@@ -107,6 +107,13 @@ def annotation_errors(log):
         raise FlowError(f"the routed delays were not all annotated: {errors[0]}")
 
 
+def worst_slacks(slack):
+    """Worst setup and hold slack over the corners, from {corner: (setup, hold)}."""
+    if not slack:
+        raise FlowError("no corner was timed")
+    return min(setup for setup, _ in slack.values()), min(hold for _, hold in slack.values())
+
+
 # STEPS
 def run(command, log, env=None, cwd=None):
     with open(log, "w") as stream:
@@ -179,8 +186,7 @@ def main():
     for corner, (setup, hold) in slack.items():
         figures[f"setup_slack_{corner}_ns"] = setup
         figures[f"hold_slack_{corner}_ns"] = hold
-    figures["setup_slack_ns"] = min(setup for setup, _ in slack.values())
-    figures["hold_slack_ns"] = min(hold for _, hold in slack.values())
+    figures["setup_slack_ns"], figures["hold_slack_ns"] = worst_slacks(slack)
     figures["gate_failures"] = gate_failures
     figures["activity_annotated_pct"] = round(100 * share, 1)
     return figures
