@@ -7,7 +7,7 @@ CELL_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 RTL_BUILD := build/rtl
 CTRL_SOURCES := rtl/wica_ctrl.sv rtl/wica_ctrl_cosim.sv
 
-.PHONY: rtl ctrl_bench flow
+.PHONY: rtl ctrl_bench flow controller_picture
 
 rtl: $(RTL_BUILD)/wica_ctrl_cosim.vvp
 
@@ -22,3 +22,6 @@ ctrl_bench:
 
 flow:
 	python3 flow/flow.py
+
+controller_picture: flow
+	$(PYTHON_EXE) flow/plot_controller.py

@@ -128,9 +128,12 @@ module wica_ctrl (
             if (in_cycle[n]) next_cycle = gray(n + 1);
     end
 
+    // Bits 0 and 1 change in four cycles of twelve and see every edge. Bit 2 changes only after
+    // cycles 2 and 8, and bit 3 only after cycle 5 and at a frame's start, so they sit in the
+    // groups of C2 and C1 and of C6 and C5, whose gates open in those cycles as well.
     always_ff @(posedge clk or negedge reset_sync)
-        if (!reset_sync) cycle <= HOLD;
-        else             cycle <= next_cycle;
+        if (!reset_sync) cycle[1:0] <= HOLD[1:0];
+        else             cycle[1:0] <= next_cycle[1:0];
 
     // Timing exception: sample switches at the falling edge, half a cycle ahead of the frame,
     // so the switch is open well before the D7 comparator clock rises at the start of cycle 3.
@@ -176,28 +179,28 @@ module wica_ctrl (
     assign next_test    = start ? test_mode && scan != '0 : test;
     assign next_verdict = test && fire_cycle ? decision : verdict;
 
-    // Group 0: the reset synchroniser, D7, D0, dout_valid, fire_d7, the mode and the verdict,
-    // clocked in cycles 2, 3 and 10, after a result, until reset_sync is high, and in test mode
-    // at a frame's start and its one decision.
+    // Group 0: the reset synchroniser, D7, D0, dout_valid and fire_d7, clocked in cycles 2, 3
+    // and 10, after a result, until reset_sync is high, and when a scan code is loaded.
     // Groups 1 to 3: the decisions of C6 and C5, C4 and C3, C2 and C1, clocked in their own
-    // two cycles and in cycle 10.
-    assign group_enable[0] = !reset_sync || in_cycle[2] || in_cycle[3] || in_cycle[10] || dout_valid
-                             || (start && (test_mode || test)) || (test && fire_cycle);
-    assign group_enable[1] = in_cycle[4] || in_cycle[5] || in_cycle[10] || load_code;
-    assign group_enable[2] = in_cycle[6] || in_cycle[7] || in_cycle[10] || load_code;
-    assign group_enable[3] = in_cycle[8] || in_cycle[9] || in_cycle[10] || load_code;
+    // two cycles and in cycle 10, with counter bit 3 (group 1), the mode and the verdict (group 2,
+    // test mode only) and counter bit 2 (group 3).
+    // Every register below a gate takes its next value whenever it is clocked, so a gate that
+    // opens more often than needed costs power, never function.
+    assign group_enable[0] = !reset_sync || in_cycle[2] || in_cycle[3] || in_cycle[10] || dout_valid || load_code;
+    assign group_enable[1] = in_cycle[4] || in_cycle[5] || in_cycle[10] || start;
+    assign group_enable[2] = in_cycle[6] || in_cycle[7] || in_cycle[10] || load_code
+                             || (start && test) || (test && fire_cycle);
+    assign group_enable[3] = in_cycle[2] || in_cycle[8] || in_cycle[9] || in_cycle[10] || load_code;
 
     always_ff @(posedge group_clk[0] or negedge reset_sync)
         if (!reset_sync) begin
             {code[7], code[0]}   <= 2'b00;
             {up_p7, up_n7}       <= 2'b00;
-            {test, verdict}      <= 2'b00;
             dout_valid           <= 1'b0;
             fire_d7              <= 1'b0;
         end else begin
             {code[7], code[0]}   <= {next_code[7], next_code[0]};
             {up_p7, up_n7}       <= {next_known[7] && !next_code[7], next_known[7] && next_code[7]};
-            {test, verdict}      <= {next_test, next_verdict};
             dout_valid           <= in_cycle[10];
             fire_d7              <= in_cycle[2] && fire_bit[7];
         end
@@ -212,6 +215,18 @@ module wica_ctrl (
                 known[8 - 2*g -: 2] <= next_known[8 - 2*g -: 2];
             end
     end
+
+    always_ff @(posedge group_clk[1] or negedge reset_sync)
+        if (!reset_sync) cycle[3] <= HOLD[3];
+        else             cycle[3] <= next_cycle[3];
+
+    always_ff @(posedge group_clk[2] or negedge reset_sync)
+        if (!reset_sync) {test, verdict} <= 2'b00;
+        else             {test, verdict} <= {next_test, next_verdict};
+
+    always_ff @(posedge group_clk[3] or negedge reset_sync)
+        if (!reset_sync) cycle[2] <= HOLD[2];
+        else             cycle[2] <= next_cycle[2];
 
     // DAC CONTROLS
     // Two bits per capacitor, {half a, half b}, each high when its bottom plate is at vss.
