@@ -24,4 +24,4 @@ flow:
 	python3 flow/flow.py
 
 controller_picture: flow
-	$(PYTHON_EXE) flow/plot_controller.py
+	$(or $(PYTHON_EXE),python3) flow/plot_controller.py

@@ -48,7 +48,7 @@ module wica_ctrl (
 
     localparam logic [3:0] HOLD = 4'b1000; // cycle 11, also the parked state
 
-    // FREE-RUNNING REGISTERS
+    // SEQUENCE COUNTER
     // Synthesis must keep the Gray code: a one-hot recoding costs eight more free-running registers.
     (* fsm_encoding = "none" *) logic [3:0] cycle;
 
@@ -63,7 +63,7 @@ module wica_ctrl (
     logic       fire_d7;
 
     // CLOCK GATES
-    // Only the sequence counter, sample and the gates see every edge. Each group below a gate
+    // Only counter bits 0 and 1, sample and the gates see every edge. Each group below a gate
     // is clocked only in the cycles in which one of its registers can change.
     logic       scan_clk, fire_clk, clk_b;
     logic [3:0] group_clk;
@@ -111,6 +111,7 @@ module wica_ctrl (
         for (int k = 0; k < 8; k++)
             if (in_cycle[10 - k]) bit_index = 3'(k);
     end
+
     assign fire_cycle = decide_bit && fire_bit[bit_index];
 
     always_comb
@@ -233,7 +234,8 @@ module wica_ctrl (
     // The state follows from the decisions taken so far: after D7 the lower side steps every
     // capacitor up one state, after D6 C6 of the higher side steps down, and after Dk (k = 5
     // to 1) Ck of side N (Dk = 1) or P (Dk = 0) steps up. The inputs of this logic change only
-    // at the edges that step the DAC, so a glitch can only fall in the DAC's own settling time.
+    // at the edges that step the DAC or start a frame, so a glitch can only fall in the DAC's own
+    // settling time or while the switch tracks, never while the comparator decides.
     logic [5:1] up_p, up_n;
     logic       down_p6, down_n6;
 
