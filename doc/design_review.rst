@@ -112,9 +112,18 @@ waveform of channel_sine at ss_cold, one sign-off run and short block decks at s
        converting run, the controller as first written draws 741 uW at typical, 2.5 times the whole
        channel's 300 uW.
      - high
-     - Open. The idle register groups are to be gated with sg13g2_lgcp_1 and routed by the stock flow.
-     - Not covered yet: the flow bench's power_uw, rows power_controller and goal channel_power_uw
-       (signoff/pending, flow).
+     - Six sg13g2_lgcp_1 gates (the scan register, four groups of capacitor pairs and mode, and the
+       comparator clock on the inverted clock). Only counter bits 0 and 1, sample and the gates see every
+       edge. The DAC states are no longer registers: each control is one gate from the code register and
+       per-capacitor step flags, whose inputs change only at edges that step the DAC or start a frame, so
+       a glitch falls in settling or tracking time. dout is the code register held until the next D7. The
+       counter runs in a Gray code. Routed at typical with the activity of a converting run, the controller
+       went from 594 to 212.9 uW over six versions (the design failure note on the controller's power),
+       against the 150 uW aim of the plan.
+     - The flow bench's power_uw (row power_controller, goal channel_power_uw at most 300 uW), rows
+       ctrl_setup_slack, ctrl_hold_slack, ctrl_drc and ctrl_antenna, ctrl_bench and the reset test on the
+       gated RTL with the kit's cell models, the planted fault ctrl_gate_enable (a gate enable that leaves
+       out cycle 9), and channel_sine with the gated controller in d_cosim.
    * - CR2
      - The D7 comparator clock rose with the edge that opened the switch, 3 ps before sample at ss_cold,
        so the comparator integrated an input that was still tracking.
@@ -182,3 +191,31 @@ waveform of channel_sine at ss_cold, one sign-off run and short block decks at s
      - low
      - channel_dc takes its input common mode as an option.
      - The corner crossings at ss_cold with 0.55 V and 0.65 V input common mode (the note Corner crossings).
+
+Changes to the plan made with the flow
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - case
+     - change
+     - severity
+     - reason
+     - covered by
+   * - F1
+     - The DAC controls leave the controller up to 1.5 ns after the mean clock arrival at the slow corner,
+       against the 0.6 ns of the plan's budget.
+     - low
+     - Even a bare flip-flop misses 0.6 ns at 1.08 V and 125 C. The largest DAC step settles to 0.25 LSB in
+       about 2.1 ns (0.024 LSB at 3 ns), which leaves room before the comparator fires half a cycle later.
+     - The flow's SDC and rows ctrl_setup_slack and ctrl_hold_slack; row cdac_settling.
+   * - F2
+     - The channel benches run the controller's RTL at zero delay in d_cosim, while the routed comp_clk lags
+       the clock port by about 0.5 ns and the controls by up to 1.5 ns more at the slow corner.
+     - medium
+     - The plan puts the routed netlist into d_cosim once it exists. That is not built: the kit buffers at
+       transistor level carry their own delays, and the routed delays are checked only by the flow's timing.
+     - Open. The channel with the routed netlist and its SDF in d_cosim is not run.
+
