@@ -3,7 +3,6 @@
 
 import argparse
 
-import klayout.db as db
 import klayout.lay as lay
 
 # layer, fill colour, dither pattern
@@ -14,18 +13,14 @@ LAYERS = [
 ]
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--gds", default="build/gds/wica_cdac.gds")
-    parser.add_argument("--out", default="doc/wica_cdac_layout.png")
-    arguments = parser.parse_args()
+def render(gds, out, layers, width, height):
     view = lay.LayoutView()
-    view.load_layout(arguments.gds, True)
+    view.load_layout(gds, True)
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.clear_layers()
-    for (layer, datatype), colour, dither in LAYERS:
+    for (layer, datatype), colour, dither in layers:
         properties = lay.LayerProperties()
         properties.source = f"{layer}/{datatype}@1"
         properties.fill_color = colour
@@ -34,7 +29,15 @@ def main():
         view.insert_layer(view.end_layers(), properties)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(arguments.out, 900, 740)
+    view.save_image(out, width, height)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--gds", default="build/gds/wica_cdac.gds")
+    parser.add_argument("--out", default="doc/wica_cdac_layout.png")
+    arguments = parser.parse_args()
+    render(arguments.gds, arguments.out, LAYERS, 900, 740)
 
 
 if __name__ == "__main__":

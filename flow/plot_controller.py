@@ -2,9 +2,13 @@
 """Renders the routed controller (6_final.gds of the flow) to doc/wica_ctrl_layout.png with KLayout."""
 
 import argparse
+import sys
+from pathlib import Path
 
 import klayout.db as db
-import klayout.lay as lay
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "doc"))
+from plot_layout import render  # noqa: E402
 
 # layer, fill colour, dither pattern
 LAYERS = [
@@ -23,22 +27,7 @@ def main():
     layout.read(arguments.gds)
     if layout.top_cell() is None:
         raise SystemExit(f"{arguments.gds} holds no cell")
-    view = lay.LayoutView()
-    view.load_layout(arguments.gds, True)
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
-    view.clear_layers()
-    for (layer, datatype), colour, dither in LAYERS:
-        properties = lay.LayerProperties()
-        properties.source = f"{layer}/{datatype}@1"
-        properties.fill_color = colour
-        properties.frame_color = colour
-        properties.dither_pattern = dither
-        view.insert_layer(view.end_layers(), properties)
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(arguments.out, 800, 800)
+    render(arguments.gds, arguments.out, LAYERS, 800, 800)
 
 
 if __name__ == "__main__":
