@@ -6,6 +6,8 @@ The first decision needs no switching, the MSB step switches one side only, and 
 A StrongARM comparator with an SR latch decides, inverters on vref drive the bottom plates, and a synchronous controller on sg13g2_stdcell runs one conversion every twelve cycles of the 120 MHz clock.
 The switches open at a falling clock edge, half a cycle before the comparator fires for the first decision.
 Each DAC side is drawn common-centroid by a gdstk script and simulated extracted in every bench that holds it.
+Only the controller's sequence counter, sample and its clock gates see every clock edge, and every other register group sits behind an sg13g2_lgcp_1 gate. The controller is routed by the stock OpenROAD flow.
+A Python model, whose parameters the block decks simulate at each corner and mismatch seed, gives the linearity figures that a transistor run is too short for.
 A test mode lets a tester check the capacitor weights by scanning in a code and reading the comparator's raw decision.
 
 ```
@@ -21,22 +23,34 @@ A test mode lets a tester check the capacitor weights by scanning in a code and 
 
 ## Results
 
-Every figure below was made by one run of `.ci/run` on a clean clone of this revision with an empty HOME, which ran `signoff run signoff/wica_cdac.toml` and then `signoff run signoff/wica.toml`.
-Both ended in SIGNOFF OPEN, with every failed item on the pending list, and the whole run took 25 min 40 s of wall time on 8 cores.
+Every figure below was made by one run of `.ci/run` on a clean clone of commit 1eeea98 with an empty HOME, which ran `signoff run signoff/wica_cdac.toml` and then `signoff run signoff/wica.toml`.
+Both ended in SIGNOFF OPEN, with every failed item on the pending list, and the whole run took 30 min 10 s of wall time on 8 cores.
 In every transistor row the DAC is the extracted layout, while the sampling switch, the comparator, the decoupling cells and the kit buffers are schematics with junction areas.
-The rows marked logic come from the controller's RTL in Icarus.
+The model rows come from the Python model, whose parameters the same run simulated from the extracted DAC and the schematics of the switch and comparator at each corner and mismatch sample.
+The rows marked logic come from the controller's RTL in Icarus, and the rows marked routed from the controller's routed layout.
 
 | Row | Limit | Figure (worst) | Where | Status |
 |---|---|---|---|---|
-| sndr_typical: SNDR, 32 conversions of a -1 dBFS sine near Nyquist | at least 44 dB | 48.11 dB | tt | met |
-| sndr: the same at every corner | at least 44 dB | 48.11 dB (48.91 ss_cold, 49.25 ss_hot, 49.62 ff_cold) | tt | met |
-| dc_code_error: 16 DC inputs after offset and gain are removed, 2 mismatch seeds | at most 1 LSB | 0.476 LSB | tt seed 1 (0.459 to 0.476 over all) | met |
+| sndr_typical: SNDR, 32 conversions of a -1 dBFS sine near Nyquist | at least 44 dB | 48.06 dB | tt | met |
+| sndr: the same at every corner | at least 44 dB | 47.92 dB (48.06 tt, 48.90 ss_cold, 48.96 ss_hot) | ff_cold | met |
+| dc_code_error: 16 DC inputs after offset and gain are removed, 2 mismatch seeds | at most 1 LSB | 0.529 LSB | tt and ss_hot seed 1 (0.459 to 0.529 over all) | met |
 | test_mode: wrong test-mode decisions, 2 mismatch seeds | at most 0 | 0 | every corner | met |
 | ripple_spread: 16 conversions under 20 mV square supply ripple | at most 1 LSB | 0 LSB | every corner | met |
-| power_analog (stretch): vdda, vref and vddd at 10 MS/s | at most 300 uW | 34.4 uW | tt | met |
+| model_sndr: model, -1 dBFS near Nyquist, 8 mismatch seeds | at least 44 dB | 48.42 dB | ss_hot seed 6 (48.47 tt, 48.60 ss_cold, 48.49 ff_cold) | met |
+| model_dnl: model, code density of a ramp, 8 mismatch seeds | at most 0.6 LSB | 0.376 LSB | ss_hot seed 4 (0.283 tt, 0.267 ss_cold, 0.244 ff_cold) | met |
+| model_missing_codes: the same ramp | at most 0 | 0 | every corner and seed | met |
+| agreement: model against transistor codes on the 16 DC inputs | at most 1 LSB | 0 LSB | every corner | met |
+| model_sndr_3mhz (stretch): model near 3 MHz | at least 47 dB | 48.50 dB | tt seed 6 | met |
+| power_analog (stretch): vdda, vref and vddd at 10 MS/s | at most 300 uW | 34.1 uW | tt | met |
+| power_controller (stretch): routed controller on a converting run | at most 300 uW | 212.9 uW | routed, typical | met |
+| goal channel_power_uw: power_analog plus power_controller | at most 300 uW | 247.0 uW | tt | met |
+| ctrl_setup_slack: routed, slow and fast corners, 5 % derate | at least 0 ns | 0.089 ns | routed, slow (0.692 fast) | met |
+| ctrl_hold_slack: the same | at least 0 ns | 0.066 ns | routed, fast (0.148 slow) | met |
+| ctrl_drc, ctrl_antenna: routed controller | at most 0 | 0, 0 | routed | met |
 | ctrl_failures, ctrl_reset_unknowns: controller RTL in Icarus | at most 0 | 0, 0 | logic | met |
 | mirror_codes (own): wrong decisions at the seven mirror codes | at most 0 | 0 | every corner | met |
-| decision_margin_sine (own): resolution to capturing edge | at least 0 ns | 2.32 ns | ss_cold (3.15 tt) | met |
+| test_codes_errors (own): wrong decisions at the six added production codes | at most 0 | 0 | tt | met |
+| decision_margin_sine (own): resolution to capturing edge | at least 0 ns | 2.43 ns | ss_cold (3.09 tt) | met |
 | d7_clock_delay (own): switch open to D7 comparator clock | at least 300 ps | 4143 ps | ss_hot | met |
 | ctrl_scan_hold (own): unparked edges in a 400-edge scan | at most 0 | 0 | logic | met |
 | comparator_decision_055 (own): decision time, 3.5 mV at 0.55 V | at most 6 ns | 3.47 ns | ss_cold | met |
@@ -47,25 +61,26 @@ The rows marked logic come from the controller's RTL in Icarus.
 | comparator_noise (own): .noise estimate | at most 0.6 mV rms | 0.596 mV rms | ss_hot | met |
 | cdac_gain_error (own): DAC step with switch and comparator on the top plate | within ±0.3 % | -0.261 % | ff_cold (-0.097 to -0.171 elsewhere) | met |
 | cdac_settling (own): largest step 3 ns after it starts | at most 0.25 LSB | 0.024 LSB | ff_cold | met |
-| bootstrap_on_resistance (own): worst over 0.15 to 1.05 V | at most 250 ohm | 183 ohm | ss_hot | met |
+| bootstrap_on_resistance (own): worst over 0.15 to 1.05 V | at most 250 ohm | 180 ohm | ss_hot | met |
 | bootstrap_output_capacitance (own) | at most 6 fF | 5.24 fF | ss_hot | met |
-| bootstrap_sfdr (own): held signal, 4.6875 MHz, -1 dBFS | at least 60 dB | 67.3 dB | ff_cold | met |
-| bootstrap_stress (own): largest voltage between drain, gate and source, or across the capacitor | at most 1.45 V | 1.39 V | ff_cold | met |
+| bootstrap_sfdr (own): held signal, 4.6875 MHz, -1 dBFS | at least 60 dB | 69.9 dB | ff_cold | met |
+| bootstrap_stress (own): largest voltage between drain, gate and source, or across the capacitor | at most 1.45 V | 1.37 V | ff_cold | met |
 | cdac_top_wiring (own, wica_cdac): top-plate capacitance to nodes that never switch, extracted | at most 4 fF | 13.97 fF | ff_cold | **missed**, pending (tool) |
 
 In signoff/wica_cdac.toml the drawn DAC passes the kit's DRC with no error and matches its schematic in LVS (area 6781 um2).
-Most of its top-plate wiring figure is the extraction's substrate capacitance of TopMetal1 over the MIM area, which the Metal5 bottom plates shield in silicon. The design failure note on the top-plate wiring has the eight layouts tried.
-bootstrap_stress judges drain, gate, source and capacitor pairs of the switch. The pairs to the bulk are printed (2.28 V at ff_cold in the same run) and stand on the pending list.
-The sine bench also printed an SFDR of 52.8 dB at tt (54.1 to 54.7 dB at the other corners), which no row judges.
+Its top-plate wiring figure misses for two reasons. The extraction gives the bare units 8.2 fF of substrate capacitance, which the Metal5 bottom plates shield in silicon, and the straps, spine and dummy ring add about 5.8 fF more. The design failure note on the top-plate wiring has the eight layouts tried.
+bootstrap_stress judges drain, gate, source and capacitor pairs of the switch. The pairs to the bulk are printed (2.29 V at ff_cold in the same run) and stand on the pending list.
+The three planted faults were caught: bootstrap_switch_width by bootstrap_on_resistance at every corner, cdac_half_order (two DAC halves swapped in the DAC's generator, so schematic and layout still match) by model_dnl, and ctrl_gate_enable (a clock-gate enable that leaves out cycle 9) by ctrl_failures. The layout fault cdac_plate_gap was caught by the rule script in wica_cdac.toml.
+The sine bench also printed an SFDR of 51.8 dB at tt (53.7 to 54.2 dB at the other corners), which no row judges.
 The row power_analog counts vdda, vref and vddd, although its locked description still names vdda and vref only.
-
-Not measured yet, and on the pending list: the model rows (model_sndr, model_dnl, model_missing_codes, agreement), the routed controller's rows (ctrl_setup_slack, ctrl_hold_slack, ctrl_drc, ctrl_antenna) and the goal channel_power_uw.
-The stretch rows model_sndr_3mhz and power_controller are printed as not measured for the same reasons.
-The corner crossings (`make crossings`, outside CI) are recorded in doc/crossings.md. One case misses there (bootstrap_stress at ss, 1.32 V, -40 C reads 1.474 V) and stands on the pending list.
+The controller's power is above the 150 uW that the plan aims at, and the design failure note on the controller's power has the six versions that were routed.
+The corner crossings (`make crossings`, outside CI) are recorded in doc/crossings.md, and every block row holds there.
 
 The whole list of open items, with their reasons, is in signoff/pending, and CI prints it.
 
 ![wica_cdac layout](doc/wica_cdac_layout.png)
+
+![wica_ctrl routed](doc/wica_ctrl_layout.png)
 
 ## Running
 
@@ -77,6 +92,14 @@ Run the unit tests, the layout rule script and the whole sign-off, as CI does:
 
     make check
 
+Run the controller through the stock OpenROAD flow with its timing, routed power and a picture of the routed layout (about 2 CPU minutes, results in build/flow):
+
+    make controller_picture
+
+Choose the production test codes on the model's switching sequence and print what they can't see:
+
+    python3 model/test_codes.py
+
 Run each block's shortest bench at the corner crossings and the channel at 0.55 V and 0.65 V input common mode (outside CI):
 
     make crossings
@@ -86,7 +109,8 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 
 ## Tools
 
-ngspice 45 with d_cosim and Icarus Verilog, the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout, Magic and netgen, Python 3 with numpy, pytest and gdstk, GNU make, and `signoff`.
+ngspice 45 with d_cosim and Icarus Verilog, the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout, Magic and netgen, Yosys and OpenROAD with the stock OpenROAD flow under `$FLOW_HOME`, Python 3 with numpy, pytest and gdstk, GNU make, and `signoff`.
+The plot scripts under doc/ also need matplotlib, which CI does not use.
 `.ci/run` installs the Python packages and stops at once if a tool is missing.
 
 ## Layout of the repository
@@ -95,11 +119,13 @@ ngspice 45 with d_cosim and Icarus Verilog, the IHP SG13G2 PDK under `$PDK_ROOT`
 |---|---|
 | spice/ | one subcircuit a file; wica_cdac.spice is typed out by make_cdac.py, wica.spice is the channel |
 | rtl/ | wica_ctrl.sv and the d_cosim wrapper |
+| flow/ | the controller's configuration, SDC and script for the stock OpenROAD flow, its timing and power steps |
+| model/ | the converter's Python model, its bench and parameter step, and the choice of the production test codes |
 | layout/ | the gdstk script of wica_cdac and the rule script for LU.b and wide-line spacing |
 | benches/ | ngspice decks, the channel bench scripts and measurements, the controller's testbench, the corner crossings |
 | signoff/ | wica.toml, the locked wica.limits.toml, wica_cdac.toml, pending |
-| doc/ | datasheet, design review table, corner crossings, design failure notes, the layout picture and its script |
-| tests/ | unit tests of the measurements and the layout scripts, planted faults in faults/ |
+| doc/ | datasheet, model note, design review table, corner crossings, design failure notes, the plots and their scripts |
+| tests/ | unit tests of the measurements, the model, the flow's report readers and the layout scripts, planted faults in faults/ |
 
 ## Simulation cost
 
@@ -108,12 +134,14 @@ Every figure is with the extracted DAC.
 
 | Bench (simulated time) | tt | ss_cold |
 |---|---|---|
-| channel_sine (3.32 us: 0.32 us of reset, 30 conversions and the last codes) | 7.0 | 7.1 |
-| channel_dc, one mismatch seed (dc.sp, 16 DC inputs, then test.sp, 16 test-mode decisions) | 3.5 + 3.0 | 3.9 + 2.9 |
-| channel_dc, the run without mismatch that the agreement row reads | 3.4 + 2.7 | 3.3 + 2.7 |
-| channel_ripple | 3.8 | 3.8 |
-| channel_mirror (dc.sp, 8 DC inputs, then mirror.sp, 14 decisions) | 1.6 + 2.4 | 1.5 + 2.4 |
+| channel_sine (3.32 us: 0.32 us of reset, 30 conversions and the last codes) | 7.2 | 7.2 |
+| channel_dc, one mismatch seed (dc.sp, 16 DC inputs, then test.sp, 16 test-mode decisions) | 5.6 and 5.8 | 5.9 and 5.8 |
+| channel_dc, the run without mismatch that the agreement row reads, with the model's three block decks | 6.4 | 6.5 |
+| channel_ripple | 4.0 | 4.0 |
+| channel_mirror (dc.sp, 8 DC inputs, then mirror.sp, 14 decisions) | 4.3 | 4.3 |
+| channel_codes (dc.sp, 8 DC inputs, then codes.sp, 12 decisions) | 4.1 | not run |
 
-Over the four corners the channel benches took 138 CPU minutes, the block benches 30 (comparator_offset 14.6 of them, 32 runs) and the planted faults 5.
-The whole clean-clone run took 25 min 40 s of wall time and 178 CPU minutes (user 10701 s, from `/usr/bin/time -v`).
-An earlier clean-clone run, before comparator_offset ran at every corner and with the DAC bench tracking from its operating point, took 30 min 39 s and 210 CPU minutes, with the channel runs 20 to 40 % slower each. We did not find the cause of that difference.
+Over the four corners the channel benches took 138 CPU minutes, the block benches 30 (comparator_offset 15.3 of them, 32 runs), the model's block decks 3.9 (32 runs of 13 to 18 CPU s each with the model) and the planted faults 9.
+The flow bench takes about 2 CPU minutes (about 1 minute of wall time on 2 cores).
+The whole clean-clone run took 30 min 10 s of wall time and 201 CPU minutes (user 11926 s and system 114 s, from `/usr/bin/time -v`), 25 min 14 s of it in the spec check and 4 min 34 s in the faults check.
+Earlier clean-clone runs of less work took 25 min 40 s and 30 min 39 s, so the wall time varies by several minutes from run to run.
