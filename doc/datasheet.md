@@ -64,55 +64,66 @@ Cycle 0 of the first frame after reset starts at the third rising clock edge aft
 
 ## Results
 
-The figures below come from one sign-off run of the whole channel on a clean clone (WICA, section Results), unless a row names another run.
+The figures below come from one sign-off run of the whole channel on a clean clone of commit 1eeea98 (`.ci/run`, which runs `signoff run signoff/wica.toml`), unless a row names another run.
 In every transistor row the DAC is the extracted layout, and the sampling switch, the comparator, the decoupling cells and the kit buffers are schematics with junction areas.
-Rows marked logic come from the controller's RTL in Icarus.
-That run held no model rows, and the model's figures from later runs are given with its plot below. The routed controller's rows are not measured yet.
+Model rows come from the Python model, with parameters that the same run simulated from the extracted DAC and the schematics of the switch and comparator at each corner and mismatch seed.
+Rows marked logic come from the controller's RTL in Icarus, and rows marked routed from the controller's routed layout.
 
 | row | condition | limit | worst figure | where | source |
 |---|---|---|---|---|---|
-| sndr_typical | 32 conversions of a -1 dBFS sine at 4.6875 MHz | at least 44 dB | 48.11 dB | tt | transistors |
-| sndr | the same at every corner | at least 44 dB | 48.11 dB | tt (48.91 ss_cold, 49.25 ss_hot, 49.62 ff_cold) | transistors |
-| dc_code_error | 16 DC inputs after offset and gain are removed, 2 mismatch seeds | at most 1 LSB | 0.476 LSB | tt seed 1 | transistors |
+| sndr_typical | 32 conversions of a -1 dBFS sine at 4.6875 MHz | at least 44 dB | 48.06 dB | tt | transistors |
+| sndr | the same at every corner | at least 44 dB | 47.92 dB | ff_cold (48.06 tt, 48.90 ss_cold, 48.96 ss_hot) | transistors |
+| dc_code_error | 16 DC inputs after offset and gain are removed, 2 mismatch seeds | at most 1 LSB | 0.529 LSB | tt seed 1 | transistors |
 | test_mode | wrong decisions at the single-bit codes, 2 mismatch seeds | 0 | 0 | every corner | transistors |
 | mirror_codes | wrong decisions at the mirror codes | 0 | 0 | every corner | transistors |
-| test_codes_errors | wrong decisions at the six added production codes | 0 | 0 | tt only | transistors, own run (below) |
+| test_codes_errors | wrong decisions at the six added production codes | 0 | 0 | tt only | transistors |
 | ripple_spread | 16 conversions under 20 mV square supply ripple | at most 1 LSB | 0 LSB | every corner | transistors |
-| power_analog | vdda, vref and vddd at 10 MS/s | at most 300 uW | 34.4 uW | tt | transistors |
-| decision_margin_sine | resolution to capturing edge | at least 0 ns | 2.32 ns | ss_cold | transistors |
+| model_sndr | -1 dBFS sine near Nyquist, 4096 conversions, 8 mismatch seeds | at least 44 dB | 48.42 dB | ss_hot seed 6 | model |
+| model_dnl | code density of a ramp of 256 points per LSB, 8 mismatch seeds | at most 0.6 LSB | 0.376 LSB | ss_hot seed 4 | model |
+| model_missing_codes | the same ramp | 0 | 0 | every corner and seed | model |
+| model_sndr_3mhz | -1 dBFS sine near 3 MHz, 8 mismatch seeds (stretch) | at least 47 dB | 48.50 dB | tt seed 6 | model |
+| agreement | model against transistor codes on the 16 DC inputs | at most 1 LSB | 0 LSB | every corner | model and transistors |
+| power_analog | vdda, vref and vddd at 10 MS/s | at most 300 uW | 34.1 uW | tt | transistors |
+| power_controller | routed controller with the activity of a converting run | at most 300 uW | 212.9 uW | typical | routed |
+| channel_power_uw | power_analog plus power_controller | at most 300 uW | 247.0 uW | typical | transistors and routed |
+| decision_margin_sine | resolution to capturing edge | at least 0 ns | 2.43 ns | ss_cold | transistors |
 | d7_clock_delay | switch open to D7 comparator clock | at least 300 ps | 4143 ps | ss_hot | transistors |
 | comparator_offset_change | 0.55 V against 0.875 V common mode, 8 seeds | at most 2.1 mV | 3.4 mV, **missed** | ss_hot seed 4 | comparator schematic |
+| comparator_noise | input-referred, an estimate from .noise | at most 0.6 mV rms | 0.596 mV rms | ss_hot | comparator schematic |
 | cdac_gain_error | DAC step with switch and comparator on the top plate | within +-0.3 % | -0.261 % | ff_cold | extracted DAC |
-| bootstrap_sfdr | held signal, 4.6875 MHz, -1 dBFS | at least 60 dB | 67.3 dB | ff_cold | switch schematic |
-| ctrl_failures, ctrl_reset_unknowns | controller bench and reset test | 0 | 0, 0 | logic | RTL |
+| bootstrap_sfdr | held signal, 4.6875 MHz, -1 dBFS | at least 60 dB | 69.9 dB | ff_cold | switch schematic |
+| ctrl_setup_slack, ctrl_hold_slack | slow and fast corners, 5 % derate | at least 0 ns | 0.089 ns, 0.066 ns | slow, fast | routed |
+| ctrl_drc, ctrl_antenna | detailed routing | 0 | 0, 0 | | routed |
+| ctrl_failures, ctrl_reset_unknowns | controller bench and reset test | 0 | 0, 0 | | logic |
 
-The sine bench also printed an SFDR of 52.8 dB at tt (54.1 to 54.7 dB at the other corners), which no row judges.
-The row test_codes_errors comes from `signoff sim signoff/wica.toml channel_codes --corner tt` on the extracted DAC, which gave 0 wrong decisions of 12 with an offset of 0.000 LSB from its 8 DC inputs and a decision margin of 3.07 ns (3.8 minutes of wall time on one core).
-The same bench at ss_cold and ff_cold, outside the row, also gave 0 wrong decisions, with decision margins of 2.65 ns and 3.43 ns.
+The sine bench also printed an SFDR of 51.8 dB at tt (53.7 to 54.2 dB at the other corners), which no row judges.
+The comparator's offset moves by up to 3.4 mV between the common modes of D7 and of the later decisions, against the 2.1 mV that the offset budget allows. The model takes the offset at the common mode of each decision from the same mismatch draws, and its DNL stays within 0.38 LSB at every corner.
+The six added codes were also run outside the row at ss_cold and ff_cold (`signoff sim signoff/wica.toml channel_codes --corner CORNER`), with no wrong decision and decision margins of 2.65 ns and 3.43 ns.
 
 ## Plots
 
-The transistor channel at tt converts a -1 dBFS sine near Nyquist (`signoff sim signoff/wica.toml channel_sine --corner tt`, extracted DAC, other blocks schematic, plotted by `python3 doc/plot_sine.py`).
+The transistor channel at tt converts a -1 dBFS sine near Nyquist (channel_sine in the sign-off run above, extracted DAC, other blocks schematic, plotted by `python3 doc/plot_sine.py --wave RUN/channel_sine/tt/waves.txt`).
 The 32 codes are read in phase order, which folds them into one period of the input.
-The run gave an SNDR of 48.11 dB and an SFDR of 52.8 dB.
+The run gave an SNDR of 48.06 dB and an SFDR of 51.8 dB.
 
 ![channel_sine codes and spectrum at tt](sine_tt.png)
 
 The model takes its half weights, comparator offset and noise (a .noise estimate), held-signal distortion and supply coupling from the block decks at each corner and mismatch sample. Those decks simulate the extracted DAC and the schematics of the other blocks.
-We ran its bench at the four corners with 8 fixed-seed mismatch samples each (`signoff sim signoff/wica.toml model --corner CORNER -j 2 --out build/signoff/model_CORNER`).
-The lowest SNDR near Nyquist was 48.32 dB at ff_cold sample 1, and the largest |DNL| was 0.377 LSB at ss_hot sample 4, with no missing code at any corner.
-The plot rebuilds both records from those runs' deck logs and checks them against the figures that the runs printed (`python3 doc/plot_model.py --sine-run build/signoff/model_ff_cold/spec/model/ff_cold_sample_1 --ramp-run build/signoff/model_ss_hot/spec/model/ss_hot_sample_4`).
+In the sign-off run above the lowest SNDR near Nyquist was 48.42 dB at ss_hot seed 6, and the largest |DNL| was 0.376 LSB at ss_hot seed 4, with no missing code at any corner.
+The plot rebuilds both records from that run's deck logs and checks them against the figures that the run printed (`python3 doc/plot_model.py --sine-run RUN/model/ss_hot_sample_6 --ramp-run RUN/model/ss_hot_sample_4`, where RUN is build/signoff/wica/spec).
 
 ![model spectrum and DNL and INL at the worst corners](model_worst.png)
 
 | corner | lowest SNDR (dB) | largest DNL (LSB) |
 |---|---|---|
-| tt | 48.42 | 0.280 |
-| ss_cold | 48.52 | 0.264 |
-| ss_hot | 48.37 | 0.377 |
-| ff_cold | 48.32 | 0.243 |
+| tt | 48.47 | 0.283 |
+| ss_cold | 48.60 | 0.267 |
+| ss_hot | 48.42 | 0.376 |
+| ff_cold | 48.49 | 0.244 |
 
-A picture of the routed controller will be placed here once the controller has been through the flow.
+The routed controller (`make controller_picture`, which runs the stock OpenROAD flow and renders its 6_final.gds) holds 35 registers and 6 sg13g2_lgcp_1 clock gates. Only counter bits 0 and 1, sample and the gates see every clock edge, and the clock tree on the free clock has three sg13g2_buf_2.
+
+![routed controller](wica_ctrl_layout.png)
 
 ## Reset and scan
 
