@@ -72,7 +72,7 @@ while k < 2
     alterparam vd = $&mid
     alterparam vpre = $&pre
     reset
-    tran 10p $&tstop
+    tran 50p $&tstop
     meas tran vp find v(outp) at=$&tread
     meas tran vn find v(outn) at=$&tread
     if vp > vn
