@@ -89,7 +89,7 @@ Xload_high out_high 0 cap_cmim w=40.1u l=40.1u mm_ok=1
 .ic v(xon4.ctop)=0 v(xon4.cbot)=0
 
 .control
-tran 20p 935n
+tran 50p 935n
 
 * ON-RESISTANCE FIGURES
 let iprobe = 100u
