@@ -39,7 +39,7 @@ Cwiren outn 0 10f
 * evaluated a second time after the block ends and fails there.
 .control
 save v(outp) v(outn) i(Vvdd) v(vdd_source)
-tran 20p 3230n
+tran 50p 3230n
 
 * the switches draw from vdda alone, averaged over thirty whole frames
 meas tran ivdd avg i(Vvdd) from=128.33n to=3128.33n
