@@ -155,5 +155,5 @@ Cload_n outn_buffered 0 2f
 .meas tran weight_1b param='abs(v_n13-v_n12)/(bottom_after-bottom_before)*128'
 
 .options method=gear reltol=1e-4 rshunt=1e12
-.tran 5p 85n
+.tran 20p 85n
 .end
