@@ -15,3 +15,19 @@ Cause: XSPICE sets the truncation-error tolerance trtol to 1 whenever a code mod
 A first fix set xtrtol=7, the usual SPICE value, in the channel rig. Run alone at tt, the sine deck took 217 CPU s against 439 (xtrtol=3 took 295), with the same 32 codes and SNDR (48.11 dB) and a decision margin of 3.26 ns against 3.15 ns. The whole clean-clone CI then took 18 min 55 s, but dc_code_error read 1.0015 LSB at ff_cold, mismatch sample 1 (limit 1 LSB), where the run with trtol at 1 had read 0.471 LSB. The DC inputs sit at every sixteenth of an LSB within their codes, so the nearest lies 0.2 mV from a transition, and the coarser time step moved one such decision.
 
 Fix: the tolerance is back at 1. The next clean-clone CI, with comparator_offset at every corner as well, took 25 min 40 s and 178 CPU minutes, the channel runs 20 to 40 % faster each than in the first, for a reason we did not find. Shortening the channel runs without loosening their accuracy is still open.
+
+## Model, flow and production codes
+
+With the model, the routed controller and the bench of the added test codes, the clean-clone CI of commit 1eeea98 took 30 min 10 s and 201 CPU minutes, just over the 30 minutes aimed at and at the 200 CPU minutes that a two-core machine can run within its two hours.
+The channel benches were 138 of those CPU minutes, and their time steps are left as above.
+
+Fix: four block benches had their maximum time step set far below what they resolve, because a transient's maximum step defaults to its print step. Each was run at two or three corners with the old and the new step (`signoff sim signoff/wica.toml BENCH --corner CORNER -j 2`, schematic blocks and extracted DAC):
+
+| bench | old step | new step | figures | CPU time |
+|---|---|---|---|---|
+| comparator_offset | 10 ps | 50 ps | the same trip points on all 8 seeds at tt, ss_hot and ff_cold | 165 s against 281 s for 8 seeds at tt |
+| bootstrap | 20 ps | 50 ps | on-resistance, hold capacitance and stress within 0.01 % at tt and ff_cold, stress 1.4345 V against 1.4347 V at ss, 1.32 V, -40 C | 38 to 47 s against 80 to 84 s |
+| bootstrap_sfdr | 20 ps | 50 ps | 71.40 dB against 71.33 dB at tt, 69.87 dB at ff_cold both | 33 to 38 s against about 52 s |
+| cdac | 5 ps | 20 ps | gain error the same to 0.0001 %, settling 0.0237 LSB against 0.0239 LSB at ff_cold | 36 to 37 s against about 54 s |
+
+Together they save about 13 CPU minutes of a CI run, 5 of them in the planted fault on the switch, which reruns the bootstrap bench.
