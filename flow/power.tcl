@@ -1,10 +1,5 @@
 # POWER AT TYPICAL FROM THE ROUTED NETLIST'S ACTIVITY
-read_liberty $::env(WICA_LIB)
-read_db $::env(WICA_RESULTS)/6_final.odb
-read_spef $::env(WICA_RESULTS)/6_final.spef
-set ::clock_tree_built 1
-read_sdc $::env(WICA_SDC)
-set_propagated_clock [all_clocks]
+source [file join [file dirname [info script]] routed_typical.tcl]
 read_vcd -scope $::env(WICA_SCOPE) $::env(WICA_VCD)
 report_activity_annotation
 report_power -digits 6

@@ -18,7 +18,7 @@ Fix: the tolerance is back at 1. The next clean-clone CI, with comparator_offset
 
 ## Model, flow and production codes
 
-With the model, the routed controller and the bench of the added test codes, the clean-clone CI of commit 1eeea98 took 30 min 10 s and 201 CPU minutes, just over the 30 minutes aimed at and at the 200 CPU minutes that a two-core machine can run within its two hours.
+With the model, the routed controller and the bench of the added test codes, the clean-clone CI of commit 1eeea98 took 30 min 10 s and 201 CPU minutes, just over the 30 minutes aimed at, and at the 200 CPU minutes that keep a run on a two-core machine well inside two hours.
 The channel benches were 138 of those CPU minutes, and their time steps are left as above.
 
 Fix: four block benches had their maximum time step set far below what they resolve, because a transient's maximum step defaults to its print step. Each was run at two or three corners with the old and the new step (`signoff sim signoff/wica.toml BENCH --corner CORNER -j 2`, schematic blocks and extracted DAC):
