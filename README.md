@@ -23,8 +23,8 @@ A test mode lets a tester check the capacitor weights by scanning in a code and 
 
 ## Results
 
-Every figure below was made by one run of `.ci/run` on a clean clone of commit 1eeea98 with an empty HOME, which ran `signoff run signoff/wica_cdac.toml` and then `signoff run signoff/wica.toml`.
-Both ended in SIGNOFF OPEN, with every failed item on the pending list, and the whole run took 30 min 10 s of wall time on 8 cores.
+Every figure below was made by one run of `.ci/run` on a clean clone of commit 145b99b with an empty HOME, which ran `signoff run signoff/wica_cdac.toml` and then `signoff run signoff/wica.toml`.
+Both ended in SIGNOFF OPEN, with every failed item on the pending list, and the whole run took 34 min 41 s of wall time on 8 cores.
 In every transistor row the DAC is the extracted layout, while the sampling switch, the comparator, the decoupling cells and the kit buffers are schematics with junction areas.
 The model rows come from the Python model, whose parameters the same run simulated from the extracted DAC and the schematics of the switch and comparator at each corner and mismatch sample.
 The rows marked logic come from the controller's RTL in Icarus, and the rows marked routed from the controller's routed layout.
@@ -57,7 +57,7 @@ The rows marked logic come from the controller's RTL in Icarus, and the rows mar
 | comparator_decision_066 (own): the same at 0.66 V | at most 1.5 ns | 1.47 ns | ss_cold | met |
 | comparator_decision_0875 (own): the same at 0.875 V | at most 1.5 ns | 1.02 ns | ss_cold | met |
 | comparator_input_capacitance (own) | at most 6 fF | 5.07 fF | ff_cold | met |
-| comparator_offset_change (own): 0.55 V against 0.875 V, 8 seeds | at most 2.1 mV | 3.4 mV (2.5 tt, 2.45 ss_cold, 2.1 ff_cold) | ss_hot seed 4 | **missed**, pending |
+| comparator_offset_change (own): 0.55 V against 0.875 V, 8 seeds | at most 2.1 mV | 3.4 mV (2.5 tt, 2.5 ss_cold, 2.1 ff_cold) | ss_hot seed 4 | **missed**, pending |
 | comparator_noise (own): .noise estimate | at most 0.6 mV rms | 0.596 mV rms | ss_hot | met |
 | cdac_gain_error (own): DAC step with switch and comparator on the top plate | within ±0.3 % | -0.261 % | ff_cold (-0.097 to -0.171 elsewhere) | met |
 | cdac_settling (own): largest step 3 ns after it starts | at most 0.25 LSB | 0.024 LSB | ff_cold | met |
@@ -71,7 +71,7 @@ In signoff/wica_cdac.toml the drawn DAC passes the kit's DRC with no error and m
 Its top-plate wiring figure misses for two reasons. The extraction gives the bare units 8.2 fF of substrate capacitance, which the Metal5 bottom plates shield in silicon, and the straps, spine and dummy ring add about 5.8 fF more. The design failure note on the top-plate wiring has the eight layouts tried.
 bootstrap_stress judges drain, gate, source and capacitor pairs of the switch. The pairs to the bulk are printed (2.29 V at ff_cold in the same run) and stand on the pending list.
 The three planted faults were caught: bootstrap_switch_width by bootstrap_on_resistance at every corner, cdac_half_order (two DAC halves swapped in the DAC's generator, so schematic and layout still match) by model_dnl, and ctrl_gate_enable (a clock-gate enable that leaves out cycle 9) by ctrl_failures. The layout fault cdac_plate_gap was caught by the rule script in wica_cdac.toml.
-The sine bench also printed an SFDR of 51.8 dB at tt (53.7 to 54.2 dB at the other corners), which no row judges.
+The sine bench also printed an SFDR of 51.3 dB at ss_hot (51.8 tt, 53.7 ss_cold, 54.2 ff_cold), which no row judges.
 The row power_analog counts vdda, vref and vddd, although its locked description still names vdda and vref only.
 The controller's power is above the 150 uW that the plan aims at, and the design failure note on the controller's power has the six versions that were routed.
 The corner crossings (`make crossings`, outside CI) are recorded in doc/crossings.md, and every block row holds there.
@@ -134,14 +134,15 @@ Every figure is with the extracted DAC.
 
 | Bench (simulated time) | tt | ss_cold |
 |---|---|---|
-| channel_sine (3.32 us: 0.32 us of reset, 30 conversions and the last codes) | 7.2 | 7.2 |
-| channel_dc, one mismatch seed (dc.sp, 16 DC inputs, then test.sp, 16 test-mode decisions) | 5.6 and 5.8 | 5.9 and 5.8 |
-| channel_dc, the run without mismatch that the agreement row reads, with the model's three block decks | 6.4 | 6.5 |
-| channel_ripple | 4.0 | 4.0 |
-| channel_mirror (dc.sp, 8 DC inputs, then mirror.sp, 14 decisions) | 4.3 | 4.3 |
-| channel_codes (dc.sp, 8 DC inputs, then codes.sp, 12 decisions) | 4.1 | not run |
+| channel_sine (3.32 us: 0.32 us of reset, 30 conversions and the last codes) | 8.0 | 7.9 |
+| channel_dc, one mismatch seed (dc.sp, 16 DC inputs, then test.sp, 16 test-mode decisions) | 6.9 and 7.3 | 7.3 and 7.4 |
+| channel_dc, the run without mismatch that the agreement row reads, with the model's three block decks | 8.5 | 8.7 |
+| channel_ripple | 4.1 | 4.0 |
+| channel_mirror (dc.sp, 8 DC inputs, then mirror.sp, 14 decisions) | 5.2 | 5.1 |
+| channel_codes (dc.sp, 8 DC inputs, then codes.sp, 12 decisions) | 4.9 | not run |
 
-Over the four corners the channel benches took 138 CPU minutes, the block benches 30 (comparator_offset 15.3 of them, 32 runs), the model's block decks 3.9 (32 runs of 13 to 18 CPU s each with the model) and the planted faults 9.
-The flow bench takes about 2 CPU minutes (about 1 minute of wall time on 2 cores).
-The whole clean-clone run took 30 min 10 s of wall time and 201 CPU minutes (user 11926 s and system 114 s, from `/usr/bin/time -v`), 25 min 14 s of it in the spec check and 4 min 34 s in the faults check.
-Earlier clean-clone runs of less work took 25 min 40 s and 30 min 39 s, so the wall time varies by several minutes from run to run.
+Over the four corners the channel benches took 167 CPU minutes, the block benches 26 (comparator_offset 11.8 of them, 32 runs), the model's block decks 4.9 (32 runs of 11 to 18 CPU s each) and the planted faults 9.
+The flow bench takes about 2 CPU minutes (about 1.5 minutes of wall time on 2 cores).
+The whole clean-clone run took 34 min 41 s of wall time and 224 CPU minutes (user 13302 s and system 131 s, from `/usr/bin/time -v`), 28 min 37 s of it in the spec check and 5 min 37 s in the faults check, where the model's 32 runs of the planted DAC fault take two processes at a time.
+This is over the 30 minutes that CI aims at.
+The channel benches and the comparator bench, none of which changed between commits 1eeea98 and 145b99b, took 15 to 30 % more CPU time here than in the clean-clone run of 1eeea98 an hour earlier (30 min 10 s, 201 CPU minutes). Earlier clean-clone runs took 25 min 40 s and 30 min 39 s, so the wall time varies by several minutes from run to run on this machine.

@@ -64,7 +64,7 @@ Cycle 0 of the first frame after reset starts at the third rising clock edge aft
 
 ## Results
 
-The figures below come from one sign-off run of the whole channel on a clean clone of commit 1eeea98 (`.ci/run`, which runs `signoff run signoff/wica.toml`), unless a row names another run.
+The figures below come from one sign-off run of the whole channel on a clean clone of commit 145b99b (`.ci/run`, which runs `signoff run signoff/wica.toml`), unless a row names another run.
 In every transistor row the DAC is the extracted layout, and the sampling switch, the comparator, the decoupling cells and the kit buffers are schematics with junction areas.
 Model rows come from the Python model, with parameters that the same run simulated from the extracted DAC and the schematics of the switch and comparator at each corner and mismatch seed.
 Rows marked logic come from the controller's RTL in Icarus, and rows marked routed from the controller's routed layout.
@@ -96,7 +96,7 @@ Rows marked logic come from the controller's RTL in Icarus, and rows marked rout
 | ctrl_drc, ctrl_antenna | detailed routing | 0 | 0, 0 | | routed |
 | ctrl_failures, ctrl_reset_unknowns | controller bench and reset test | 0 | 0, 0 | | logic |
 
-The sine bench also printed an SFDR of 51.8 dB at tt (53.7 to 54.2 dB at the other corners), which no row judges.
+The sine bench also printed an SFDR of 51.3 dB at ss_hot (51.8 tt, 53.7 ss_cold, 54.2 ff_cold), which no row judges.
 The comparator's offset moves by up to 3.4 mV between the common modes of D7 and of the later decisions, against the 2.1 mV that the offset budget allows. The model takes the offset at the common mode of each decision from the same mismatch draws, and its DNL stays within 0.38 LSB at every corner.
 The six added codes were also run outside the row at ss_cold and ff_cold (`signoff sim signoff/wica.toml channel_codes --corner CORNER`), with no wrong decision and decision margins of 2.65 ns and 3.43 ns.
 

@@ -31,3 +31,6 @@ Fix: four block benches had their maximum time step set far below what they reso
 | cdac | 5 ps | 20 ps | gain error the same to 0.0001 %, settling 0.0237 LSB against 0.0239 LSB at ff_cold | 36 to 37 s against about 54 s |
 
 Together they save about 13 CPU minutes of a CI run, 5 of them in the planted fault on the switch, which reruns the bootstrap bench.
+In the sign-off run that followed (commit 145b99b) the worst offset change at ss_cold read 2.5 mV against 2.45 mV, one step of the bench's 0.05 mV resolution; the other corners read as before.
+That run took 34 min 41 s and 224 CPU minutes, because every channel bench, and the comparator bench, which did not change, took 15 to 30 % more CPU time than an hour before. Shortening the channel runs without loosening their accuracy is still open.
+
