@@ -52,7 +52,7 @@ Its offset change, worst of 8 seeds (`signoff sim signoff/wica.toml comparator_o
 |---|---|
 | tt | 2.5 mV |
 | ss_hot | 3.4 mV |
-| ss_cold | 2.45 mV |
+| ss_cold | 2.45 mV (2.5 mV with the bench's 50 ps step, sign-off run of commit 145b99b) |
 | ff_cold | 2.1 mV, met |
 
 The row stands unmet on the pending list with these figures (met only at ff_cold, with no margin). The next StrongARM step is a larger pair with a shorter evaluation of the pair's drains, traded against the 6 fF input budget.
