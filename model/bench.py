@@ -5,13 +5,11 @@ import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 from model import figures, parameters, records  # noqa: E402
-
-
-def print_figures(values):
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
+from measure import print_figures  # noqa: E402
 
 
 def main(argv=None):
