@@ -48,7 +48,7 @@ The rows marked logic come from the controller's RTL in Icarus, and the rows mar
 | ctrl_hold_slack: the same | at least 0 ns | 0.066 ns | routed, fast (0.148 slow) | met |
 | ctrl_drc, ctrl_antenna: routed controller | at most 0 | 0, 0 | routed | met |
 | ctrl_failures, ctrl_reset_unknowns: controller RTL in Icarus | at most 0 | 0, 0 | logic | met |
-| ctrl_routed_failures (own): the controller bench on the routed netlist with its typical delays | at most 0 | 0 | routed, typical | met |
+| ctrl_routed_failures (own): the controller bench on the routed netlist with its typical delays | at most 0 | 0 (printed as flow.gate_failures; the row was added after the run and met in `signoff sim signoff/wica.toml flow`) | routed, typical | met |
 | mirror_codes (own): wrong decisions at the seven mirror codes | at most 0 | 0 | every corner | met |
 | test_codes_errors (own): wrong decisions at the six added production codes | at most 0 | 0 | tt | met |
 | decision_margin_sine (own): resolution to capturing edge | at least 0 ns | 2.43 ns | ss_cold (3.09 tt) | met |
