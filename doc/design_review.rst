@@ -122,7 +122,7 @@ waveform of channel_sine at ss_cold, one sign-off run and short block decks at s
        against the 150 uW aim of the plan.
      - The flow bench's power_uw (row power_controller, goal channel_power_uw at most 300 uW), rows
        ctrl_setup_slack, ctrl_hold_slack, ctrl_drc and ctrl_antenna, ctrl_bench and the reset test on the
-       gated RTL with the kit's cell models, the planted fault ctrl_gate_enable (a gate enable that leaves
+       gated RTL with the kit's cell models, row ctrl_routed_failures (the same bench on the routed netlist), the planted fault ctrl_gate_enable (a gate enable that leaves
        out cycle 9), and channel_sine with the gated controller in d_cosim.
    * - CR2
      - The D7 comparator clock rose with the edge that opened the switch, 3 ps before sample at ss_cold,
