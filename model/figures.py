@@ -1,8 +1,13 @@
 """Figures of converter records: SNDR of a coherent sine, DNL and missing codes by code density."""
 
 import math
+import sys
+from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
 
 BITS = 8
 
@@ -19,17 +24,15 @@ def _finite(values, what):
 
 
 def sndr_db(samples, cycles):
-    """SNDR of a coherently sampled sine: the tone's bin against every other bin but DC."""
+    """SNDR of a coherently sampled sine, as the transistor benches measure it."""
     samples = _finite(samples, "the record")
     count = samples.size
     if count < 16 or int(cycles) != cycles or not 0 < cycles < count / 2 or math.gcd(int(cycles), count) != 1:
         raise FigureError(f"{count} samples with {cycles} cycles are no coherent record")
-    power = np.abs(np.fft.rfft(samples - samples.mean())) ** 2
-    signal = power[int(cycles)]
-    noise = power[1:].sum() - signal
-    if signal <= 0:
-        raise FigureError("the record holds no tone")
-    return math.inf if noise <= 0 else 10 * math.log10(signal / noise)
+    try:
+        return measure.tone_figures(samples, int(cycles))["sndr_db"]
+    except measure.MeasureError as error:
+        raise FigureError(str(error)) from None
 
 
 def _codes(codes):
