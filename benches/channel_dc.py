@@ -1,8 +1,9 @@
-"""channel_dc and channel_mirror: DC codes, then test-mode decisions around transitions shifted by the offset just found."""
+"""channel_dc: DC codes, then test-mode decisions around transitions shifted by the offset just found."""
 
 import argparse
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -14,7 +15,7 @@ import measure  # noqa: E402
 from channel_post import channel_codes, margin_ns  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model import converter, parameters  # noqa: E402
+from model import converter, parameters, test_codes  # noqa: E402
 from model.figures import FigureError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -191,7 +192,10 @@ def static_figures(inputs, codes):
 
 
 def test_run(folder, name, codes, offset, vdda, vddd, common_mode):
-    """Frame 0 loads the first code; frames 2i+1 and 2i+2 test code i below and above its transition."""
+    """Frame 0 loads the first code; frames 2i+1 and 2i+2 test code i below and above its transition.
+
+    Returns the codes that were decided wrongly, as code and side (192- or 192+).
+    """
     inputs, scans, expected = [0.0], [(0, codes[0])], []
     for index, code in enumerate(codes):
         transition = code - 128 + offset
@@ -207,13 +211,52 @@ def test_run(folder, name, codes, offset, vdda, vddd, common_mode):
     decisions = [result & 1 for result in results[1:frames]]
     wrong = [f"{codes[i // 2]}{'-+'[i % 2]}" for i, (got, want) in enumerate(zip(decisions, expected)) if got != want]
     print(f"{name} decisions: " + " ".join(map(str, decisions)) + (f" (wrong: {' '.join(wrong)})" if wrong else ""))
-    return len(wrong), margin_ns(waves, vdda, vddd)
+    return wrong, margin_ns(waves, vdda, vddd)
+
+
+def errors_within(wrong, codes):
+    """Wrong decisions, labelled as code and side (192-), that fall on one of these codes."""
+    count = 0
+    for label in wrong:
+        if not re.fullmatch(r"\d+[-+]", label):
+            raise measure.MeasureError(f"unreadable decision label {label!r}")
+        count += int(label[:-1]) in codes
+    return count
+
+
+def code_sets(sampled, corner, every_set=False):
+    """Test-mode code sets of a run, with the figure that counts each set's wrong decisions.
+
+    The mismatch samples hold the single-bit codes (row test_mode) and, at tt, the production codes
+    added to the fifteen. The run without mismatch holds the mirror codes after the model's
+    comparison. A crossing run asks for every set.
+    """
+    sets = []
+    if sampled or every_set:
+        sets.append(("test_errors", SINGLE_BIT_CODES))
+    if not sampled or every_set:
+        sets.append(("mirror_errors", MIRROR_CODES))
+    if (sampled and corner == "tt") or every_set:
+        sets.append(("codes_errors", added_codes()))
+    codes = [code for _, members in sets for code in members]
+    if len(set(codes)) != len(codes):
+        raise measure.MeasureError(f"a test code is in two sets: {codes}")
+    return sets
+
+
+def added_codes():
+    """The production codes beyond the single-bit and mirror codes."""
+    codes, added = test_codes.production_codes()
+    if test_codes.unseen(codes):
+        raise measure.MeasureError("the production codes leave error cases unseen")
+    return added
 
 
 def parse_arguments(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["dc", "mirror"])
+    parser.add_argument("bench", choices=["dc"])
     parser.add_argument("--common-mode", type=float, default=0.6, help="input common mode in V")
+    parser.add_argument("--every-set", action="store_true", help="test every code set in every run")
     arguments = parser.parse_args(argv)
     if not 0.3 <= arguments.common_mode <= 0.9:
         parser.error(f"input common mode {arguments.common_mode} V is outside 0.3 to 0.9 V")
@@ -224,15 +267,16 @@ def main():
     arguments = parse_arguments()
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdda, vddd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"])
-    common_mode = arguments.common_mode
-    figures, margin = dc_run(folder, 16 if arguments.bench == "dc" else 8, vdda, vddd, common_mode,
-                             with_model=arguments.bench == "dc")
-    if arguments.bench == "dc":
-        errors, test_margin = test_run(folder, "test", SINGLE_BIT_CODES, figures["offset_lsb"], vdda, vddd, common_mode)
-        figures["test_errors"] = errors
-    else:
-        errors, test_margin = test_run(folder, "mirror", MIRROR_CODES, figures["offset_lsb"], vdda, vddd, common_mode)
-        figures = {"mirror_errors": errors, "mirror_offset_lsb": figures["offset_lsb"]}
+    sampled = bool(os.environ.get("SIGNOFF_SEED"))
+    sets = code_sets(sampled, os.environ["SIGNOFF_CORNER"], arguments.every_set)
+    figures, margin = dc_run(folder, 16, vdda, vddd, arguments.common_mode, with_model=True)
+
+    # One test-mode run holds every set of this run, each code tested below and above its transition.
+    codes = [code for _, members in sets for code in members]
+    print("test-mode sets: " + ", ".join(f"{figure[:-7]} {' '.join(map(str, members))}" for figure, members in sets))
+    wrong, test_margin = test_run(folder, "test", codes, figures["offset_lsb"], vdda, vddd, arguments.common_mode)
+    for figure, members in sets:
+        figures[figure] = errors_within(wrong, members)
     figures["decision_margin_ns"] = min(margin, test_margin)
     measure.print_figures(figures)
 
@@ -240,5 +284,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (measure.MeasureError, parameters.ParameterError, FigureError, KeyError, OSError) as error:
+    except (measure.MeasureError, parameters.ParameterError, test_codes.CodeError, FigureError, KeyError, OSError) as error:
         sys.exit(f"channel_dc: {error}")

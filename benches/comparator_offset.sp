@@ -38,9 +38,10 @@ Xloadn loadn outn vddd 0 sg13g2_buf_1
 .save v(outp) v(outn)
 
 .control
-* Successive approximation on the differential input over +-102.4 mV in
-* 12 steps, so the trip point is known to 0.05 mV. Each step is a fresh
-* transient of two decisions, and the second decision is read before clk falls.
+* Successive approximation on the differential input to 0.05 mV, over +-51.2 mV
+* in 11 steps at 0.55 V and over the first trip point +-6.4 mV in 8 steps at
+* 0.875 V. A trip point at either end of its range fails the run. Each step is a
+* fresh transient of two decisions, and the second decision is read before clk falls.
 * The first decision is taken at the mirrored input moved 5 mV further from
 * zero. Every second decision above a positive trip point, or below a negative
 * one, then follows a decision of the other sign, so a latch that keeps its
@@ -48,6 +49,8 @@ Xloadn loadn outn vddd 0 sg13g2_buf_1
 compose cms values 0.55 0.875
 compose pers values 16.667n 8.333n
 compose highs values 7n 4.167n
+compose spans values 51.2m 6.4m
+compose counts values 11 8
 let tc = 2n
 let offsets = vector(2)
 let k = 0
@@ -60,10 +63,16 @@ while k < 2
   alterparam vcm = $&cm
   alterparam per = $&per
   alterparam thigh = $&high
-  let low = -102.4m
-  let high_end = 102.4m
+  let centre = 0
+  if k > 0
+    let centre = offsets[0] / 1e3
+  end
+  let bottom = centre - spans[k]
+  let top = centre + spans[k]
+  let low = bottom
+  let high_end = top
   let step = 0
-  while step < 12
+  while step < counts[k]
     let mid = (low + high_end) / 2
     let pre = -mid - 5m
     if mid < 0
@@ -81,6 +90,12 @@ while k < 2
       let low = mid
     end
     let step = step + 1
+  end
+  if low eq bottom
+    echo "Error: trip point at the low end of its search range at $&cm V"
+  end
+  if high_end eq top
+    echo "Error: trip point at the high end of its search range at $&cm V"
   end
   let offsets[k] = (low + high_end) / 2 * 1e3
   let k = k + 1

@@ -45,19 +45,25 @@ Hsensen sense_n 0 Vholdn 1k
 
 .control
 * OFFSET
-* Bisection over +-51.2 mV in 9 runs, so the trip point is known to 0.2 mV. Each run fires once
-* from reset and reads the StrongARM outputs 6 ns later, after the latch has regenerated at
-* every corner. reltol=1e-3 and 50 ps steps gave the same trip points as 1e-4 and 10 ps.
+* Bisection to 0.2 mV, over +-51.2 mV in 9 runs at the first common mode and over the trip point
+* before +-6.4 mV in 6 runs at the others. A trip point at either end of its range fails the run.
+* Each run fires once from reset and reads the StrongARM outputs 6 ns later, after the latch has
+* regenerated at every corner. reltol=1e-3 and 50 ps steps gave the same trip points as 1e-4 and 10 ps.
 compose cms values 0.55 0.7 0.875
 echo "offset_common_modes = 0.55 0.7 0.875"
+let centre = 0
+let span = 51.2m
+let count = 9
 let k = 0
 while k < 3
   let cm = cms[k]
   alterparam vcm = $&cm
-  let low = -51.2m
-  let high_end = 51.2m
+  let bottom = centre - span
+  let top = centre + span
+  let low = bottom
+  let high_end = top
   let step = 0
-  while step < 9
+  while step < count
     let mid = (low + high_end) / 2
     alterparam vd = $&mid
     reset
@@ -71,8 +77,17 @@ while k < 3
     end
     let step = step + 1
   end
+  if low eq bottom
+    echo "Error: trip point at the low end of its search range at $&cm V"
+  end
+  if high_end eq top
+    echo "Error: trip point at the high end of its search range at $&cm V"
+  end
   let offset = (low + high_end) / 2
   echo "offset_v_$&k = $&offset"
+  let centre = offset
+  let span = 6.4m
+  let count = 6
   let k = k + 1
 end
 

@@ -30,8 +30,8 @@ Findings on the plan
      - high
      - comp_clk rises with the edge that starts cycle 3 and stays high for the whole cycle, so D7 gets nearly
        8 ns. The channel benches print decision_margin_ns.
-     - Rows comparator_decision_055, _066 and _0875; decision_margin_sine; decision_margin_ns of channel_dc,
-       channel_ripple and channel_mirror is printed.
+     - Rows comparator_decision_055, _066 and _0875; decision_margin_sine; decision_margin_ns of channel_dc
+       and channel_ripple is printed.
    * - DR3
      - A counter reset to cycle 0 would sample through reset with an uncharged bootstrap capacitor.
      - high
@@ -50,7 +50,7 @@ Findings on the plan
      - The eight single-bit codes check only side P and N's C6a, so a missing C3b on side N passes.
      - medium
      - The seven mirror codes 192 to 255 check the rest, and the production procedure uses all fifteen.
-     - Row mirror_codes (channel_mirror), ctrl_bench.
+     - Row mirror_codes (channel_dc's run without mismatch at every corner), ctrl_bench.
    * - DR6
      - The comparator offset moves between the D7 common mode and the later ones, which lands on the
        code-128 transition, and the model's ramp noise adds code-density DNL.
@@ -166,7 +166,8 @@ waveform of channel_sine at ss_cold, one sign-off run and short block decks at s
        errors on two halves (1352 cases, 312 of them compensating) moves a tested transition. The fifteen
        alone miss the 84 pairs inside a one-sided group. The datasheet states what the set sees and misses.
      - model/test_codes.py and its unit tests, which also reproduce the two cases of this finding; row
-       test_codes_errors (channel_codes, the six added codes in test mode at tt, extracted DAC).
+       test_codes_errors (channel_dc's two mismatch runs at tt, the six added codes in test mode after the
+       single-bit codes, extracted DAC).
    * - CR7
      - At ss_cold comparator_input_capacitance read 16.4 fF on the winning side at 0.55 V, and
        tdec_066 read 1.47 ns against 1.5 ns.

@@ -60,6 +60,28 @@ def test_common_mode_option():
             channel_dc.parse_arguments(wrong)
 
 
+def test_code_sets_follow_the_run():
+    names = lambda sets: [figure for figure, _ in sets]
+    assert names(channel_dc.code_sets(True, "tt")) == ["test_errors", "codes_errors"]
+    assert names(channel_dc.code_sets(True, "ss_hot")) == ["test_errors"]
+    assert names(channel_dc.code_sets(False, "ss_hot")) == ["mirror_errors"]
+    assert names(channel_dc.code_sets(False, "tt")) == ["mirror_errors"]
+    assert names(channel_dc.code_sets(False, "ss_cold", every_set=True)) == ["test_errors", "mirror_errors", "codes_errors"]
+    assert dict(channel_dc.code_sets(True, "tt"))["test_errors"] == channel_dc.SINGLE_BIT_CODES
+    assert dict(channel_dc.code_sets(True, "tt"))["codes_errors"] == [177, 124, 237, 119, 219, 110]
+
+
+def test_errors_are_counted_in_their_own_set():
+    wrong = ["192-", "255+", "128+"]
+    assert channel_dc.errors_within(wrong, channel_dc.MIRROR_CODES) == 2
+    assert channel_dc.errors_within(wrong, channel_dc.SINGLE_BIT_CODES) == 1
+    assert channel_dc.errors_within([], channel_dc.MIRROR_CODES) == 0
+    assert channel_dc.errors_within(["12-"], [128]) == 0
+    for garbled in (["192"], ["x-"], ["192-+"]):
+        with pytest.raises(MeasureError):
+            channel_dc.errors_within(garbled, channel_dc.MIRROR_CODES)
+
+
 def test_steps_hold_each_level_from_its_time():
     text = channel_dc.steps([0.1, 0.7, 0.3], [0.0, 1e-6, 2e-6])
     numbers = [float(word) for word in text[4:-1].split()]

@@ -6,7 +6,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-import channel_codes  # noqa: E402
+import channel_dc  # noqa: E402
 import measure  # noqa: E402
 from model import converter, test_codes  # noqa: E402
 from model.test_codes import CodeError  # noqa: E402
@@ -109,11 +109,11 @@ def test_command_line(capsys):
 # BENCH
 
 def test_bench_runs_the_added_codes_only():
-    added = channel_codes.added_codes()
+    added = channel_dc.added_codes()
     assert added and not set(added) & set(test_codes.FIFTEEN)
 
 
 def test_bench_refuses_a_set_that_leaves_cases_unseen(monkeypatch):
     monkeypatch.setattr(test_codes, "production_codes", lambda: (test_codes.FIFTEEN, []))
     with pytest.raises(measure.MeasureError):
-        channel_codes.added_codes()
+        channel_dc.added_codes()

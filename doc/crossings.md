@@ -39,7 +39,8 @@ They are on the extracted DAC.
 
 ## Channel at the ends of the input common mode
 
-benches/crossings.toml holds two command benches that run channel_dc at ss_cold with the input common mode at 0.55 V and 0.65 V (`python3 benches/channel_dc.py dc --common-mode 0.55`, and 0.65).
+benches/crossings.toml holds two command benches that run channel_dc at ss_cold with the input common mode at 0.55 V and 0.65 V (`python3 benches/channel_dc.py dc --common-mode 0.55 --every-set`, and 0.65), which test every code set in test mode.
+The figures below were taken before the option existed, when the run without mismatch held the single-bit codes alone.
 Both channel runs were made once with `signoff sim benches/crossings.toml channel_dc_cm055 --corner ss_cold -j 1` (and channel_dc_cm065), on the extracted DAC with the schematic switch and comparator, without mismatch.
 
 | input common mode | code_error_lsb | test_errors | decision_margin_ns |
