@@ -51,6 +51,8 @@ def test_static_figures_of_known_converters():
 def test_common_mode_option():
     assert channel_dc.parse_arguments(["dc"]).common_mode == 0.6
     assert channel_dc.parse_arguments(["dc", "--common-mode", "0.55"]).common_mode == 0.55
+    assert channel_dc.parse_arguments(["dc", "--every-set"]).every_set
+    assert not channel_dc.parse_arguments(["dc"]).every_set
     text = channel_dc.input_sources([10.0, -10.0], 0.65)
     positive = [float(word) for word in text.split("pwl(")[1].split(")")[0].split()][1::2]
     assert positive[0] == pytest.approx(0.65 + 5 * channel_dc.LSB)
