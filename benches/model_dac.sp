@@ -79,7 +79,9 @@ Xcomp top_p top_n comp_clk outp outn vdda 0 wica_comparator
 Xload_p outp_buffered outp vddd 0 sg13g2_buf_1
 Xload_n outn_buffered outn vddd 0 sg13g2_buf_1
 
-.options rshunt=1e12
+* Newton from the initial guess never converges on the floating top plates, so the operating points
+* go straight to gmin stepping: the same values at 4 corners, in half the time.
+.options rshunt=1e12 noopiter
 
 .control
 * HALF WEIGHTS
