@@ -98,7 +98,7 @@ Rows marked logic come from the controller's RTL in Icarus, and rows marked rout
 
 The sine bench also printed an SFDR of 51.3 dB at ss_hot (51.8 tt, 53.7 ss_cold, 54.2 ff_cold), which no row judges.
 The comparator's offset moves by up to 3.4 mV between the common modes of D7 and of the later decisions, against the 2.1 mV that the offset budget allows. The model takes the offset at the common mode of each decision from the same mismatch draws, and its DNL stays within 0.38 LSB at every corner.
-The six added codes were also run outside the row at ss_cold and ff_cold (`signoff sim signoff/wica.toml channel_codes --corner CORNER`), with no wrong decision and decision margins of 2.65 ns and 3.43 ns.
+The six added codes were also run without mismatch at ss_cold and ff_cold, by a bench of their own in commit 97a6d6b (`signoff sim signoff/wica.toml channel_codes --corner CORNER`), with no wrong decision and decision margins of 2.65 ns and 3.43 ns.
 
 ## Plots
 
@@ -176,7 +176,7 @@ The set does not see:
 - Errors on three or more halves that cancel on every tested transition.
 - A comparator offset that moves between common modes, which shifts transitions in the same way as a weight error and is not told apart from one.
 
-The transistor benches apply every code of the set: the single-bit codes in the row test_mode and the mirror codes in mirror_codes at every corner, and the six added codes in test_codes_errors at tt.
+The transistor benches apply every code of the set: the single-bit codes in the row test_mode at every corner with two mismatch seeds, the mirror codes in mirror_codes at every corner without mismatch, and the six added codes in test_codes_errors at tt with the same two seeds.
 
 ## DAC layout
 
