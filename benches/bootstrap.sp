@@ -1,9 +1,10 @@
 wica_bootstrap on-resistance, hold capacitance, first boost and droop
 
 .options method=gear reltol=1e-4
-* A 1 Tohm shunt on every node lets the operating point converge with several
-* floating top plates. It moves the droop by less than 0.1 uV.
-.options rshunt=1e12
+* A 10 Gohm shunt on every node lets the operating point converge with several
+* floating top plates and the switch's well on cbot, where 1 Tohm no longer
+* did. It moves the droop by less than 5 uV.
+.options rshunt=1e10
 
 * SUPPLIES
 Vvdd vdd_source 0 {vdd}
@@ -82,6 +83,12 @@ Vstress_high stress_high_source 0 1.1
 Rstress_high stress_high_source in_high 200
 Xstress_high in_high out_high sample vdda 0 wica_bootstrap
 Xload_high out_high 0 cap_cmim w=40.1u l=40.1u mm_ok=1
+* The third input steps over the whole range in the middle of every hold, up and
+* down in turn, so each track starts with vout 0.95 V away from the input.
+Vstress_step stress_step_source 0 pulse(0.15 1.1 95n 1n 1n 99n 200n)
+Rstress_step stress_step_source in_step 200
+Xstress_step in_step out_step sample vdda 0 wica_bootstrap
+Xload_step out_step 0 cap_cmim w=40.1u l=40.1u mm_ok=1
 
 * DISCHARGED START
 * The bootstrap capacitor of the mid-scale switch starts empty, so first_boost_v
@@ -134,7 +141,7 @@ echo "droop_mv = $&droop_mv"
 * STRESS RECORD
 set wr_singlescale
 set wr_vecnames
-wrdata stress.txt v(sample) v(vdda) v(in_low) v(out_low) v(in_high) v(out_high) v(xstress_low.sample_b) v(xstress_low.ctop) v(xstress_low.cbot) v(xstress_low.gate) v(xstress_low.pgate) v(xstress_low.mid) v(xstress_low.upper) v(xstress_high.sample_b) v(xstress_high.ctop) v(xstress_high.cbot) v(xstress_high.gate) v(xstress_high.pgate) v(xstress_high.mid) v(xstress_high.upper)
+wrdata stress.txt v(sample) v(vdda) v(in_low) v(out_low) v(in_high) v(out_high) v(xstress_low.sample_b) v(xstress_low.ctop) v(xstress_low.cbot) v(xstress_low.gate) v(xstress_low.pgate) v(xstress_low.mid) v(xstress_low.upper) v(xstress_high.sample_b) v(xstress_high.ctop) v(xstress_high.cbot) v(xstress_high.gate) v(xstress_high.pgate) v(xstress_high.mid) v(xstress_high.upper) v(in_step) v(out_step) v(xstress_step.sample_b) v(xstress_step.ctop) v(xstress_step.cbot) v(xstress_step.gate) v(xstress_step.pgate) v(xstress_step.mid) v(xstress_step.upper)
 .endc
 
 .end

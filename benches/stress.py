@@ -10,19 +10,21 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
-# Terminal pairs judged for each device. For a MOS (drain, gate, source, bulk) these are the three
-# pairs of drain, gate and source. The bulk pairs are junctions and the gate-to-bulk voltage is not
-# across the oxide while the channel is formed, and an NMOS with its bulk on vss whose gate or drain
-# is on the boosted node sees vin + vdd there, so they are printed apart.
-TERMINALS = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "cap_cmim": 2, "rsil": 3, "rppd": 3, "rhigh": 3}
+# Terminal pairs of each device, in two figures: drain, gate and source (with capacitor and resistor
+# terminals), and every pair that holds a bulk or well terminal. An isolbox (isolated p-well, deep
+# n-well, substrate) counts all its pairs as well pairs.
+TERMINALS = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "cap_cmim": 2, "rsil": 3, "rppd": 3, "rhigh": 3,
+             "isolbox": 3}
 MOS_PAIRS = [(0, 1), (0, 2), (1, 2)]
 RESISTOR_PAIRS = [(0, 1), (0, 2), (1, 2)]
 PAIRS = {"sg13_lv_nmos": MOS_PAIRS, "sg13_lv_pmos": MOS_PAIRS, "cap_cmim": [(0, 1)],
          "rsil": RESISTOR_PAIRS, "rppd": RESISTOR_PAIRS, "rhigh": RESISTOR_PAIRS}
-BULK_PAIRS = {"sg13_lv_nmos": [(0, 3), (1, 3), (2, 3)], "sg13_lv_pmos": [(0, 3), (1, 3), (2, 3)]}
+BULK_PAIRS = {"sg13_lv_nmos": [(0, 3), (1, 3), (2, 3)], "sg13_lv_pmos": [(0, 3), (1, 3), (2, 3)],
+              "isolbox": [(0, 1), (0, 2), (1, 2)]}
 
-# Junctions as (anode, cathode): p+ drain or source in an n-well, p-substrate under n+
-FORWARD = {"sg13_lv_nmos": [(3, 0), (3, 2)], "sg13_lv_pmos": [(0, 3), (2, 3)]}
+# Junctions as (anode, cathode): p+ drain or source in an n-well, p-well under n+, p-well and
+# substrate against the deep n-well
+FORWARD = {"sg13_lv_nmos": [(3, 0), (3, 2)], "sg13_lv_pmos": [(0, 3), (2, 3)], "isolbox": [(0, 1), (2, 1)]}
 
 
 # NETLIST

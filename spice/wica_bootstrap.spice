@@ -1,10 +1,9 @@
 .subckt wica_bootstrap vin vout sample vdd vss
 
 * In track the gate and ctop sit at vin + vdd (up to 2.3 V at ff_cold). No device
-* sees more than 1.45 V between drain, gate and source at any edge, or more than
-* vdd in steady state. The n-wells of XMcharge and XMtop ride on ctop. The NMOS
-* with a gate or drain on the boosted nodes see up to vin + vdd to their bulk,
-* on a junction or under a formed channel, never across the oxide.
+* sees more than 1.45 V between any two terminals at any edge, or more than vdd in
+* steady state. The n-wells of XMcharge and XMtop ride on ctop, and the NMOS with a
+* gate or drain on the boosted nodes sit in an isolated p-well on cbot.
 
 * HOLD DRIVE
 XMinvp sample_b sample vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -26,9 +25,9 @@ XMassist cbot sample vin vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps
 
 * TRACK PATH
 XMtop gate pgate ctop ctop sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; slow enough for vout to follow a full-scale step
-XMbottom cbot gate vin vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMbottom cbot gate vin cbot sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMkick pgate sample cbot vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; starts XMtop while cbot is still low
-XMfollow pgate gate cbot vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds pgate at vin above vdd - Vt
+XMfollow pgate gate cbot cbot sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds pgate at vin above vdd - Vt
 XMrelease pgate sample vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * GATE DISCHARGE
@@ -39,13 +38,22 @@ XMrelease pgate sample vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p 
 * is then shared by XMupper, XMcascode and XMoff. XMpre holds mid at vdd in
 * track. Both cascodes are wide so that the gate still falls in about 100 ps,
 * which the held SFDR needs.
-XMupper gate ctop upper vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XMcascode upper vdd mid vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMupper gate ctop upper cbot sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMcascode upper vdd mid cbot sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XMpre mid sample_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMoff mid sample_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * SWITCH
 * Two fingers put vout on the shared inner drain, which keeps the hold load near
 * 5.2 fF.
-XMswitch vout gate vin vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; 172 ohm at ss_cold and vin 1.05 V
+XMswitch vout gate vin cbot sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; 128 ohm at ss_hot and vin 1.05 V
+
+* ISOLATED P-WELL
+* XMbottom, XMfollow, XMupper, XMcascode and XMswitch share one p-well tied to cbot
+* over a deep n-well on vdd. In track the well is at vin, so their gate and drain
+* stay within vdd of their bulk. In hold it is at vss, below every n+ node whatever
+* the input does. At the edges cbot follows the gate, and the gate-to-well voltage
+* is XMbottom's gate-to-drain voltage. A well switch of its own would either fall
+* after cbot and forward-bias cbot's junctions, or before the gate and overstress it.
+XWell cbot vdd vss isolbox w=12u l=9u ; the five devices and a tap ring, until drawn
 .ends

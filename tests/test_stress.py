@@ -113,3 +113,67 @@ def test_missing_wave_file_fails(tmp_path):
     with pytest.raises(MeasureError):
         stress.main(["--netlist", str(cell), "--cell", "pair", "--wave", str(tmp_path / "absent.txt"),
                      "--instance", "x1=in,out,ctl,vdda,0"])
+
+
+WELL_CELL = """.subckt pair vin vout ctl vdd vss
+XMtop boost vdd mid well sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMlow mid ctl vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XWell well vdd vss isolbox w=10u l=8u
+.ends
+"""
+
+
+def well_waves(boost_peak, boost_time, well_dip, dip_time):
+    columns = waves(boost_peak=boost_peak, mid_low=1.0, peak_time=boost_time)
+    time = columns["time"]
+    columns["v(x1.well)"] = 0.6 + (well_dip - 0.6) * np.exp(-((time - dip_time) / 0.2e-9) ** 2)
+    return columns
+
+
+def test_well_junctions_are_bulk_pairs(tmp_path, capsys):
+    # the well dips to -0.6 V while vdd stays at 1.2 V across the well's junction to the deep n-well
+    figures = run(tmp_path, well_waves(1.2, 5e-9, -0.6, 8e-9), capsys, WELL_CELL)
+    assert figures["bulk_max_v"] == pytest.approx(1.8, abs=0.01)
+    assert figures["stress_max_v"] == pytest.approx(1.2, abs=0.01)  # XMlow from ctl to vss
+
+
+def test_larger_bulk_pair_wins_in_either_order(tmp_path, capsys):
+    # boost 1.7 V over the well at 5 ns against vdd 1.8 V over it at 8 ns, then 1.6 V against 2.4 V
+    figures = run(tmp_path, well_waves(2.3, 5e-9, -0.6, 8e-9), capsys, WELL_CELL)
+    assert figures["bulk_max_v"] == pytest.approx(1.8, abs=0.01)
+    figures = run(tmp_path, well_waves(2.2, 8e-9, -1.2, 5e-9), capsys, WELL_CELL)
+    assert figures["bulk_max_v"] == pytest.approx(2.4, abs=0.01)
+    figures = run(tmp_path, well_waves(3.2, 8e-9, 0.3, 5e-9), capsys, WELL_CELL)
+    assert figures["bulk_max_v"] == pytest.approx(2.6, abs=0.01)
+
+
+def test_well_pair_names_its_device_and_time():
+    ports, devices = stress.read_devices(WELL_CELL, "pair")
+    columns = well_waves(1.2, 5e-9, -0.6, 8e-9)
+    found = stress.worst_stress(columns, "x1", ports, ["in", "out", "ctl", "vdda", "0"], devices[2:], 0.0,
+                                stress.BULK_PAIRS)
+    assert found[0] == pytest.approx(1.8, abs=0.01)
+    assert found[1:4] == ("xwell", "well", "vdd")
+    assert found[4] == pytest.approx(8e-9, abs=0.02e-9)
+
+
+def test_well_forward_bias_has_its_sign():
+    ports, devices = stress.read_devices(WELL_CELL, "pair")
+    columns = well_waves(1.2, 5e-9, 1.5, 8e-9)
+    found = stress.worst_stress(columns, "x1", ports, ["in", "out", "ctl", "vdda", "0"], devices[2:], 0.0,
+                                stress.FORWARD, signed=True)
+    assert found[0] == pytest.approx(0.3, abs=0.01)
+    assert found[2:4] == ("well", "vdd")
+    columns = well_waves(1.2, 5e-9, -0.6, 8e-9)
+    found = stress.worst_stress(columns, "x1", ports, ["in", "out", "ctl", "vdda", "0"], devices[2:], 0.0,
+                                stress.FORWARD, signed=True)
+    assert found[0] == pytest.approx(-0.6, abs=0.01)
+
+
+def test_garbled_well_fails(tmp_path, capsys):
+    with pytest.raises(MeasureError):
+        run(tmp_path, well_waves(1.2, 5e-9, -0.6, 8e-9), capsys, WELL_CELL.replace("well vdd vss isolbox", "well vdd isolbox"))
+    columns = well_waves(1.2, 5e-9, -0.6, 8e-9)
+    del columns["v(x1.well)"]
+    with pytest.raises(MeasureError):
+        run(tmp_path, columns, capsys, WELL_CELL)
