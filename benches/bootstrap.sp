@@ -1,10 +1,9 @@
 wica_bootstrap on-resistance, hold capacitance, first boost and droop
 
 .options method=gear reltol=1e-4
-* A 10 Gohm shunt on every node lets the operating point converge with several
-* floating top plates and the switch's well on cbot, where 1 Tohm no longer
-* did. It moves the droop by less than 5 uV.
-.options rshunt=1e10
+* A 1 Tohm shunt on every node lets the operating point converge with several
+* floating top plates. It moves the droop by less than 0.1 uV.
+.options rshunt=1e12
 
 * SUPPLIES
 Vvdd vdd_source 0 {vdd}

@@ -11,20 +11,20 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 # Terminal pairs of each device, in two figures: drain, gate and source (with capacitor and resistor
-# terminals), and every pair that holds a bulk or well terminal. An isolbox (isolated p-well, deep
-# n-well, substrate) counts all its pairs as well pairs.
+# terminals), and every pair that holds a bulk or well terminal. A cparasitic in a cell stands for a
+# p-well's junction to its deep n-well, p side first.
 TERMINALS = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "cap_cmim": 2, "rsil": 3, "rppd": 3, "rhigh": 3,
-             "isolbox": 3}
+             "cparasitic": 2}
 MOS_PAIRS = [(0, 1), (0, 2), (1, 2)]
 RESISTOR_PAIRS = [(0, 1), (0, 2), (1, 2)]
 PAIRS = {"sg13_lv_nmos": MOS_PAIRS, "sg13_lv_pmos": MOS_PAIRS, "cap_cmim": [(0, 1)],
          "rsil": RESISTOR_PAIRS, "rppd": RESISTOR_PAIRS, "rhigh": RESISTOR_PAIRS}
 BULK_PAIRS = {"sg13_lv_nmos": [(0, 3), (1, 3), (2, 3)], "sg13_lv_pmos": [(0, 3), (1, 3), (2, 3)],
-              "isolbox": [(0, 1), (0, 2), (1, 2)]}
+              "cparasitic": [(0, 1)]}
 
-# Junctions as (anode, cathode): p+ drain or source in an n-well, p-well under n+, p-well and
-# substrate against the deep n-well
-FORWARD = {"sg13_lv_nmos": [(3, 0), (3, 2)], "sg13_lv_pmos": [(0, 3), (2, 3)], "isolbox": [(0, 1), (2, 1)]}
+# Junctions as (anode, cathode): p+ drain or source in an n-well, p-well under n+, p-well against
+# its deep n-well
+FORWARD = {"sg13_lv_nmos": [(3, 0), (3, 2)], "sg13_lv_pmos": [(0, 3), (2, 3)], "cparasitic": [(0, 1)]}
 
 
 # NETLIST

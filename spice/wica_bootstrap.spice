@@ -3,7 +3,7 @@
 * In track the gate and ctop sit at vin + vdd (up to 2.3 V at ff_cold). No device
 * sees more than 1.45 V between any two terminals at any edge, or more than vdd in
 * steady state. The n-wells of XMcharge and XMtop ride on ctop, and the NMOS with a
-* gate or drain on the boosted nodes sit in an isolated p-well on cbot.
+* gate or drain on the boosted nodes sit in isolated p-wells.
 
 * HOLD DRIVE
 XMinvp sample_b sample vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -39,21 +39,31 @@ XMrelease pgate sample vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p 
 * track. Both cascodes are wide so that the gate still falls in about 100 ps,
 * which the held SFDR needs.
 XMupper gate ctop upper cbot sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XMcascode upper vdd mid cbot sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMcascode upper vdd mid mid sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XMpre mid sample_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMoff mid sample_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * SWITCH
 * Two fingers put vout on the shared inner drain, which keeps the hold load near
 * 5.2 fF.
-XMswitch vout gate vin cbot sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; 128 ohm at ss_hot and vin 1.05 V
+XMswitch vout gate vin cbot sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; 131 ohm at ss_hot and vin 1.05 V
 
-* ISOLATED P-WELL
-* XMbottom, XMfollow, XMupper, XMcascode and XMswitch share one p-well tied to cbot
-* over a deep n-well on vdd. In track the well is at vin, so their gate and drain
-* stay within vdd of their bulk. In hold it is at vss, below every n+ node whatever
-* the input does. At the edges cbot follows the gate, and the gate-to-well voltage
-* is XMbottom's gate-to-drain voltage. A well switch of its own would either fall
+* ISOLATED P-WELLS
+* XMbottom, XMfollow, XMupper and XMswitch share a p-well tied to cbot over a deep
+* n-well on vdd. In track the well is at vin, so their gate and drain stay within
+* vdd of their bulk. In hold it is at vss, below every n+ node whatever the input
+* does. At the edges cbot follows the gate, and the gate-to-well voltage is
+* XMbottom's gate-to-drain voltage. A well switch of its own would either fall
 * after cbot and forward-bias cbot's junctions, or before the gate and overstress it.
-XWell cbot vdd vss isolbox w=12u l=9u ; the five devices and a tap ring, until drawn
+* XMcascode has a p-well of its own on mid, which is vdd in track and vss in hold.
+* On cbot its source would sit 0.64 V below the well at the hold edge, because
+* XMoff pulls mid down before XMground pulls cbot.
+*
+* Each well's junction to its deep n-well is the kit's zero-bias value for the
+* box (0.97 fF/um2 inside the 1.05 um ring, 0.44 fF/um on the edge). The kit's
+* isolbox diode stalled the operating point in the benches, where its breakdown
+* term (nbv = 0.1) sends Newton steps far off. The deep n-well to substrate
+* junctions lie across the supply and are left out.
+XWell cbot vdd cparasitic c=79f ; 12 x 9 um, the four devices and a tap ring
+XWellmid mid vdd cparasitic c=19f ; 7 x 5 um
 .ends

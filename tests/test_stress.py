@@ -118,7 +118,7 @@ def test_missing_wave_file_fails(tmp_path):
 WELL_CELL = """.subckt pair vin vout ctl vdd vss
 XMtop boost vdd mid well sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMlow mid ctl vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XWell well vdd vss isolbox w=10u l=8u
+XWell well vdd cparasitic c=60f
 .ends
 """
 
@@ -172,7 +172,7 @@ def test_well_forward_bias_has_its_sign():
 
 def test_garbled_well_fails(tmp_path, capsys):
     with pytest.raises(MeasureError):
-        run(tmp_path, well_waves(1.2, 5e-9, -0.6, 8e-9), capsys, WELL_CELL.replace("well vdd vss isolbox", "well vdd isolbox"))
+        run(tmp_path, well_waves(1.2, 5e-9, -0.6, 8e-9), capsys, WELL_CELL.replace("well vdd cparasitic", "well cparasitic"))
     columns = well_waves(1.2, 5e-9, -0.6, 8e-9)
     del columns["v(x1.well)"]
     with pytest.raises(MeasureError):
