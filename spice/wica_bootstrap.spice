@@ -56,14 +56,14 @@ XMswitch vout gate vin cbot sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=
 * XMbottom's gate-to-drain voltage. A well switch of its own would either fall
 * after cbot and forward-bias cbot's junctions, or before the gate and overstress it.
 * XMcascode has a p-well of its own on mid, which is vdd in track and vss in hold.
-* On cbot its source would sit 0.64 V below the well at the hold edge, because
-* XMoff pulls mid down before XMground pulls cbot.
+* In the well on cbot its source was forward-biased by 0.64 V at the hold edge,
+* because XMoff pulls mid down before XMground pulls cbot.
 *
 * Each well's junction to its deep n-well is the kit's zero-bias value for the
 * box (0.97 fF/um2 inside the 1.05 um ring, 0.44 fF/um on the edge). The kit's
-* isolbox diode stalled the operating point in the benches, where its breakdown
-* term (nbv = 0.1) sends Newton steps far off. The deep n-well to substrate
-* junctions lie across the supply and are left out.
+* isolbox diode stalled the operating point of the benches, and a copy of it with
+* a softer breakdown term (nbv = 1 in place of 0.1) did not. The deep n-well to
+* substrate junctions lie across the supply and are left out.
 XWell cbot vdd cparasitic c=79f ; 12 x 9 um, the four devices and a tap ring
 XWellmid mid vdd cparasitic c=19f ; 7 x 5 um
 .ends

@@ -56,5 +56,4 @@ The bench's record starts at 20 ns, because its discharged start rings vdda up t
 ## Remaining
 
 - At the hold edge XMground still pulls cbot down while XMbottom is on for the last part of the gate's fall. The input source supplies that current for about 100 ps, and the held SFDR stays within its row at every corner.
-- The bulk of XMbottom, XMupper, XMcascode and XMswitch is on vss, so their gate or drain is up to vin + vdd (2.3 V at ff_cold) above their bulk in track. That voltage lies across a reverse junction or a depletion layer under a formed channel, not across the oxide. The bench prints it as bulk_max_v, and no row judges it.
-- The kit's LVS deck does derive an isolated p-well (nBuLay inside an n-well ring), so the switch could sit in one with its bulk on vin. Its drain junction would then couple the input into the held top plate in hold (a few fF against the 2.4 pF side, a feedthrough near 0.25 LSB at full scale), so the well would need a switch of its own that ties it to vss in hold, and XMupper and XMcascode would need wells of their own as well. That redesign has not been attempted.
+- The NMOS with a gate or drain on the boosted nodes have since moved into isolated p-wells, and their bulk pairs are judged by the row bootstrap_stress_bulk. The note "Sampling switch bulk stress" has that change and the switch's present figures.
