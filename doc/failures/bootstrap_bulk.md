@@ -74,5 +74,7 @@ The largest bulk pairs are now at the swing of the supply itself: XMkick from pg
 In the well on cbot the largest pair at ff_cold is XMfollow's pgate to bulk, 1.350 V.
 The largest forward bias is XMcascode's drain (upper) below its well at the track start, because XMpre lifts mid to vdd before the gate has charged upper.
 
+The channel still converts. channel_sine at ss_cold reads 52.22 dB SNDR, 2.45 ns decision margin, 4146 ps D7 clock delay and 29.79 uW, against 48.90 dB, 2.43 ns, 4146 ps and 29.31 uW with the switch's bulk on vss (`signoff sim signoff/wica.toml channel_sine --corner ss_cold`, schematic switch and comparator, extracted DAC).
+
 The corner crossing ss_cold_high gives 1.398 V stress, 1.370 V bulk and 0.38 V forward (`signoff sim benches/crossings.toml bootstrap --corner ss_cold_high -j 2`).
 With the switch-width fault applied to a copy, the bootstrap bench at ss_cold reads 1227 ohm, so the fault is still caught.
