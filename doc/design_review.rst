@@ -137,11 +137,13 @@ waveform of channel_sine at ss_cold, one sign-off run and short block decks at s
        1.38 V at the hold edge, and ctop fell 0.385 V below vdda, forward-biasing XMcharge's drain.
      - high
      - A second cascode (XMupper, gate on ctop) shares the discharge, XMpre holds their middle node at vdd
-       in track, and XMassist lifts cbot towards the input as the track starts.
-     - Row bootstrap_stress (largest voltage between any two terminals of any device over track and hold,
-       inputs 0.15 and 1.1 V, at most 1.45 V at every corner). The pairs to the bulk are printed and not
-       judged and stand on the pending list. The crossing at ss, 1.32 V, -40 C read 1.474 V until XMtop was
-       cut to 1u (1.435 V, the corner-crossing results).
+       in track, and XMassist lifts cbot towards the input as the track starts. The NMOS with a gate or
+       drain on the boosted nodes sit in isolated p-wells, on cbot and, for XMcascode, on mid.
+     - Row bootstrap_stress (largest voltage between drain, gate, source and capacitor terminals over track
+       and hold, inputs 0.15 and 1.1 V and a full-scale step in hold, at most 1.45 V at every corner) and
+       row bootstrap_stress_bulk (every pair to a bulk or well, the same limit). The crossing at ss,
+       1.32 V, -40 C read 1.474 V until XMtop was cut to 1u, and 1.398 V (bulk 1.370 V) with the wells
+       (the corner-crossing results and the design failure note on the switch's bulk stress).
    * - CR4
      - The 16 DC inputs sat at code centres, so the fit could not see errors below half an LSB and the
        offset that placed the test-mode inputs was good only to half an LSB.

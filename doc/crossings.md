@@ -15,7 +15,7 @@ CI never runs it, and `make crossings CROSSINGS_OPTIONS=--blocks-only` leaves ou
 ## Block benches
 
 Every figure below is from the schematic, one run of `signoff sim benches/crossings.toml BENCH --corner CORNER` for each bench and corner.
-The comparator rows were run on its present pair (2.5u, tail 0.4u). The bootstrap rows were run again once XMtop was cut to 1u (see Misses).
+The comparator rows were run on its present pair (2.5u, tail 0.4u). The bootstrap rows are those of the switch with its boosted NMOS in isolated p-wells, from one run of `signoff sim benches/crossings.toml bootstrap --corner ff_hot_low,ss_cold_high,ff_passives_wcs,ss_passives_bcs -j 2` (the switch of commit fa8a135); before the wells, with XMtop at 1u, they read 153.1, 96.7, 88.0 and 185.1 ohm and a stress of 1.153, 1.435, 1.392 and 1.236 V.
 wica_decap has no bench of its own, so it is seen only through the other benches.
 
 | row | limit | ff_hot_low | ss_cold_high | ff_passives_wcs | ss_passives_bcs |
@@ -24,9 +24,10 @@ wica_decap has no bench of its own, so it is seen only through the other benches
 | comparator_decision_066 | at most 1.5 ns | 0.718 | 1.094 | 0.616 | 1.468 |
 | comparator_decision_0875 | at most 1.5 ns | 0.640 | 0.613 | 0.425 | 1.019 |
 | comparator_input_capacitance | at most 6 fF | 4.96 | 4.75 | 5.07 | 4.75 |
-| bootstrap_on_resistance | at most 250 ohm | 153.1 | 96.7 | 88.0 | 185.1 |
+| bootstrap_on_resistance | at most 250 ohm | 118.3 | 74.1 | 71.2 | 120.2 |
 | bootstrap_output_capacitance | at most 6 fF | 5.17 | 5.22 | 5.16 | 5.22 |
-| bootstrap_stress | at most 1.45 V | 1.153 | 1.435 | 1.392 | 1.236 |
+| bootstrap_stress | at most 1.45 V | 1.150 | 1.398 | 1.368 | 1.177 |
+| bootstrap_stress_bulk | at most 1.45 V | 1.116 | 1.370 | 1.369 | 1.134 |
 | cdac_gain_error | within 0.3 % | -0.241 | -0.080 | -0.081 | -0.245 |
 | cdac_settling | at most 0.25 LSB | 0.009 | 0.004 | 0.015 | 0.002 |
 
