@@ -15,7 +15,7 @@ CI never runs it, and `make crossings CROSSINGS_OPTIONS=--blocks-only` leaves ou
 ## Block benches
 
 Every figure below is from the schematic, one run of `signoff sim benches/crossings.toml BENCH --corner CORNER` for each bench and corner.
-The comparator rows were run on its present pair (2.5u, tail 0.4u). The bootstrap rows are those of the switch with its boosted NMOS in isolated p-wells, from one run of `signoff sim benches/crossings.toml bootstrap --corner ff_hot_low,ss_cold_high,ff_passives_wcs,ss_passives_bcs -j 2` (the switch of commit fa8a135); before the wells, with XMtop at 1u, they read 153.1, 96.7, 88.0 and 185.1 ohm and a stress of 1.153, 1.435, 1.392 and 1.236 V.
+The comparator rows were run on its present pair (2.5u, tail 0.4u). The bootstrap rows are those of the switch with its boosted NMOS in isolated p-wells, from one run of `signoff sim benches/crossings.toml bootstrap --corner ff_hot_low,ss_cold_high,ff_passives_wcs,ss_passives_bcs -j 2` (the switch of commit ffef29c); before the wells, with XMtop at 1u, they read 153.1, 96.7, 88.0 and 185.1 ohm and a stress of 1.153, 1.435, 1.392 and 1.236 V.
 wica_decap has no bench of its own, so it is seen only through the other benches.
 
 | row | limit | ff_hot_low | ss_cold_high | ff_passives_wcs | ss_passives_bcs |
