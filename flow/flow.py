@@ -101,6 +101,19 @@ def simulation_delays(sdf):
     return "\n".join(kept) + "\n"
 
 
+def routed_sdf(sdf, liberty):
+    """The committed form of one corner's SDF: the delays that Icarus annotates, without the date
+    line, which would make two runs of the flow differ, and with a first line naming its writer."""
+    kept = [line for line in simulation_delays(sdf).splitlines() if not re.match(r"\s*\(DATE ", line)]
+    return f"// Written by make routed (flow/flow.py) with {liberty}\n" + "\n".join(kept) + "\n"
+
+
+def routed_netlist(netlist):
+    if not re.search(r"^module wica_ctrl\b", netlist, re.M) or "endmodule" not in netlist:
+        raise FlowError("the routed netlist holds no module wica_ctrl")
+    return "// Written by make routed (flow/flow.py), the routed netlist 6_final.v\n" + netlist
+
+
 def annotation_errors(log):
     errors = re.findall(r"^SDF ERROR: .*$", log, re.M)
     if errors:
@@ -161,14 +174,25 @@ def main():
         if corner == "slow":
             figures["antenna_violations"] = antenna_violations(text)
 
+    # ROUTED VIEWS
+    # The channel benches simulate these files as committed in rtl/routed, so they are written
+    # in a fixed place for the sign-off run to compare.
+    routed = ROOT / "build/routed"
+    routed.mkdir(parents=True, exist_ok=True)
+    for stale in routed.iterdir():
+        stale.unlink()
+    for corner, liberty in libs.items():
+        sdf = work / f"wica_ctrl_{corner}_full.sdf"
+        openroad("sdf.tcl", work / f"sdf_{corner}.log", wica_lib=liberty, wica_results=results,
+                 wica_sdc=sdc, wica_sdf=sdf)
+        (routed / f"wica_ctrl_{corner}.sdf").write_text(routed_sdf(sdf.read_text(), liberty.name))
+    (routed / "wica_ctrl.v").write_text(routed_netlist((results / "6_final.v").read_text()))
+
     # GATE-LEVEL ACTIVITY AT TYPICAL
-    sdf, vcd = work / "wica_ctrl.sdf", work / "power.vcd"
-    openroad("sdf.tcl", work / "sdf.log", wica_lib=libs["typical"], wica_results=results, wica_sdc=sdc, wica_sdf=sdf)
-    gate_sdf = work / "wica_ctrl_gates.sdf"
-    gate_sdf.write_text(simulation_delays(sdf.read_text()))
+    gate_sdf, vcd = routed / "wica_ctrl_typical.sdf", work / "power.vcd"
     models = kit / "verilog"
     run(["iverilog", "-g2012", "-gspecify", "-ginterconnect", "-o", str(work / "gates.vvp"),
-         str(ROOT / "benches/ctrl_bench.sv"), str(results / "6_final.v"),
+         str(ROOT / "benches/ctrl_bench.sv"), str(routed / "wica_ctrl.v"),
          str(models / "sg13g2_stdcell.v"), str(models / "sg13g2_udp.v")], work / "gates_build.log")
     text = run(["vvp", "-n", str(work / "gates.vvp"), f"+sdf={gate_sdf}", f"+vcd={vcd}", f"+check_ps={CHECK_PS}"],
                work / "gates.log", cwd=work)

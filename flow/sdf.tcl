@@ -1,3 +1,3 @@
-# DELAYS OF THE ROUTED NETLIST AT TYPICAL
-source [file join [file dirname [info script]] routed_typical.tcl]
+# DELAYS OF THE ROUTED NETLIST WITH ONE LIBERTY
+source [file join [file dirname [info script]] routed.tcl]
 write_sdf -divider / -include_typ -digits 4 $::env(WICA_SDF)

@@ -50,6 +50,7 @@ benches/ctrl_bench.sv:290: $finish called at 12958203 (1ps)
 
 SDF = """\
 (DELAYFILE
+ (DATE "Fri Dec 25 11:11:30 2026")
  (VOLTAGE 1.200::1.200)
  (TEMPERATURE 25.000::25.000)
     (INTERCONNECT _314_/Y ctl_p[1] (0.0008:0.0008:0.0008) (0.0008:0.0008:0.0008))
@@ -93,6 +94,19 @@ def test_simulation_delays_drop_only_header_and_port_wires():
     assert "_316_/A1" in kept and "IOPATH A X" in kept
 
 
+def test_routed_sdf_drops_the_date_and_names_its_writer():
+    lines = flow.routed_sdf(SDF, "sg13g2_stdcell_slow_1p08V_125C.lib").splitlines()
+    assert lines[0].startswith("// Written by make routed") and "slow_1p08V_125C" in lines[0]
+    assert lines[1] == "(DELAYFILE"
+    assert not any("DATE" in line or "VOLTAGE" in line for line in lines)
+    assert "    (IOPATH A X (0.0700:0.0800:0.0900) (0.0600:0.0700:0.0800))" in lines
+
+
+def test_routed_netlist_names_its_writer():
+    text = flow.routed_netlist("module wica_ctrl (clk);\n input clk;\nendmodule\n")
+    assert text.startswith("// Written by make routed") and text.endswith("endmodule\n")
+
+
 # WORST OF THE CORNERS, IN BOTH ORDERS
 
 @pytest.mark.parametrize("slack", [
@@ -129,6 +143,9 @@ def test_worst_slacks_negative_setup(slack):
     (lambda text: flow.simulation_failures(text, 128), GATES.replace("128", "12")),
     (flow.simulation_delays, "(DELAYFILE\n (VOLTAGE 1.2::1.2)\n)\n"),
     (flow.annotation_errors, "SDF ERROR: x.sdf:12: Could not find intermodpath!\n"),
+    (lambda text: flow.routed_sdf(text, "x.lib"), "(DELAYFILE\n (DATE \"today\")\n)\n"),
+    (flow.routed_netlist, "module wica_ctrl_other (clk);\nendmodule\n"),
+    (flow.routed_netlist, "module wica_ctrl (clk);\n"),
     (flow.worst_slacks, {}),
 ])
 def test_missing_or_garbled_input_fails(reader, text):

@@ -1,4 +1,4 @@
-# ROUTED DESIGN AT TYPICAL
+# ROUTED DESIGN WITH ONE LIBERTY
 read_liberty $::env(WICA_LIB)
 read_db $::env(WICA_RESULTS)/6_final.odb
 read_spef $::env(WICA_RESULTS)/6_final.spef
