@@ -3,6 +3,7 @@
 import argparse
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -25,6 +26,7 @@ FRAME = 12
 LSB = 1.8 / 256
 SINGLE_BIT_CODES = [128, 64, 32, 16, 8, 4, 2, 1]
 MIRROR_CODES = [192, 224, 240, 248, 252, 254, 255]
+CORNER_DELAYS = {"tt": "typical", "ss_cold": "slow", "ss_hot": "slow", "ff_cold": "fast"}  # Liberty of each SDF
 SAVED = ["v(dout7)", "v(dout6)", "v(dout5)", "v(dout4)", "v(dout3)", "v(dout2)", "v(dout1)", "v(dout0)", "v(dout_valid)",
          "v(xdut.clk_in)", "v(xdut.comp_clk)", "v(xdut.xcomp.sa_p)", "v(xdut.xcomp.sa_n)", "v(xdut.decision_in)", "v(xdut.sample)"]
 
@@ -104,20 +106,33 @@ def mode_sources(vddd, scans=(), test_from=None):
 
 # RUNS
 
-def channel_text(folder):
-    image = ROOT / "build/rtl/wica_ctrl_cosim.vvp"
-    if not image.exists():
-        raise measure.MeasureError(f"{image} is not built")
-    link = folder / "cosim.vvp"
-    link.unlink(missing_ok=True)
-    link.symlink_to(image)
-    # ngspice lowers the case of a path in sim_args, so the image is reached through a link here.
-    return (ROOT / "spice/wica.spice").read_text().replace("$ROOT/build/rtl/wica_ctrl_cosim.vvp", "./cosim.vvp")
+def channel_text(folder, corner):
+    """The channel with the routed controller and the SDF of the corner's Liberty.
+
+    ngspice lowers the case of a path in sim_args, so the image and the SDF are reached through
+    links in the run's folder, and the channel's choice of SDF by vdd gives way to one model card.
+    """
+    if corner not in CORNER_DELAYS:
+        raise measure.MeasureError(f"no routed delays for corner {corner!r}")
+    files = {"cosim.vvp": ROOT / "build/rtl/wica_ctrl_routed.vvp",
+             "cosim.sdf": ROOT / f"rtl/routed/wica_ctrl_{CORNER_DELAYS[corner]}.sdf"}
+    for name, target in files.items():
+        if not target.exists():
+            raise measure.MeasureError(f"{target} is not built")
+        link = folder / name
+        link.unlink(missing_ok=True)
+        link.symlink_to(target)
+    card = '.model wica_ctrl_logic d_cosim simulation="ivlng" delay=50p sim_args=["./cosim.vvp" "+sdf+./cosim.sdf"]\n'
+    text, count = re.subn(r"^\.if \(vdd == .*?^\.endif\n", lambda _: card,
+                          (ROOT / "spice/wica.spice").read_text(), flags=re.M | re.S)
+    if count != 1:
+        raise measure.MeasureError(f"expected one controller model card in the channel, found {count}")
+    return text
 
 
 def simulate(folder, name, stimulus, frames):
     stop = cycle_time(frames, 1)
-    (folder / "wica_channel.spice").write_text(channel_text(folder))
+    (folder / "wica_channel.spice").write_text(channel_text(folder, os.environ.get("SIGNOFF_CORNER")))
     deck = folder / f"{name}.sp"
     deck.write_text(
         f"{name}\n.include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"

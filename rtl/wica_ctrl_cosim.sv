@@ -38,4 +38,24 @@ module wica_ctrl_cosim (
     assign dout[30:31]      = {code[0], code[1]};
     assign dout_tail[32:37] = {code[2], code[3], code[4], code[5], code[6], code[7]};
 
+`ifdef ROUTED
+    // ROUTED DELAYS
+    // The routed image must never run without its corner's delays, because its cell models
+    // would then switch at zero delay and pass for the routed controller. A missing SDF ends
+    // the simulation, so the channel stops converting and its bench fails. The file comes as
+    // +sdf+FILE because ngspice reads an equals sign in a model card as an assignment.
+    string sdf_file;
+    integer sdf_handle;
+
+    initial begin
+        if (!$value$plusargs("sdf+%s", sdf_file))
+            $fatal(1, "routed controller: no +sdf+FILE in sim_args");
+        sdf_handle = $fopen(sdf_file, "r");
+        if (sdf_handle == 0)
+            $fatal(1, "routed controller: cannot read %0s", sdf_file);
+        $fclose(sdf_handle);
+        $sdf_annotate(sdf_file, ctrl);
+    end
+`endif
+
 endmodule

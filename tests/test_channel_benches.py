@@ -99,3 +99,47 @@ def test_ripple_spread_of_known_codes(monkeypatch):
     monkeypatch.setattr(channel_post, "channel_codes", lambda waves, vddd: (codes, []))
     monkeypatch.setattr(channel_post, "margin_ns", lambda waves, vdda, vddd: 2.0)
     assert channel_post.ripple({}, 1.2, 1.2)["spread_lsb"] == 2
+
+
+# ROUTED CONTROLLER OF EACH CORNER
+
+@pytest.fixture
+def routed_root(tmp_path, monkeypatch):
+    root = tmp_path / "project"
+    (root / "spice").mkdir(parents=True)
+    (root / "spice/wica.spice").write_text((Path(channel_dc.ROOT) / "spice/wica.spice").read_text())
+    (root / "build/rtl").mkdir(parents=True)
+    (root / "build/rtl/wica_ctrl_routed.vvp").write_text("image\n")
+    (root / "rtl/routed").mkdir(parents=True)
+    for liberty in ("slow", "fast", "typical"):
+        (root / f"rtl/routed/wica_ctrl_{liberty}.sdf").write_text(f"{liberty}\n")
+    monkeypatch.setattr(channel_dc, "ROOT", root)
+    folder = tmp_path / "run"
+    folder.mkdir()
+    return root, folder
+
+
+@pytest.mark.parametrize("corner, liberty", [
+    ("ss_cold", "slow"), ("ss_hot", "slow"), ("ff_cold", "fast"), ("tt", "typical"),
+])
+def test_channel_takes_the_sdf_of_its_corner(routed_root, corner, liberty):
+    root, folder = routed_root
+    text = channel_dc.channel_text(folder, corner)
+    assert (folder / "cosim.sdf").resolve() == root / f"rtl/routed/wica_ctrl_{liberty}.sdf"
+    assert (folder / "cosim.vvp").resolve() == root / "build/rtl/wica_ctrl_routed.vvp"
+    assert text.count(".model wica_ctrl_logic") == 1 and ".if" not in text
+    assert '"+sdf+./cosim.sdf"' in text
+
+
+def test_channel_without_routed_delays_fails(routed_root):
+    root, folder = routed_root
+    with pytest.raises(MeasureError):
+        channel_dc.channel_text(folder, "ss_warm")
+    with pytest.raises(MeasureError):
+        channel_dc.channel_text(folder, None)
+    (root / "rtl/routed/wica_ctrl_fast.sdf").unlink()
+    with pytest.raises(MeasureError):
+        channel_dc.channel_text(folder, "ff_cold")
+    (root / "spice/wica.spice").write_text("* no controller\n")
+    with pytest.raises(MeasureError):
+        channel_dc.channel_text(folder, "tt")
