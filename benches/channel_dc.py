@@ -122,12 +122,13 @@ def channel_text(folder, corner):
         link = folder / name
         link.unlink(missing_ok=True)
         link.symlink_to(target)
-    card = '.model wica_ctrl_logic d_cosim simulation="ivlng" delay=50p sim_args=["./cosim.vvp" "+sdf+./cosim.sdf"]\n'
-    text, count = re.subn(r"^\.if \(vdd == .*?^\.endif\n", lambda _: card,
-                          (ROOT / "spice/wica.spice").read_text(), flags=re.M | re.S)
-    if count != 1:
-        raise measure.MeasureError(f"expected one controller model card in the channel, found {count}")
-    return text
+    text = (ROOT / "spice/wica.spice").read_text()
+    blocks = re.findall(r"^\.if \(vdd == .*?^\.endif\n", text, flags=re.M | re.S)
+    delays = set(re.findall(r"d_cosim .*?\bdelay=(\S+)", blocks[0])) if len(blocks) == 1 else set()
+    if len(delays) != 1:
+        raise measure.MeasureError("expected one choice of controller model card, all with one delay, in the channel")
+    card = f'.model wica_ctrl_logic d_cosim simulation="ivlng" delay={delays.pop()} sim_args=["./cosim.vvp" "+sdf+./cosim.sdf"]\n'
+    return text.replace(blocks[0], card)
 
 
 def simulate(folder, name, stimulus, frames):
