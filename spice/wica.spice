@@ -37,7 +37,7 @@ Xin_decision decision_in decision vddd vssd sg13g2_buf_1
 
 * CONTROLLER
 * The controller runs in Icarus through d_cosim; bridges switch at mid-supply with 50 ps edges.
-* The bridges and the d_cosim delay add 175 ps to every path through the controller.
+* The bridges and the d_cosim delay add 225 ps to every path through the controller.
 Ain [clk_in rst_in decision_in test_in scan_en_in scan_in_in] [d_clk d_rst d_decision d_test d_scan_en d_scan_in] wica_to_logic
 Actrl [d_clk d_rst d_decision d_test d_scan_en d_scan_in] [d_sample d_comp_clk d_ctl_p0 d_ctl_p1 d_ctl_p2 d_ctl_p3 d_ctl_p4 d_ctl_p5 d_ctl_p6 d_ctl_p7 d_ctl_p8 d_ctl_p9 d_ctl_p10 d_ctl_p11 d_ctl_p12 d_ctl_p13 d_ctl_n0 d_ctl_n1 d_ctl_n2 d_ctl_n3 d_ctl_n4 d_ctl_n5 d_ctl_n6 d_ctl_n7 d_ctl_n8 d_ctl_n9 d_ctl_n10 d_ctl_n11 d_ctl_n12 d_ctl_n13 d_dout0 d_dout1 d_dout2 d_dout3 d_dout4 d_dout5 d_dout6 d_dout7 d_dout_valid d_scan_out] wica_ctrl_logic
 Aout [d_sample d_comp_clk d_ctl_p0 d_ctl_p1 d_ctl_p2 d_ctl_p3 d_ctl_p4 d_ctl_p5 d_ctl_p6 d_ctl_p7 d_ctl_p8 d_ctl_p9 d_ctl_p10 d_ctl_p11 d_ctl_p12 d_ctl_p13 d_ctl_n0 d_ctl_n1 d_ctl_n2 d_ctl_n3 d_ctl_n4 d_ctl_n5 d_ctl_n6 d_ctl_n7 d_ctl_n8 d_ctl_n9 d_ctl_n10 d_ctl_n11 d_ctl_n12 d_ctl_n13 d_dout0 d_dout1 d_dout2 d_dout3 d_dout4 d_dout5 d_dout6 d_dout7 d_dout_valid d_scan_out] [sample_out comp_clk_out ctl_p0_out ctl_p1_out ctl_p2_out ctl_p3_out ctl_p4_out ctl_p5_out ctl_p6_out ctl_p7_out ctl_p8_out ctl_p9_out ctl_p10_out ctl_p11_out ctl_p12_out ctl_p13_out ctl_n0_out ctl_n1_out ctl_n2_out ctl_n3_out ctl_n4_out ctl_n5_out ctl_n6_out ctl_n7_out ctl_n8_out ctl_n9_out ctl_n10_out ctl_n11_out ctl_n12_out ctl_n13_out dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout_valid scan_out] wica_to_analog
@@ -49,21 +49,21 @@ Aout [d_sample d_comp_clk d_ctl_p0 d_ctl_p1 d_ctl_p2 d_ctl_p3 d_ctl_p4 d_ctl_p5 
 * vdd tells the sign-off corners apart without error: 1.08 V is ss_cold and ss_hot, both timed
 * with the slow Liberty, 1.32 V is ff_cold alone (fast) and 1.2 V is tt alone (typical). Any
 * other supply names no SDF, and the controller stops at its first step.
-* The d_cosim delay must be at least the benches' largest time step (100 ps). An output that the
-* netlist's own delays place between two time points then leaves at exactly that time plus 100 ps,
-* while a shorter delay makes d_cosim cut the step back, which drops output edges and reverses
-* time in the Icarus shim.
+* The d_cosim delay is kept well above the benches' largest time step (100 ps). An output that
+* the netlist's own delays place between two time points then leaves at its own time plus 150 ps.
+* With 50 ps, d_cosim cut steps back, dropped output edges and reversed time in the Icarus shim,
+* and with 100 ps it still dropped 3 of 936 DAC control edges in channel_sine at ss_cold.
 .if (vdd == 1.08)
-.model wica_ctrl_logic d_cosim simulation="ivlng" delay=100p
+.model wica_ctrl_logic d_cosim simulation="ivlng" delay=150p
 + sim_args=["$ROOT/build/rtl/wica_ctrl_routed.vvp" "+sdf+$ROOT/rtl/routed/wica_ctrl_slow.sdf"]
 .elseif (vdd == 1.32)
-.model wica_ctrl_logic d_cosim simulation="ivlng" delay=100p
+.model wica_ctrl_logic d_cosim simulation="ivlng" delay=150p
 + sim_args=["$ROOT/build/rtl/wica_ctrl_routed.vvp" "+sdf+$ROOT/rtl/routed/wica_ctrl_fast.sdf"]
 .elseif (vdd == 1.2)
-.model wica_ctrl_logic d_cosim simulation="ivlng" delay=100p
+.model wica_ctrl_logic d_cosim simulation="ivlng" delay=150p
 + sim_args=["$ROOT/build/rtl/wica_ctrl_routed.vvp" "+sdf+$ROOT/rtl/routed/wica_ctrl_typical.sdf"]
 .else
-.model wica_ctrl_logic d_cosim simulation="ivlng" delay=100p
+.model wica_ctrl_logic d_cosim simulation="ivlng" delay=150p
 + sim_args=["$ROOT/build/rtl/wica_ctrl_routed.vvp" "+sdf+no_corner"]
 .endif
 

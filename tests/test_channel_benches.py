@@ -128,7 +128,7 @@ def test_channel_takes_the_sdf_of_its_corner(routed_root, corner, liberty):
     assert (folder / "cosim.sdf").resolve() == root / f"rtl/routed/wica_ctrl_{liberty}.sdf"
     assert (folder / "cosim.vvp").resolve() == root / "build/rtl/wica_ctrl_routed.vvp"
     assert text.count(".model wica_ctrl_logic") == 1 and ".if" not in text
-    assert '"+sdf+./cosim.sdf"' in text and "delay=100p" in text
+    assert '"+sdf+./cosim.sdf"' in text and "delay=150p" in text
 
 
 def test_channel_without_routed_delays_fails(routed_root):
@@ -145,6 +145,6 @@ def test_channel_without_routed_delays_fails(routed_root):
     (root / "spice/wica.spice").write_text("* no controller\n")
     with pytest.raises(MeasureError):
         channel_dc.channel_text(folder, "tt")
-    (root / "spice/wica.spice").write_text(channel.replace("delay=100p", "delay=50p", 1))
+    (root / "spice/wica.spice").write_text(channel.replace("delay=150p", "delay=50p", 1))
     with pytest.raises(MeasureError):
         channel_dc.channel_text(folder, "tt")
