@@ -6,8 +6,6 @@ PDK_ROOT ?= /opt/pdk
 CELL_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 RTL_BUILD := build/rtl
 CTRL_SOURCES := rtl/wica_ctrl.sv rtl/wica_ctrl_cosim.sv
-ROUTED_VIEWS := rtl/routed/wica_ctrl.v rtl/routed/wica_ctrl_slow.sdf rtl/routed/wica_ctrl_fast.sdf \
-	rtl/routed/wica_ctrl_typical.sdf
 
 .PHONY: rtl ctrl_bench flow routed controller_picture
 
@@ -19,7 +17,7 @@ $(RTL_BUILD)/wica_ctrl_cosim.vvp: $(CTRL_SOURCES)
 		$(CELL_MODELS)/sg13g2_stdcell.v $(CELL_MODELS)/sg13g2_udp.v > $(RTL_BUILD)/build.log 2>&1 \
 		|| { cat $(RTL_BUILD)/build.log; rm -f $@; exit 1; }
 
-# The routed image takes its corner's SDF at run time (+sdf= in the d_cosim model card).
+# The routed image takes its corner's SDF at run time (+sdf+FILE in the d_cosim model card).
 $(RTL_BUILD)/wica_ctrl_routed.vvp: rtl/wica_ctrl_cosim.sv rtl/routed/wica_ctrl.v
 	@mkdir -p $(RTL_BUILD)
 	$(IVERILOG) -g2012 -gspecify -ginterconnect -DROUTED -s wica_ctrl_cosim -o $@ rtl/wica_ctrl_cosim.sv \
