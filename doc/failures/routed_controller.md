@@ -37,4 +37,6 @@ Figures with the fix, the DAC extracted and the other blocks schematic, from `si
 | ss_cold | 48.40 | 51.86 | 1.68 | 4634 | 32.0 |
 | ff_cold | 51.07 | 57.16 | 3.10 | 4352 | 46.3 |
 
+The same bench at `--corner tt` and `--corner ss_hot` (`-j 1`) read 51.07 and 48.85 dB, decision_margin_ns 2.66 and 1.76, d7_clock_delay_ps 4455 and 4629, and power_uw 36.8 and 32.4.
+
 The ff_cold run had no time-reversal error. The sampling instant moves with the routed delay of sample (about 0.75 ns at the slow Liberty), and a 32-point record moves by a few dB with its sampling instants alone (design failure note on the D7 sampling edge), so a small change against the zero-delay figures says little on its own.
