@@ -218,7 +218,10 @@ Changes to the plan made with the flow
      - The channel benches run the controller's RTL at zero delay in d_cosim, while the routed comp_clk lags
        the clock port by about 0.5 ns and the controls by up to 1.5 ns more at the slow corner.
      - medium
-     - The plan puts the routed netlist into d_cosim once it exists. That is not built: the kit buffers at
-       transistor level carry their own delays, and the routed delays are checked only by the flow's timing.
-     - Open. The channel with the routed netlist and its SDF in d_cosim is not run.
+     - Every channel bench runs the routed netlist, committed in rtl/routed by make routed from the stock
+       flow, on the kit's cell models in d_cosim, with the SDF of the slow Liberty at ss_cold and ss_hot,
+       the fast one at ff_cold and the typical one at tt. The sign-off run compares the committed netlist
+       and SDFs with those its flow bench builds. The d_cosim output delay is 150 ps, because shorter ones
+       dropped output edges (design failure note on the routed controller in d_cosim).
+     - Every channel row at every corner, with the routed controller; the rebuilt check of the sign-off run.
 
