@@ -6,7 +6,7 @@ The first decision needs no switching, the MSB step switches one side only, and 
 A StrongARM comparator with an SR latch decides, inverters on vref drive the bottom plates, and a synchronous controller on sg13g2_stdcell runs one conversion every twelve cycles of the 120 MHz clock.
 The switches open at a falling clock edge, half a cycle before the comparator fires for the first decision.
 Each DAC side is drawn common-centroid by a gdstk script and simulated extracted in every bench that holds it.
-Only the controller's sequence counter, sample and its clock gates see every clock edge, and every other register group sits behind an sg13g2_lgcp_1 gate. The controller is routed by the stock OpenROAD flow.
+Only the controller's sequence counter, sample and its clock gates see every clock edge, and every other register group sits behind an sg13g2_lgcp_1 gate. The controller is routed by the stock OpenROAD flow, and the channel benches run its routed netlist in d_cosim with the delays of their corner.
 A Python model, whose parameters the block decks simulate at each corner and mismatch seed, gives the linearity figures that a transistor run is too short for.
 A test mode lets a tester check the capacitor weights by scanning in a code and reading the comparator's raw decision.
 
@@ -97,6 +97,10 @@ Run the controller through the stock OpenROAD flow with its timing, routed power
 
     make controller_picture
 
+After a change to the RTL, the SDC or the flow settings, write the routed netlist and its three SDFs into rtl/routed, where the channel benches read them, and commit them (about 2 CPU minutes). The sign-off run fails while they differ from those its flow bench builds:
+
+    make routed
+
 Choose the production test codes on the model's switching sequence and print what they can't see:
 
     python3 model/test_codes.py
@@ -119,7 +123,7 @@ The plot scripts under doc/ also need matplotlib, which CI does not use.
 | folder | contents |
 |---|---|
 | spice/ | one subcircuit a file; wica_cdac.spice is typed out by make_cdac.py, wica.spice is the channel |
-| rtl/ | wica_ctrl.sv and the d_cosim wrapper |
+| rtl/ | wica_ctrl.sv, the d_cosim wrapper, and in routed/ the routed netlist with its SDFs, written by `make routed` |
 | flow/ | the controller's configuration, SDC and script for the stock OpenROAD flow, its timing and power steps |
 | model/ | the converter's Python model, its bench and parameter step, and the choice of the production test codes |
 | layout/ | the gdstk script of wica_cdac and the rule script for LU.b and wide-line spacing |
