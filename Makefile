@@ -4,7 +4,7 @@ CORNER ?= tt
 
 .PHONY: all rtl spice gds rules picture test signoff check sine crossings clean
 
-all: rtl spice gds
+all: rtl spice gds routed_views
 
 -include rtl/Makefile.inc
 

@@ -175,9 +175,9 @@ def main():
             figures["antenna_violations"] = antenna_violations(text)
 
     # ROUTED VIEWS
-    # The channel benches simulate these files as committed in rtl/routed, so they are written
-    # in a fixed place for the sign-off run to compare.
-    routed = ROOT / "build/routed"
+    # The channel benches simulate these files as committed in rtl/routed. The build writes them
+    # into build/routed, where the sign-off run compares them, and the flow bench into its own folder.
+    routed = work / "routed" if os.environ.get("SIGNOFF_DIR") else ROOT / "build/routed"
     routed.mkdir(parents=True, exist_ok=True)
     for stale in routed.iterdir():
         stale.unlink()

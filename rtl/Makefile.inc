@@ -7,7 +7,7 @@ CELL_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 RTL_BUILD := build/rtl
 CTRL_SOURCES := rtl/wica_ctrl.sv rtl/wica_ctrl_cosim.sv
 
-.PHONY: rtl ctrl_bench flow routed controller_picture
+.PHONY: rtl ctrl_bench flow routed routed_views controller_picture
 
 rtl: $(RTL_BUILD)/wica_ctrl_cosim.vvp $(RTL_BUILD)/wica_ctrl_routed.vvp
 
@@ -26,9 +26,17 @@ $(RTL_BUILD)/wica_ctrl_routed.vvp: rtl/wica_ctrl_cosim.sv rtl/routed/wica_ctrl.v
 
 # ROUTED VIEWS
 # The channel benches need the routed netlist and its SDFs before the flow bench runs, so they
-# are committed, and the sign-off run compares them with the ones that its flow bench builds.
-routed:
-	python3 flow/flow.py
+# are committed, and the sign-off run compares them with the ones that the build writes here.
+ROUTED_VIEWS := build/routed/wica_ctrl.v
+FLOW_SOURCES := rtl/wica_ctrl.sv benches/ctrl_bench.sv $(wildcard flow/*.py flow/*.tcl flow/*.mk flow/*.sdc)
+
+routed_views: $(ROUTED_VIEWS)
+
+$(ROUTED_VIEWS): $(FLOW_SOURCES)
+	@mkdir -p build
+	python3 flow/flow.py > build/flow.log 2>&1 || { tail -20 build/flow.log; exit 1; }
+
+routed: $(ROUTED_VIEWS)
 	cp build/routed/wica_ctrl.v build/routed/wica_ctrl_*.sdf rtl/routed/
 
 ctrl_bench:
