@@ -78,3 +78,9 @@ The channel still converts. channel_sine at ss_cold reads 52.22 dB SNDR, 2.45 ns
 
 The corner crossing ss_cold_high gives 1.398 V stress, 1.370 V bulk and 0.38 V forward (`signoff sim benches/crossings.toml bootstrap --corner ss_cold_high -j 2`).
 With the switch-width fault applied to a copy, the bootstrap bench at ss_cold reads 1227 ohm, so the fault is still caught.
+
+## Operating point of the planted switch fault
+
+In the first sign-off run with the wells (clean clone of commit 2a6262d), the planted fault bootstrap_switch_width (XMswitch at 0.8u) was not caught: the bootstrap bench at tt found no operating point, after direct Newton, gmin stepping and source stepping had all failed, so the run gave no value.
+Skipping the direct Newton run (option noopiter) let gmin stepping converge.
+With it, the bench on the patched switch reads 758 to 1401 ohm at the four corners, and on the real switch it gives the same on-resistance, hold capacitance, stress and bulk figures as that sign-off run, to the printed digits (`signoff sim signoff/wica.toml bootstrap --corner tt,ss_cold,ss_hot,ff_cold -j 4`, on copies with and without the patch).
