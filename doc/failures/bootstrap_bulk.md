@@ -84,3 +84,11 @@ With the switch-width fault applied to a copy, the bootstrap bench at ss_cold re
 In the first sign-off run with the wells (clean clone of commit 2a6262d), the planted fault bootstrap_switch_width (XMswitch at 0.8u) was not caught: the bootstrap bench at tt found no operating point, after direct Newton, gmin stepping and source stepping had all failed, so the run gave no value.
 Skipping the direct Newton run (option noopiter) let gmin stepping converge.
 With it, the bench on the patched switch reads 758 to 1401 ohm at the four corners, and on the real switch it gives the same on-resistance, hold capacitance, stress and bulk figures as that sign-off run, to the printed digits (`signoff sim signoff/wica.toml bootstrap --corner tt,ss_cold,ss_hot,ff_cold -j 4`, on copies with and without the patch).
+
+## Start of the DAC bench
+
+In the same sign-off run, cdac_gain_error read -0.2997 % at ss_cold (limit 0.3 %) and cdac_settling 0.119 LSB, against -0.10 % and 0.002 LSB with the switch before the wells.
+The bench takes its operating point in track and gave the bootstrap capacitors a first hold of 7.5 ns.
+With the wells, ctop was still only 0.34 V above cbot at the end of the following track, so at the start of the measured hold the gate discharged through XMupper, whose gate is ctop, for about 15 ns, and the switch still conducted when the DAC stepped.
+The channel holds four cycles in reset before its first track, and its later holds last nine cycles.
+The bench's first hold is now 32.5 ns, as in reset, and the DAC bench then reads -0.096 % and 0.008 LSB at ss_cold, with the other corners unchanged (`signoff sim signoff/wica.toml cdac --corner tt,ss_cold,ss_hot,ff_cold -j 3`, extracted DAC).
