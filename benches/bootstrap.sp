@@ -3,8 +3,8 @@ wica_bootstrap on-resistance, hold capacitance, first boost and droop
 .options method=gear reltol=1e-4
 * A 1 Tohm shunt on every node lets the operating point converge with several
 * floating top plates. It moves the droop by less than 0.1 uV. The operating point
-* goes straight to gmin stepping, because the Newton run before it can leave the
-* switch's isolated wells where no later stepping recovers (a switch of 0.8u at tt).
+* skips its first Newton run. After that run, with a switch of 0.8u at tt, neither
+* gmin nor source stepping nor ngspice's transient operating point converged.
 .options rshunt=1e12 noopiter
 
 * SUPPLIES

@@ -82,8 +82,10 @@ With the switch-width fault applied to a copy, the bootstrap bench at ss_cold re
 ## Operating point of the planted switch fault
 
 In the first sign-off run with the wells (clean clone of commit 2a6262d), the planted fault bootstrap_switch_width (XMswitch at 0.8u) was not caught: the bootstrap bench at tt found no operating point, after direct Newton, gmin stepping and source stepping had all failed, so the run gave no value.
-Skipping the direct Newton run (option noopiter) let gmin stepping converge.
-With it, the bench on the patched switch reads 758 to 1401 ohm at the four corners, and on the real switch it gives the same on-resistance, hold capacitance, stress and bulk figures as that sign-off run, to the printed digits (`signoff sim signoff/wica.toml bootstrap --corner tt,ss_cold,ss_hot,ff_cold -j 4`, on copies with and without the patch).
+With the first Newton run skipped (option noopiter), gmin and source stepping still failed on the patched switch, and ngspice's transient operating point then converged, where before it had stopped with a time step too small.
+On the real switch the same option lets gmin stepping converge at tt, ss_cold and ss_hot, while ff_cold takes the transient operating point (sign-off run of commit bcd326b, whose report notes this fallback for the bootstrap bench, and for bootstrap_sfdr at ss_cold).
+Both benches hold for four bit cycles, as after reset, before the first track, and read no figure before it.
+With the option, the bench on the patched switch reads 758 to 1401 ohm at the four corners, and on the real switch it gives the same on-resistance, hold capacitance, stress and bulk figures as that sign-off run, to the printed digits (`signoff sim signoff/wica.toml bootstrap --corner tt,ss_cold,ss_hot,ff_cold -j 4`, on copies with and without the patch).
 
 ## Start of the DAC bench
 
