@@ -23,56 +23,60 @@ A test mode lets a tester check the capacitor weights by scanning in a code and 
 
 ## Results
 
-Every figure below was made by one run of `.ci/run` on a clean clone of commit 145b99b with an empty HOME, which ran `signoff run signoff/wica_cdac.toml` and then `signoff run signoff/wica.toml`.
-Both ended in SIGNOFF OPEN, with every failed item on the pending list, and the whole run took 34 min 41 s of wall time on 8 cores.
-In every transistor row the DAC is the extracted layout, while the sampling switch, the comparator, the decoupling cells and the kit buffers are schematics with junction areas.
+Every figure below was made by one run of `.ci/run` on a clean clone of commit bcd326b with an empty HOME, which ran `signoff run signoff/wica_cdac.toml` and then `signoff run signoff/wica.toml`.
+Both ended in SIGNOFF OPEN, with every failed item on the pending list, and the whole run took 26 min 45 s of wall time on 8 cores.
+In every transistor row the DAC is the extracted layout, while the sampling switch, the comparator, the decoupling cells and the kit buffers are schematics with junction areas. The controller in those rows is its routed netlist on the kit's cell models in d_cosim, with the SDF of the corner's Liberty.
 The model rows come from the Python model, whose parameters the same run simulated from the extracted DAC and the schematics of the switch and comparator at each corner and mismatch sample.
 The rows marked logic come from the controller's RTL in Icarus, and the rows marked routed from the controller's routed layout.
 
 | Row | Limit | Figure (worst) | Where | Status |
 |---|---|---|---|---|
-| sndr_typical: SNDR, 32 conversions of a -1 dBFS sine near Nyquist | at least 44 dB | 48.06 dB | tt | met |
-| sndr: the same at every corner | at least 44 dB | 47.92 dB (48.06 tt, 48.90 ss_cold, 48.96 ss_hot) | ff_cold | met |
-| dc_code_error: 16 DC inputs after offset and gain are removed, 2 mismatch seeds | at most 1 LSB | 0.529 LSB | tt and ss_hot seed 1 (0.459 to 0.529 over all) | met |
+| sndr_typical: SNDR, 32 conversions of a -1 dBFS sine near Nyquist | at least 44 dB | 49.87 dB | tt | met |
+| sndr: the same at every corner | at least 44 dB | 49.25 dB (49.87 tt, 50.80 ss_cold, 51.07 ff_cold) | ss_hot | met |
+| dc_code_error: 16 DC inputs after offset and gain are removed, 2 mismatch seeds | at most 1 LSB | 0.512 LSB | ss_cold seed 2 (0.428 to 0.512 over all) | met |
 | test_mode: wrong test-mode decisions, 2 mismatch seeds | at most 0 | 0 | every corner | met |
 | ripple_spread: 16 conversions under 20 mV square supply ripple | at most 1 LSB | 0 LSB | every corner | met |
-| model_sndr: model, -1 dBFS near Nyquist, 8 mismatch seeds | at least 44 dB | 48.42 dB | ss_hot seed 6 (48.47 tt, 48.60 ss_cold, 48.49 ff_cold) | met |
-| model_dnl: model, code density of a ramp, 8 mismatch seeds | at most 0.6 LSB | 0.376 LSB | ss_hot seed 4 (0.283 tt, 0.267 ss_cold, 0.244 ff_cold) | met |
+| model_sndr: model, -1 dBFS near Nyquist, 8 mismatch seeds | at least 44 dB | 48.37 dB | ss_hot seed 5 (48.46 tt, 48.57 ss_cold, 48.49 ff_cold) | met |
+| model_dnl: model, code density of a ramp, 8 mismatch seeds | at most 0.6 LSB | 0.373 LSB | ss_hot seed 4 (0.300 tt, 0.277 ss_cold, 0.245 ff_cold) | met |
 | model_missing_codes: the same ramp | at most 0 | 0 | every corner and seed | met |
-| agreement: model against transistor codes on the 16 DC inputs | at most 1 LSB | 0 LSB | every corner | met |
-| model_sndr_3mhz (stretch): model near 3 MHz | at least 47 dB | 48.50 dB | tt seed 6 | met |
-| power_analog (stretch): vdda, vref and vddd at 10 MS/s | at most 300 uW | 34.1 uW | tt | met |
+| agreement: model against transistor codes on the 16 DC inputs | at most 1 LSB | 1 LSB | every corner | met |
+| model_sndr_3mhz (stretch): model near 3 MHz | at least 47 dB | 48.49 dB | tt seed 5 | met |
+| power_analog (stretch): vdda, vref and vddd at 10 MS/s | at most 300 uW | 37.2 uW | tt | met |
 | power_controller (stretch): routed controller on a converting run | at most 300 uW | 212.9 uW | routed, typical | met |
-| goal channel_power_uw: power_analog plus power_controller | at most 300 uW | 247.0 uW | tt | met |
+| goal channel_power_uw: power_analog plus power_controller | at most 300 uW | 250.1 uW | tt | met |
 | ctrl_setup_slack: routed, slow and fast corners, 5 % derate | at least 0 ns | 0.089 ns | routed, slow (0.692 fast) | met |
 | ctrl_hold_slack: the same | at least 0 ns | 0.066 ns | routed, fast (0.148 slow) | met |
 | ctrl_drc, ctrl_antenna: routed controller | at most 0 | 0, 0 | routed | met |
 | ctrl_failures, ctrl_reset_unknowns: controller RTL in Icarus | at most 0 | 0, 0 | logic | met |
-| ctrl_routed_failures (own): the controller bench on the routed netlist with its typical delays | at most 0 | 0 (printed as flow.gate_failures; the row was added after the run and met in `signoff sim signoff/wica.toml flow`) | routed, typical | met |
-| mirror_codes (own): wrong decisions at the seven mirror codes | at most 0 | 0 | every corner | met |
-| test_codes_errors (own): wrong decisions at the six added production codes | at most 0 | 0 | tt | met |
-| decision_margin_sine (own): resolution to capturing edge | at least 0 ns | 2.43 ns | ss_cold (3.09 tt) | met |
-| d7_clock_delay (own): switch open to D7 comparator clock | at least 300 ps | 4143 ps | ss_hot | met |
+| ctrl_routed_failures (own): the controller bench on the routed netlist with its typical delays | at most 0 | 0 | routed, typical | met |
+| mirror_codes (own): wrong decisions at the seven mirror codes, no mismatch | at most 0 | 0 | every corner | met |
+| test_codes_errors (own): wrong decisions at the six added production codes, 2 mismatch seeds | at most 0 | 0 | tt | met |
+| decision_margin_sine (own): resolution to capturing edge | at least 0 ns | 1.72 ns | ss_cold (2.62 tt) | met |
+| d7_clock_delay (own): switch open to D7 comparator clock | at least 300 ps | 4352 ps | ff_cold | met |
 | ctrl_scan_hold (own): unparked edges in a 400-edge scan | at most 0 | 0 | logic | met |
 | comparator_decision_055 (own): decision time, 3.5 mV at 0.55 V | at most 6 ns | 3.47 ns | ss_cold | met |
 | comparator_decision_066 (own): the same at 0.66 V | at most 1.5 ns | 1.47 ns | ss_cold | met |
 | comparator_decision_0875 (own): the same at 0.875 V | at most 1.5 ns | 1.02 ns | ss_cold | met |
 | comparator_input_capacitance (own) | at most 6 fF | 5.07 fF | ff_cold | met |
-| comparator_offset_change (own): 0.55 V against 0.875 V, 8 seeds | at most 2.1 mV | 3.4 mV (2.5 tt, 2.5 ss_cold, 2.1 ff_cold) | ss_hot seed 4 | **missed**, pending |
+| comparator_offset_change (own): 0.55 V against 0.875 V, 8 seeds | at most 2.1 mV | 3.375 mV (2.525 tt, 2.475 ss_cold, 2.075 ff_cold) | ss_hot seed 4 | **missed**, pending |
 | comparator_noise (own): .noise estimate | at most 0.6 mV rms | 0.596 mV rms | ss_hot | met |
-| cdac_gain_error (own): DAC step with switch and comparator on the top plate | within ±0.3 % | -0.261 % | ff_cold (-0.097 to -0.171 elsewhere) | met |
+| cdac_gain_error (own): DAC step with switch and comparator on the top plate | within ±0.3 % | -0.261 % | ff_cold (-0.096 to -0.171 elsewhere) | met |
 | cdac_settling (own): largest step 3 ns after it starts | at most 0.25 LSB | 0.024 LSB | ff_cold | met |
-| bootstrap_on_resistance (own): worst over 0.15 to 1.05 V | at most 250 ohm | 180 ohm | ss_hot | met |
+| bootstrap_on_resistance (own): worst over 0.15 to 1.05 V | at most 250 ohm | 131 ohm | ss_hot | met |
 | bootstrap_output_capacitance (own) | at most 6 fF | 5.24 fF | ss_hot | met |
-| bootstrap_sfdr (own): held signal, 4.6875 MHz, -1 dBFS | at least 60 dB | 69.9 dB | ff_cold | met |
-| bootstrap_stress (own): largest voltage between drain, gate and source, or across the capacitor | at most 1.45 V | 1.37 V | ff_cold | met |
+| bootstrap_sfdr (own): held signal, 4.6875 MHz, -1 dBFS | at least 60 dB | 69.5 dB | ff_cold | met |
+| bootstrap_stress (own): largest voltage between drain, gate and source, or across the capacitor | at most 1.45 V | 1.363 V | ff_cold | met |
+| bootstrap_stress_bulk (own): largest voltage between a bulk or well and any other terminal | at most 1.45 V | 1.363 V | ff_cold | met |
 | cdac_top_wiring (own, wica_cdac): top-plate capacitance to nodes that never switch, extracted | at most 4 fF | 13.97 fF | ff_cold | **missed**, pending (tool) |
 
 In signoff/wica_cdac.toml the drawn DAC passes the kit's DRC with no error and matches its schematic in LVS (area 6781 um2).
 Its top-plate wiring figure misses for two reasons. The extraction gives the bare units 8.2 fF of substrate capacitance, which the Metal5 bottom plates shield in silicon, and the straps, spine and dummy ring add about 5.8 fF more. The design failure note on the top-plate wiring has the eight layouts tried.
-bootstrap_stress judges drain, gate, source and capacitor pairs of the switch. The pairs to the bulk are printed (2.29 V at ff_cold in the same run) and stand on the pending list.
+The sampling switch's NMOS with a gate or drain on the boosted nodes sit in isolated p-wells, which follow the input in track and sit at vssa in hold, so the pairs to the bulk stay within 1.45 V as well. The well junctions are estimates until the switch is drawn (design failure note on the switch's bulk stress).
+The rebuilt check found the committed routed netlist and SDFs equal to those that the build wrote with the flow.
 The three planted faults were caught: bootstrap_switch_width by bootstrap_on_resistance at every corner, cdac_half_order (two DAC halves swapped in the DAC's generator, so schematic and layout still match) by model_dnl, and ctrl_gate_enable (a clock-gate enable that leaves out cycle 9) by ctrl_failures. The layout fault cdac_plate_gap was caught by the rule script in wica_cdac.toml.
-The sine bench also printed an SFDR of 51.3 dB at ss_hot (51.8 tt, 53.7 ss_cold, 54.2 ff_cold), which no row judges.
+The sine bench also printed an SFDR of 53.9 dB at ss_hot (55.6 tt, 55.7 ss_cold, 57.2 ff_cold), which no row judges.
+agreement is met at its limit: at every corner the model puts the two outermost DC inputs one code inward of the transistors (5 and 250 against 4 and 251), and at three corners one or two codes in between differ by one too. The nearest DC input lies 1/32 LSB (0.2 mV) from a transition, so a difference of that size between model and transistors moves a code.
+The report notes that the operating points of the switch benches converged only by ngspice's transient fallback at some corners (bootstrap at ff_cold, bootstrap_sfdr at ss_cold). Both benches hold for four bit cycles before their first track.
 The row power_analog counts vdda, vref and vddd, although its locked description still names vdda and vref only.
 The controller's power is above the 150 uW that the plan aims at, and the design failure note on the controller's power has the six versions that were routed.
 The corner crossings (`make crossings`, outside CI) are recorded in doc/crossings.md, and every block row holds there.
@@ -139,15 +143,13 @@ Every figure is with the extracted DAC.
 
 | Bench (simulated time) | tt | ss_cold |
 |---|---|---|
-| channel_sine (3.32 us: 0.32 us of reset, 30 conversions and the last codes) | 8.0 | 7.9 |
-| channel_dc, one mismatch seed (dc.sp, 16 DC inputs, then test.sp, 16 test-mode decisions) | 6.9 and 7.3 | 7.3 and 7.4 |
-| channel_dc, the run without mismatch that the agreement row reads, with the model's three block decks | 8.5 | 8.7 |
-| channel_ripple | 4.1 | 4.0 |
-| channel_mirror (dc.sp, 8 DC inputs, then mirror.sp, 14 decisions) | 5.2 | 5.1 |
-| channel_codes (dc.sp, 8 DC inputs, then codes.sp, 12 decisions) | 4.9 | not run |
+| channel_sine (3.32 us: 0.32 us of reset, 30 conversions and the last codes) | 7.8 | 8.1 |
+| channel_dc, one mismatch seed (dc.sp, 16 DC inputs, then test.sp with the 8 single-bit codes, and at tt the 6 added codes) | 9.2 and 9.0 | 7.2 and 7.2 |
+| channel_dc, the run without mismatch (dc.sp, 16 DC inputs, the model's three block decks, then test.sp with the 7 mirror codes) | 6.4 | 6.6 |
+| channel_ripple | 4.2 | 4.4 |
 
-Over the four corners the channel benches took 167 CPU minutes, the block benches 26 (comparator_offset 11.8 of them, 32 runs), the model's block decks 4.9 (32 runs of 11 to 18 CPU s each) and the planted faults 9.
-The flow bench takes about 2 CPU minutes (about 1.5 minutes of wall time on 2 cores).
-The whole clean-clone run took 34 min 41 s of wall time and 224 CPU minutes (user 13302 s and system 131 s, from `/usr/bin/time -v`), 28 min 37 s of it in the spec check and 5 min 37 s in the faults check, where the model's 32 runs of the planted DAC fault take two processes at a time.
-This is over the 30 minutes that CI aims at.
-The channel benches and the comparator bench, none of which changed between commits 1eeea98 and 145b99b, took 15 to 30 % more CPU time here than in the clean-clone run of 1eeea98 an hour earlier (30 min 10 s, 201 CPU minutes). Earlier clean-clone runs took 25 min 40 s and 30 min 39 s, so the wall time varies by several minutes from run to run on this machine.
+Over the four corners the channel benches took 136 CPU minutes, the block benches 15 (comparator_offset 6.0 of them, 32 runs) and the planted faults about 6. The model's runs are too short for this sampling to count them fully.
+The build before the sign-off runs the flow once for the routed views (about 2 CPU minutes), and the flow bench runs it again.
+The whole clean-clone run took 26 min 45 s of wall time and 178 CPU minutes (user 10581 s and system 115 s, from `/usr/bin/time -v`), 20 min 56 s of it in the spec check and 3 min 48 s in the faults check, where the model's 32 runs of the planted DAC fault take two processes at a time.
+This is within the 30 minutes that CI aims at, and over the 25 minutes that the plan's CPU table counted.
+The run before, of commit 145b99b, took 34 min 41 s and 224 CPU minutes, and the design failure note on the channel run time says what changed since. Unchanged benches have taken up to 30 % more CPU time from one clean-clone run to the next on this machine.

@@ -34,3 +34,19 @@ Together they save about 13 CPU minutes of a CI run, 5 of them in the planted fa
 In the sign-off run that followed (commit 145b99b) the worst offset change at ss_cold read 2.5 mV against 2.45 mV, one step of the bench's 0.05 mV resolution; the other corners read as before.
 That run took 34 min 41 s and 224 CPU minutes, because every channel bench, and the comparator bench, which did not change, took 15 to 30 % more CPU time than an hour before. Shortening the channel runs without loosening their accuracy is still open.
 
+
+## Mirror and production codes in channel_dc
+
+The run of 145b99b was over the 30 minutes. Its channel runs each spent about 70 ns in reset and 8 DC conversions before any mirror or added code was tested, in benches of their own, and its run without mismatch at every corner tested the single-bit codes, which no row read there.
+
+Fix, with no change to any time step or tolerance:
+
+- The run of channel_dc without mismatch, which the row agreement needs at every corner, tests the mirror codes after its 16 DC conversions (row mirror_codes), using the offset of those 16.
+- The two mismatch runs at tt test the six added production codes after the single-bit codes (row test_codes_errors, now on two seeds).
+- channel_mirror and channel_codes are gone, which saves about 100 simulated frames a run, some 25 CPU minutes.
+- The trip-point searches of comparator_offset and of the model's comparator deck start from a range about the trip point at the first common mode. The resolution is unchanged, and a trip point at either end of its range fails the run.
+- The model's DAC deck skips the first Newton run of its 15 operating points, which never converged there, and prints the same values in half the time.
+
+`signoff sim signoff/wica.toml channel_dc --corner tt -j 1` then gave the same DC codes and figures on both seeds as the run of 145b99b, with no wrong decision at the mirror and added codes.
+The routed controller in d_cosim, which came in the same run, adds about 8 % to each channel run (3.9 against 3.6 CPU minutes for 1.2 us of channel_sine at ss_cold).
+The clean-clone run of commit bcd326b took 26 min 45 s and 178 CPU minutes, against 34 min 41 s and 224 CPU minutes before.
