@@ -43,10 +43,10 @@ Fix, with no change to any time step or tolerance:
 
 - The run of channel_dc without mismatch, which the row agreement needs at every corner, tests the mirror codes after its 16 DC conversions (row mirror_codes), using the offset of those 16.
 - The two mismatch runs at tt test the six added production codes after the single-bit codes (row test_codes_errors, now on two seeds).
-- channel_mirror and channel_codes are gone, which saves about 100 simulated frames a run, some 25 CPU minutes.
+- channel_mirror and channel_codes are gone. Over the four corners that saves about 100 simulated frames, some 25 CPU minutes.
 - The trip-point searches of comparator_offset and of the model's comparator deck start from a range about the trip point at the first common mode. The resolution is unchanged, and a trip point at either end of its range fails the run.
 - The model's DAC deck skips the first Newton run of its 15 operating points, which never converged there, and prints the same values in half the time.
 
-`signoff sim signoff/wica.toml channel_dc --corner tt -j 1` then gave the same DC codes and figures on both seeds as the run of 145b99b, with no wrong decision at the mirror and added codes.
+`signoff sim signoff/wica.toml channel_dc --corner tt -j 1` then gave the same DC codes and figures on both seeds as the run of 145b99b, with no wrong decision at the mirror codes (run without mismatch) and at the added codes (seed 2; seed 1 ran before they moved there).
 The routed controller in d_cosim, which came in the same run, adds about 8 % to each channel run (3.9 against 3.6 CPU minutes for 1.2 us of channel_sine at ss_cold).
 The clean-clone run of commit bcd326b took 26 min 45 s and 178 CPU minutes, against 34 min 41 s and 224 CPU minutes before.
