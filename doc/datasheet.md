@@ -100,7 +100,7 @@ Rows marked logic come from the controller's RTL in Icarus, and rows marked rout
 The sine bench also printed an SFDR of 53.9 dB at ss_hot (55.6 tt, 55.7 ss_cold, 57.2 ff_cold), which no row judges.
 agreement reads 1 LSB at every corner: the model's codes of the two outermost inputs (-123.3 and +123.3 LSB) lie one code inward of the transistors' (5 and 250 against 4 and 251), and at tt, ss_cold and ss_hot one or two codes in between differ by one as well. The nearest DC input lies 1/32 of an LSB (0.2 mV) from a transition, so a difference of that size between model and transistors moves a code.
 The comparator's offset moves by up to 3.375 mV between the common modes of D7 and of the later decisions, against the 2.1 mV that the offset budget allows. The model takes the offset at the common mode of each decision from the same mismatch draws, and its DNL stays within 0.38 LSB at every corner.
-The six added codes were also run without mismatch at ss_cold and ff_cold, by a bench of their own in commit 97a6d6b (`signoff sim signoff/wica.toml channel_codes --corner CORNER`), with no wrong decision and decision margins of 2.65 ns and 3.43 ns.
+Before they moved into channel_dc, the six added codes were also run without mismatch at ss_cold and ff_cold by a bench of their own (`signoff sim signoff/wica.toml channel_codes --corner CORNER`, with the controller's RTL at zero delay), with no wrong decision and decision margins of 2.65 ns and 3.43 ns.
 
 ## Plots
 
