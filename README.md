@@ -152,4 +152,5 @@ Over the four corners the channel benches took 136 CPU minutes, the block benche
 The build before the sign-off runs the flow once for the routed views (about 2 CPU minutes), and the flow bench runs it again.
 The whole clean-clone run took 26 min 45 s of wall time and 178 CPU minutes (user 10581 s and system 115 s, from `/usr/bin/time -v`), 20 min 56 s of it in the spec check and 3 min 48 s in the faults check, where the model's 32 runs of the planted DAC fault take two processes at a time.
 This is within the 30 minutes that CI aims at, and over the 25 minutes that the plan's CPU table counted.
+A clean-clone run of commit 4819f4d, which changed only comments, documents and the text of a pending reason, gave the same figures in 28 min 28 s and 191 CPU minutes.
 The run before, of commit 145b99b, took 34 min 41 s and 224 CPU minutes, and the design failure note on the channel run time says what changed since. Unchanged benches have taken up to 30 % more CPU time from one clean-clone run to the next on this machine.
