@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all rtl spice gds rules picture test signoff check sine crossings clean
+.PHONY: all rtl spice gds rules picture test signoff check sine crossings mim_extraction clean
 
 all: rtl spice gds routed_views
 
@@ -39,6 +39,9 @@ sine: all
 
 crossings: all
 	$(PYTHON) benches/crossings.py $(CROSSINGS_OPTIONS)
+
+mim_extraction:
+	$(PYTHON) benches/mim_extraction.py
 
 clean:
 	rm -rf build

@@ -31,3 +31,21 @@ Fix so far: the trim is cut to the smallest MIM the rules allow (1.15 um), and t
 | ff_cold | -0.238 % | 0.024 LSB |
 
 The trim has no range left, so a later rise in Cp (comparator or switch) can only be met in the layout.
+
+## How much of it is the extraction
+
+We drew small arrays of the DAC's unit (3.5 um MIM at a 5 um pitch) on one continuous Metal5 plate, which shields all of the substrate under them, with a TopMetal1 pad a unit joined by straps, and extracted them with `signoff extract` (`make mim_extraction`, benches/mim_extraction.py, extracted layout):
+
+| cell | units | top plate to substrate |
+|---|---|---|
+| one unit | 1 | 0.361 fF |
+| its TopMetal1 pad alone over a Metal5 plate | 0 | 0.347 fF |
+| 3 x 3 array | 9 | 1.837 fF |
+| 6 x 6 array | 36 | 4.453 fF |
+| 10 x 10 array | 100 | 8.686 fF |
+
+A line a n + b n^2 through the three arrays gives a = 0.53 fF per unit of side and b = 34 aF per unit (with a constant term as well, 0.63 fF and 27 aF).
+The MIM area itself adds only 14 aF to a lone unit.
+Only the share that grows with the area is an artefact of the extraction, because the continuous plate leaves no field line from the top plate to the substrate: 27 to 34 aF a unit, about 3.5 to 4.4 fF for the 128 units of a DAC side.
+The rest of the 13.97 fF, about 10 fF, is fringe at the array's edge and through the 0.3 um gaps between the units' plates, which reaches vss in silicon too.
+So the row is missed by the drawing even without the tool's share, and its limit stands.
