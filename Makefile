@@ -39,6 +39,7 @@ rules: build/gds/wica_cdac.gds
 rules: build/gds/wica_bootstrap.gds
 	$(PYTHON) layout/rules.py build/gds/wica_cdac.gds
 	$(PYTHON) layout/rules.py build/gds/wica_bootstrap.gds
+	$(PYTHON) layout/wells.py build/gds/wica_bootstrap.gds
 
 check: test rules signoff
 

@@ -36,8 +36,12 @@ Rinn inn_source vinn 200
 Vsample sample_source 0 pwl(0 {vddd} 0.5n {vddd} 0.6n 0 33n 0 33.1n {vddd} 45n {vddd} 45.1n 0)
 Rsample sample_source sample_drive 50
 Xbuffer_sample sample sample_drive vddd 0 sg13g2_buf_4
-Xswitch_p vinp top_p sample vdda 0 wica_bootstrap
-Xswitch_n vinn top_n sample vdda 0 wica_bootstrap
+Xswitch_p vinp top_p sample vdda 0 cbot_p mid_p wica_bootstrap
+Xwell_cbot_p cbot_p vdda 0 isolbox l=12.34u w=8.1u
+Xwell_mid_p mid_p vdda 0 isolbox l=6.7u w=6.1u
+Xswitch_n vinn top_n sample vdda 0 cbot_n mid_n wica_bootstrap
+Xwell_cbot_n cbot_n vdda 0 isolbox l=12.34u w=8.1u
+Xwell_mid_n mid_n vdda 0 isolbox l=6.7u w=6.1u
 
 * DAC CONTROLS
 * Tracking state is C6 = M, the rest L. At 55 ns side P steps every capacitor up one state (vref/2):

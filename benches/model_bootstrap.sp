@@ -24,8 +24,12 @@ Rsourcep sinep vinp 200
 Rsourcen sinen vinn 200
 
 * SWITCHES AND TOP PLATES
-Xswitchp vinp outp sample vdda 0 wica_bootstrap
-Xswitchn vinn outn sample vdda 0 wica_bootstrap
+Xswitchp vinp outp sample vdda 0 cbot_p mid_p wica_bootstrap
+Xwell_cbot_p cbot_p vdda 0 isolbox l=12.34u w=8.1u
+Xwell_mid_p mid_p vdda 0 isolbox l=6.7u w=6.1u
+Xswitchn vinn outn sample vdda 0 cbot_n mid_n wica_bootstrap
+Xwell_cbot_n cbot_n vdda 0 isolbox l=12.34u w=8.1u
+Xwell_mid_n mid_n vdda 0 isolbox l=6.7u w=6.1u
 Xdacp outp 0 cap_cmim w=40.1u l=40.1u mm_ok=1
 Xdacn outn 0 cap_cmim w=40.1u l=40.1u mm_ok=1
 * comparator input and top-plate wiring, estimated

@@ -13,8 +13,12 @@ Rinp inp_source vinp 200
 Rinn inn_source vinn 200
 Vsample sample_drive 0 0
 Xbuffer_sample sample sample_drive vddd 0 sg13g2_buf_4
-Xswitch_p vinp top_p sample vdda 0 wica_bootstrap
-Xswitch_n vinn top_n sample vdda 0 wica_bootstrap
+Xswitch_p vinp top_p sample vdda 0 cbot_p mid_p wica_bootstrap
+Xwell_cbot_p cbot_p vdda 0 isolbox l=12.34u w=8.1u
+Xwell_mid_p mid_p vdda 0 isolbox l=6.7u w=6.1u
+Xswitch_n vinn top_n sample vdda 0 cbot_n mid_n wica_bootstrap
+Xwell_cbot_n cbot_n vdda 0 isolbox l=12.34u w=8.1u
+Xwell_mid_n mid_n vdda 0 isolbox l=6.7u w=6.1u
 
 * TOP-PLATE BIAS
 * 1 Gohm sets the floating top plates to 0.6 V for the operating point and is 15000 times the

@@ -12,7 +12,8 @@ import measure  # noqa: E402
 
 # Terminal pairs of each device, in two figures: drain, gate and source (with capacitor and resistor
 # terminals), and every pair that holds a bulk or well terminal. A cparasitic in a cell stands for a
-# p-well's junction to its deep n-well, p side first.
+# p-well's junction to its deep n-well, p side first; a junction that the level above adds is given
+# with --junction.
 TERMINALS = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "cap_cmim": 2, "rsil": 3, "rppd": 3, "rhigh": 3,
              "cparasitic": 2}
 MOS_PAIRS = [(0, 1), (0, 2), (1, 2)]
@@ -119,6 +120,17 @@ def worst_stress(waves, instance, ports, connections, devices, start=0.0, pairs=
     return worst
 
 
+def junction_stress(waves, anode, cathode, start=0.0):
+    """(largest voltage either way, largest forward bias, its time) of a junction between two outer nets."""
+    time = measure.column(waves, "time")
+    window = time >= start
+    if not np.any(window):
+        raise measure.MeasureError(f"the record ends before {start:.4g} s")
+    difference = (node(waves, anode) - node(waves, cathode))[window]
+    index = int(np.argmax(difference))
+    return float(np.max(np.abs(difference))), float(difference[index]), float(time[window][index])
+
+
 def parse_instance(text):
     match = re.fullmatch(r"([\w.]+)=([\w.,]+)", text)
     if not match:
@@ -132,6 +144,8 @@ def main(argv=None):
     parser.add_argument("--cell", required=True)
     parser.add_argument("--wave", required=True)
     parser.add_argument("--instance", action="append", required=True, help="NAME=net,net,... in port order")
+    parser.add_argument("--junction", action="append", default=[],
+                        help="NAME=anode,cathode: a well junction outside the cell, on outer nets")
     parser.add_argument("--start", type=float, default=0.0)
     parser.add_argument("--name", default="stress_max_v")
     arguments = parser.parse_args(argv)
@@ -149,6 +163,13 @@ def main(argv=None):
             print(f"{instance} {figure}: {found[0]:.4f} V on {found[1]} from {found[2]} to {found[3]}"
                   f" at {found[4] * 1e9:.3f} ns")
             figures[figure] = max(figures[figure], found[0])
+    for name, nets in map(parse_instance, arguments.junction):
+        if len(nets) != 2:
+            raise measure.MeasureError(f"junction {name} needs an anode and a cathode")
+        both, forward, when = junction_stress(waves, *nets, arguments.start)
+        print(f"{name} junction from {nets[0]} to {nets[1]}: {both:.4f} V, forward {forward:.4f} V at {when * 1e9:.3f} ns")
+        figures["bulk_max_v"] = max(figures["bulk_max_v"], both)
+        figures["forward_max_v"] = max(figures["forward_max_v"], forward)
     measure.print_figures(figures)
 
 

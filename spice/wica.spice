@@ -1,8 +1,13 @@
 .subckt wica vinp vinn vref clk rst_n test_mode scan_en scan_in scan_out dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 dout_valid vdda vssa vddd vssd
 
 * SAMPLING
-Xswitch_p vinp top_p sample vdda vssa wica_bootstrap
-Xswitch_n vinn top_n sample vdda vssa wica_bootstrap
+* Each switch's well junctions, the kit's isolbox with the drawn rings' outer sides
+Xswitch_p vinp top_p sample vdda vssa cbot_p mid_p wica_bootstrap
+Xwell_cbot_p cbot_p vdda vssa isolbox l=12.34u w=8.1u
+Xwell_mid_p mid_p vdda vssa isolbox l=6.7u w=6.1u
+Xswitch_n vinn top_n sample vdda vssa cbot_n mid_n wica_bootstrap
+Xwell_cbot_n cbot_n vdda vssa isolbox l=12.34u w=8.1u
+Xwell_mid_n mid_n vdda vssa isolbox l=6.7u w=6.1u
 
 * DAC
 Xdac_p top_p ctl_p13 ctl_p12 ctl_p11 ctl_p10 ctl_p9 ctl_p8 ctl_p7 ctl_p6 ctl_p5 ctl_p4 ctl_p3 ctl_p2 ctl_p1 ctl_p0 vref vssa wica_cdac

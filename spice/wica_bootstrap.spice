@@ -1,4 +1,4 @@
-.subckt wica_bootstrap vin vout sample vdd vss
+.subckt wica_bootstrap vin vout sample vdd vss cbot mid
 
 * In track the gate and ctop sit at vin + vdd (up to 2.3 V at ff_cold). No device
 * sees more than 1.45 V between any two terminals at any edge, or more than vdd in
@@ -59,11 +59,8 @@ XMswitch vout gate vin cbot sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=
 * In the well on cbot its source was forward-biased by 0.64 V at the hold edge,
 * because XMoff pulls mid down before XMground pulls cbot.
 *
-* Each well's junction to its deep n-well is the kit's zero-bias value for the
-* box (0.97 fF/um2 inside the 1.05 um ring, 0.44 fF/um on the edge). The kit's
-* isolbox diode stalled the operating point of the benches, and a copy of it with
-* a softer breakdown term (nbv = 1 in place of 0.1) did not. The deep n-well to
-* substrate junctions lie across the supply and are left out.
-XWell cbot vdd cparasitic c=79f ; 12 x 9 um, the four devices and a tap ring
-XWellmid mid vdd cparasitic c=19f ; 7 x 5 um
+* Each well is drawn as the hole of an NWell ring on vdd over nBuLay. The
+* extraction holds no junction for it, and the kit's isolbox can't sit in this
+* cell without failing LVS, so cbot and mid are ports and the level above adds
+* one isolbox for each ring (12.34 x 8.10 um on cbot, 6.70 x 6.10 um on mid).
 .ends

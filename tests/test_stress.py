@@ -177,3 +177,55 @@ def test_garbled_well_fails(tmp_path, capsys):
     del columns["v(x1.well)"]
     with pytest.raises(MeasureError):
         run(tmp_path, columns, capsys, WELL_CELL)
+
+
+# JUNCTIONS ON OUTER NETS
+
+def junction_run(tmp_path, columns, capsys, junctions):
+    cell = tmp_path / "cell.spice"
+    cell.write_text(CELL)
+    wave = write_table(tmp_path / "stress.txt", columns)
+    arguments = ["--netlist", str(cell), "--cell", "pair", "--wave", str(wave), "--instance", "x1=in,out,ctl,vdda,0"]
+    for junction in junctions:
+        arguments += ["--junction", junction]
+    stress.main(arguments)
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)}
+
+
+def well_columns(first_dip, second_dip):
+    columns = waves(boost_peak=1.2, mid_low=1.0)
+    time = columns["time"]
+    columns["v(well_a)"] = 0.6 + (first_dip - 0.6) * np.exp(-((time - 3e-9) / 0.2e-9) ** 2)
+    columns["v(well_b)"] = 0.6 + (second_dip - 0.6) * np.exp(-((time - 7e-9) / 0.2e-9) ** 2)
+    return columns
+
+
+def test_outer_junction_is_a_bulk_pair(tmp_path, capsys):
+    # well_a dips to -0.6 V under vdda at 1.2 V
+    figures = junction_run(tmp_path, well_columns(-0.6, 0.6), capsys, ["xwell=well_a,vdda"])
+    assert figures["bulk_max_v"] == pytest.approx(1.8, abs=0.01)
+    assert figures["stress_max_v"] == pytest.approx(1.2, abs=0.01)
+
+
+def test_larger_outer_junction_wins_in_either_order(tmp_path, capsys):
+    junctions = ["xwell_a=well_a,vdda", "xwell_b=well_b,vdda"]
+    assert junction_run(tmp_path, well_columns(-0.6, -0.9), capsys, junctions)["bulk_max_v"] == pytest.approx(2.1, abs=0.01)
+    assert junction_run(tmp_path, well_columns(-0.9, -0.6), capsys, junctions)["bulk_max_v"] == pytest.approx(2.1, abs=0.01)
+
+
+def test_outer_junction_forward_bias_has_its_sign(tmp_path, capsys):
+    # well_b rises 0.3 V above vdda; turned round, the junction is forward when well_b sits at 0.6 V
+    figures = junction_run(tmp_path, well_columns(0.6, 1.5), capsys, ["xwell=well_b,vdda"])
+    assert figures["forward_max_v"] == pytest.approx(0.3, abs=0.01)
+    figures = junction_run(tmp_path, well_columns(0.6, 1.5), capsys, ["xwell=vdda,well_b"])
+    assert figures["forward_max_v"] == pytest.approx(0.6, abs=0.01)
+
+
+def test_garbled_or_missing_junction_fails(tmp_path, capsys):
+    with pytest.raises(MeasureError):
+        junction_run(tmp_path, well_columns(-0.6, 0.6), capsys, ["xwell=well_a"])
+    with pytest.raises(MeasureError):
+        junction_run(tmp_path, well_columns(-0.6, 0.6), capsys, ["xwell well_a vdda"])
+    with pytest.raises(MeasureError):
+        junction_run(tmp_path, well_columns(-0.6, 0.6), capsys, ["xwell=well_c,vdda"])
