@@ -114,7 +114,8 @@ class Switch(Drawing):
             sx = x0 + 0.15 + index * FINGER_PITCH
             if net == "vout":
                 # Contacts on the middle 1.5 um only, which shortens the drain's Metal1 beside the source strips.
-                self.contact_column(sx, width / 2 - 0.75, width / 2 + 0.75)
+                reach = min(width, 1.5) / 2
+                self.contact_column(sx, width / 2 - reach, width / 2 + reach)
                 self.vout = (sx, width / 2)
                 continue
             self.contact_column(sx, 0, width)

@@ -45,8 +45,8 @@ XMoff mid sample_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4
 
 * SWITCH
 * Two fingers put vout on the shared inner drain, which keeps the hold load near
-* 5.2 fF.
-XMswitch vout gate vin cbot sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; 131 ohm at ss_hot and vin 1.05 V
+* 5.6 fF extracted.
+XMswitch vout gate vin cbot sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; 149 ohm at ss_hot and vin 1.05 V, extracted
 
 * ISOLATED P-WELLS
 * XMbottom, XMfollow, XMupper and XMswitch share a p-well tied to cbot over a deep
