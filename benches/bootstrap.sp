@@ -118,8 +118,9 @@ Xwell_mid_step mid_step vdda 0 isolbox l=6.7u w=6.1u
 Xload_step out_step 0 cap_cmim w=40.1u l=40.1u mm_ok=1
 
 * DISCHARGED START
-* The bootstrap capacitor of the mid-scale switch starts empty, so first_boost_v
-* shows that four hold cycles charge it fully.
+* The bootstrap capacitor of the mid-scale switch starts empty, and first_boost_v
+* is read in the first track, after four bit cycles of hold, as in the shortest
+* reset.
 .ic v(xon4.ctop)=0 v(cbot_on4)=0
 
 .control
