@@ -94,3 +94,12 @@ The bench takes its operating point in track and gave the bootstrap capacitors a
 With the wells, ctop was still only 0.34 V above cbot at the end of the following track, so at the start of the measured hold the gate discharged through XMupper, whose gate is ctop, for about 15 ns, and the switch still conducted when the DAC stepped.
 The channel holds four cycles in reset before its first track, and its later holds last nine cycles.
 The bench's first hold is now 32.5 ns, as in reset, and the DAC bench then reads -0.096 % and 0.008 LSB at ss_cold, with the other corners unchanged (`signoff sim signoff/wica.toml cdac --corner tt,ss_cold,ss_hot,ff_cold -j 3`, extracted DAC).
+
+## Drawn wells
+
+The switch is now drawn, and the estimates XWell and XWellmid are gone.
+Each well is the hole of an NWell ring on vdd over nBuLay, 12.34 x 8.10 um on cbot and 6.70 x 6.10 um on mid (outer sides).
+The extraction holds no well junction, so cbot and mid are ports, and every deck that holds the switch adds the kit's isolbox for each ring.
+The stress post reads those junctions from the outer nets (its --junction arguments), so bulk_max_v and forward_max_v still cover them.
+With the extracted switch the largest well junction voltage is 1.105 V (mid to vdda) and its forward bias 0.024 V at ss_hot, and the rows read 1.144 V stress and 1.141 V bulk at ss_hot, 1.164 V and 1.147 V at ss_cold, and 1.384 V and 1.381 V at ff_cold (`signoff sim signoff/wica.toml bootstrap --corner CORNER`).
+The note "Operating point of the bootstrap bench with the kit's well junctions" has the bench option that the isolbox needs at ff_cold.
