@@ -17,13 +17,11 @@ LABELS = {METAL1: (8, 25), METAL3: (30, 25)}
 # DEVICE GRID
 FINGER_PITCH = 0.51
 GATE = 0.13
-STRIP = 0.16              # contact column on a source or drain
 PAD = 0.29                # Metal1 under a Via1
 COLUMN = 0.26             # Metal2 from a terminal to its track
 TRACK = 0.3               # Metal3 track
 TRACK_PITCH = 0.9
 DEVICE_GAP = 0.9
-GROUP_GAP = 3.0
 
 # ISOLATED P-WELL
 RING = 1.05               # NWell ring
@@ -65,7 +63,6 @@ GROUPS = {
 }
 TOP_NETS = ["upper", "gate", "ctop", "pgate", "vin", "cbot", "mid", "vss", "vdd", "sample_b"]
 BOTTOM_NETS = ["gate", "ctop", "pgate", "sample_b", "sample", "vdd"]
-PORTS = ["vin", "vout", "sample", "vdd", "vss", "cbot", "mid"]
 
 
 class Switch(Drawing):
