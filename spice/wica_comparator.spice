@@ -8,8 +8,8 @@
 XM0 tail clk vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 * The pair is 2.5u wide and the tail 0.4u for the noise row. That is about
 * 4.8 fF of gate load, within the 6 fF top-plate share.
-XM1 di_n inp tail vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
-XM2 di_p inn tail vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XM1 di_n inp tail vss sg13_lv_nmos w=2.5u l=0.13u ng=2 as=0.475p ad=0.85p ps=3.26u pd=6.36u
+XM2 di_p inn tail vss sg13_lv_nmos w=2.5u l=0.13u ng=2 as=0.475p ad=0.85p ps=3.26u pd=6.36u
 
 * CROSS-COUPLED LATCH
 * Long channels halve the threshold and length mismatch, which reaches the

@@ -1,0 +1,389 @@
+#!/usr/bin/env python3
+"""Draws wica_comparator, the StrongARM comparator, into build/gds/wica_comparator.gds."""
+
+import argparse
+from pathlib import Path
+
+import gdstk
+
+from wica_cdac import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, VIA1, VIA2, Drawing,
+                       contacts)
+
+LABEL = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
+
+# The left half (side -1) holds the devices of sa_n and di_n, the right half their mirror images.
+SIDES = {-1: {"sa": "sa_n", "other": "sa_p", "di": "di_n", "out": "outp", "cross": "outn", "chain": "n"},
+         1: {"sa": "sa_p", "other": "sa_n", "di": "di_p", "out": "outn", "cross": "outp", "chain": "p"}}
+
+# DEVICE GRID
+END = 0.34                 # Activ past the outer gate edge, as the PCells draw it
+INNER = 0.38               # gate to gate across a contacted strip
+PAD = 0.31                 # gate pad, poly and Metal1
+PAD_OFFSET = 0.23          # pad contact from the gate edge it grows from
+VIA_PAD = 0.29
+STACK_PAD = 0.38           # Metal2 between stacked vias, for the area rule
+WIRE = 0.2
+BAR = 0.3
+NAND_SPACE = 0.44
+
+# PAIR ROW, one island a side: di_p strip, gate B, tail strip, gate A, di_n strip (inner to outer)
+PAIR_INNER = 0.15
+PAIR_WIDTH = 1.25
+PAIR_Y = 4.1
+DUMMY_SPACE = 0.1          # dummy gate to the island's end
+
+# LEVELS
+RAIL = 0.8
+TAIL_Y = 1.3
+TAIL_BAR_Y = 2.4
+BUS_P, BUS_N = 6.2, 6.75   # di buses on Metal3
+LATCH_N_Y = 7.3
+CROSS_N, CROSS_P = 9.7, 10.2
+LATCH_P_Y = 10.75
+RESET_WIDTH = 0.6
+VDD_Y = 13.3
+OUT_P_Y = 14.9
+OUT_N_TOP = 17.3
+ROW_1, ROW_2 = 15.85, 16.4
+VSS_TOP_Y = 17.7
+CLOCK_U = 4.4
+STRAP_U = 5.0
+HALF_WIDTH = 5.4
+
+
+class Comparator(Drawing):
+    """Boxes given in u, the distance from the centre line, on one side."""
+
+    def __init__(self):
+        super().__init__("wica_comparator")
+        self.devices = {}
+        self.nets = {}
+
+    def side_box(self, side, layer, u0, y0, u1, y1, net=None):
+        x0, x1 = sorted((side * u0, side * u1))
+        self.box(layer, x0, y0, x1, y1)
+        if net:
+            self.nets.setdefault(net, []).append((layer, x0, y0, x1, y1))
+
+    def text(self, layer, name, x, y):
+        number, datatype = LABEL[layer]
+        self.cell.add(gdstk.Label(name, (x, y), layer=number, texttype=datatype))
+
+    def via_stack(self, side, u, y, top, net=None):
+        """Vias from Metal1 up to top (METAL2 or METAL3) at one point, with their landing pads."""
+        half = VIA_PAD / 2
+        self.side_box(side, METAL1, u - half, y - half, u + half, y + half, net)
+        self.side_box(side, VIA1, u - 0.095, y - 0.095, u + 0.095, y + 0.095)
+        if top == METAL3:
+            half = STACK_PAD / 2
+            self.side_box(side, METAL2, u - half, y - half, u + half, y + half, net)
+            self.side_box(side, VIA2, u - 0.095, y - 0.095, u + 0.095, y + 0.095)
+        else:
+            self.side_box(side, METAL2, u - half, y - half, u + half, y + half, net)
+
+    def via2(self, side, u, y):
+        self.side_box(side, VIA2, u - 0.095, y - 0.095, u + 0.095, y + 0.095)
+
+    def mos(self, name, side, inner, y0, width, lengths, strips, space=INNER):
+        """An island along u from inner outward; strips lists the nets from inner to outer (None: no contact).
+
+        Returns the strip centres and gate edges in u."""
+        centres, gates = [], []
+        u = inner + END
+        centres.append(inner + 0.15)
+        for length in lengths:
+            gates.append((u, u + length))
+            centres.append(u + length + space / 2)
+            u += length + space
+        centres[-1] = gates[-1][1] + 0.19
+        outer = gates[-1][1] + END
+        self.side_box(side, ACTIV, inner, y0, outer, y0 + width)
+        for g0, g1 in gates:
+            self.side_box(side, GATPOLY, g0, y0 - 0.18, g1, y0 + width + 0.18)
+        for centre, net in zip(centres, strips):
+            if net is None:
+                continue
+            for cy in contact_rows(y0, y0 + width):
+                self.side_box(side, CONT, centre - 0.08, cy, centre + 0.08, cy + 0.16)
+            self.side_box(side, METAL1, centre - 0.08, y0, centre + 0.08, y0 + width, net)
+        x0, x1 = sorted((side * inner, side * outer))
+        self.devices[name] = (x0, y0, x1, y0 + width)
+        return centres, gates
+
+    def gate_pad(self, side, gate, y, toward, gate_top=None):
+        """Contacted pad beside a gate at height y, grown outward (toward=1) or inward (-1); returns its centre u."""
+        g0, g1 = gate
+        centre = g0 + PAD_OFFSET if toward > 0 else g1 - PAD_OFFSET
+        half = PAD / 2
+        self.side_box(side, GATPOLY, min(g0, centre - half), y - half, max(g1, centre + half), y + half)
+        if gate_top is not None:
+            self.side_box(side, GATPOLY, g0, y, g1, gate_top)
+        self.side_box(side, CONT, centre - 0.08, y - 0.08, centre + 0.08, y + 0.08)
+        self.side_box(side, METAL1, centre - half, y - half, centre + half, y + half)
+        return centre
+
+    def vline(self, side, layer, u, y0, y1, net=None, width=WIRE):
+        self.side_box(side, layer, u - width / 2, y0, u + width / 2, y1, net)
+
+    def hline(self, side, layer, u0, u1, y, net=None, width=WIRE):
+        self.side_box(side, layer, min(u0, u1), y - width / 2, max(u0, u1), y + width / 2, net)
+
+
+def contact_rows(y0, y1):
+    count = max(1, int((y1 - y0 - 0.14 + 0.2 + 1e-6) // 0.36))
+    span = (count - 1) * 0.36 + 0.16
+    start = (y0 + y1 - span) / 2
+    return [start + index * 0.36 for index in range(count)]
+
+
+def draw_pair(d, side):
+    """One island of the ABBA pair, with its dummy gate, gate pads and drain drops."""
+    top = PAIR_Y + PAIR_WIDTH
+    centres, gates = d.mos(f"pair{side:+d}", side, PAIR_INNER, PAIR_Y, PAIR_WIDTH, [0.13, 0.13],
+                           ["di_p", "tail", "di_n"])
+    d.devices[f"B{side:+d}"] = gates[0]
+    d.devices[f"A{side:+d}"] = gates[1]
+    inner_strip, tail_strip, outer_strip = centres
+
+    # dummy gate on vss
+    outer = gates[1][1] + END
+    dummy = (outer + DUMMY_SPACE, outer + DUMMY_SPACE + 0.13)
+    d.side_box(side, GATPOLY, dummy[0], PAIR_Y - 0.18, dummy[1], top + 0.18)
+    d.devices[f"dummy{side:+d}"] = dummy
+    dummy_pad = d.gate_pad(side, dummy, PAIR_Y - 0.5, 1, gate_top=PAIR_Y - 0.18)
+    d.vline(side, METAL1, dummy_pad, RAIL / 2, PAIR_Y - 0.5, width=0.16)
+
+    # gates to the input bars on Metal3
+    a_pad = d.gate_pad(side, gates[1], PAIR_Y - 0.5, 1, gate_top=PAIR_Y - 0.18)
+    b_pad = d.gate_pad(side, gates[0], PAIR_Y - 1.05, -1, gate_top=PAIR_Y - 0.18)
+    d.via_stack(side, a_pad, PAIR_Y - 0.5, METAL3, "inp")
+    d.via_stack(side, b_pad, PAIR_Y - 1.05, METAL3, "inn")
+
+    # tail strip down to the tail bar
+    d.vline(side, METAL1, tail_strip, TAIL_BAR_Y, PAIR_Y, "tail", width=0.16)
+
+    # drain drops on Metal2, both as long, each with its via onto its own bus
+    for strip, net, bus in ((inner_strip, "di_p", BUS_P), (outer_strip, "di_n", BUS_N)):
+        d.vline(side, METAL1, strip, top, top + 0.5, net, width=0.16)
+        d.via_stack(side, strip, top + 0.35, METAL2, net)
+        d.vline(side, METAL2, strip, top + 0.2, BUS_N + 0.15, net)
+        d.via2(side, strip, bus)
+    return a_pad, b_pad
+
+
+def draw_latch(d, side):
+    """Cross-coupled NMOS and PMOS of one side, its reset devices and the di riser."""
+    nets = SIDES[side]
+    sa, di = nets["sa"], nets["di"]
+    (drain, source), gates = d.mos(f"M{3 if side < 0 else 4}", side, 1.11, LATCH_N_Y, 2.0, [0.26], [sa, di])
+    d.mos(f"M{5 if side < 0 else 6}", side, 1.11, LATCH_P_Y, 2.0, [0.26], [sa, "vdd"])
+    gate = gates[0]
+    d.side_box(side, GATPOLY, gate[0], LATCH_N_Y + 2.0, gate[1], LATCH_P_Y)
+
+    # drains joined through the gap, source to vdd
+    d.side_box(side, METAL1, drain - 0.08, LATCH_N_Y, drain + 0.08, LATCH_P_Y + 2.0, sa)
+    d.side_box(side, METAL1, source - 0.08, LATCH_P_Y + 2.0, source + 0.08, VDD_Y + 0.1)
+
+    # di riser from the lower bus to the NMOS source
+    riser_bottom = BUS_P - 0.15
+    d.vline(side, METAL2, source, riser_bottom, LATCH_N_Y + 0.4, di)
+    d.via2(side, source, BUS_N if side < 0 else BUS_P)
+    d.via_stack(side, source, LATCH_N_Y + 0.25, METAL2, di)
+
+    # reset devices: di, clk, vdd, clk, sa (outer to inner)
+    reset_y = LATCH_P_Y + 2.0 - RESET_WIDTH
+    centres, reset_gates = d.mos(f"M{7 if side < 0 else 8}_M{9 if side < 0 else 10}", side, 2.45, reset_y,
+                                 RESET_WIDTH, [0.13, 0.13], [sa, "vdd", di])
+    reset_sa, reset_vdd, reset_di = centres
+    bar_y = reset_y - 0.4
+    d.side_box(side, GATPOLY, reset_gates[0][0], bar_y - 0.155, reset_gates[1][1], bar_y + 0.155)
+    for g0, g1 in reset_gates:
+        d.side_box(side, GATPOLY, g0, bar_y, g1, reset_y)
+    d.side_box(side, CONT, reset_vdd - 0.08, bar_y - 0.08, reset_vdd + 0.08, bar_y + 0.08)
+    d.side_box(side, METAL1, reset_vdd - PAD / 2, bar_y - PAD / 2, reset_vdd + PAD / 2, bar_y + PAD / 2)
+    d.via_stack(side, reset_vdd, bar_y, METAL3, "clk")
+    d.hline(side, METAL3, reset_vdd - 0.19, CLOCK_U + 0.1, bar_y, "clk", width=BAR)
+    d.side_box(side, METAL1, reset_vdd - 0.08, reset_y + RESET_WIDTH, reset_vdd + 0.08, VDD_Y + 0.1)
+
+    # sa to its reset device and up to the first inverter
+    tap_y = reset_y + 0.3
+    d.via_stack(side, drain, tap_y, METAL2, sa)
+    d.via_stack(side, reset_sa, tap_y, METAL2, sa)
+    inverter_gate = 0.99
+    d.hline(side, METAL2, inverter_gate - 0.1, reset_sa + 0.145, tap_y, sa, width=VIA_PAD)
+    d.vline(side, METAL2, inverter_gate, tap_y, ROW_1 + 0.145, sa)
+
+    # di to its reset device, on Metal2 outside the latch
+    d.via_stack(side, reset_di, tap_y, METAL2, di)
+    d.vline(side, METAL2, reset_di, LATCH_N_Y + 0.15, tap_y + 0.145, di)
+    d.hline(side, METAL2, source - 0.1, reset_di + 0.1, LATCH_N_Y + 0.25, di)
+    return drain, gate
+
+
+def draw_output(d, side):
+    """Two inverters and the NAND gate of the SR latch that the side drives."""
+    nets = SIDES[side]
+    chain = nets["chain"]
+    first, second = f"sai_{chain}", f"sab_{chain}"
+    out = nets["out"]
+
+    def inverter(name, inner, p_width, n_width, out_net, row):
+        centres, gates = d.mos(f"{name}_p", side, inner, OUT_P_Y, p_width, [0.13], ["vdd", out_net])
+        d.mos(f"{name}_n", side, inner, OUT_N_TOP - n_width, n_width, [0.13], ["vss", out_net])
+        rail, output = centres
+        g0, g1 = gates[0]
+        d.side_box(side, GATPOLY, g0, OUT_P_Y + p_width, g1, OUT_N_TOP - n_width)
+        pad = d.gate_pad(side, gates[0], row, -1)
+        d.side_box(side, METAL1, output - 0.08, OUT_P_Y, output + 0.08, OUT_N_TOP, out_net)
+        d.side_box(side, METAL1, rail - 0.08, VDD_Y + 0.9, rail + 0.08, OUT_P_Y + 0.1)
+        d.side_box(side, METAL1, rail - 0.08, OUT_N_TOP - 0.1, rail + 0.08, VSS_TOP_Y + 0.1)
+        return pad, output
+
+    first_pad, first_out = inverter(f"I1{chain}", 0.75, 0.3, 0.4, first, ROW_1)
+    d.side_box(side, VIA1, first_pad - 0.095, ROW_1 - 0.095, first_pad + 0.095, ROW_1 + 0.095)
+    d.side_box(side, METAL2, first_pad - 0.1, ROW_1 - 0.145, first_pad + 0.1, ROW_1 + 0.145, nets["sa"])
+    second_pad, second_out = inverter(f"I2{chain}", 2.0, 0.6, 0.3, second, ROW_2)
+    d.side_box(side, METAL1, first_out - 0.08, ROW_2 - PAD / 2, second_pad, ROW_2 + PAD / 2, first)
+
+    # NAND: P is out, sab, vdd, other output, out; N is out, sab, np, other output, vss
+    # The middle strip is wider than the others to leave room for both gate pads.
+    centres, gates = d.mos(f"nand{chain}_p", side, 3.2, OUT_P_Y, 0.5, [0.13, 0.13], [out, "vdd", out], NAND_SPACE)
+    d.mos(f"nand{chain}_n", side, 3.2, OUT_N_TOP - 0.6, 0.6, [0.13, 0.13], [out, None, "vss"], NAND_SPACE)
+    s0, s1, s2 = centres
+    for g0, g1 in gates:
+        d.side_box(side, GATPOLY, g0, OUT_P_Y + 0.5, g1, OUT_N_TOP - 0.6)
+    sab_pad = d.gate_pad(side, gates[0], ROW_1, 1)
+    cross_pad = d.gate_pad(side, gates[1], ROW_2, -1)
+    d.side_box(side, METAL1, s0 - 0.08, OUT_P_Y, s0 + 0.08, OUT_N_TOP, out)
+    d.side_box(side, METAL1, s1 - 0.08, VDD_Y + 0.9, s1 + 0.08, OUT_P_Y + 0.1)
+    d.side_box(side, METAL1, s2 - 0.08, OUT_N_TOP - 0.1, s2 + 0.08, VSS_TOP_Y + 0.1)
+    d.via_stack(side, s0, OUT_P_Y + 0.25, METAL2, out)
+    d.via_stack(side, s2, OUT_P_Y + 0.25, METAL2, out)
+    d.hline(side, METAL2, s0, s2, OUT_P_Y + 0.25, out, width=VIA_PAD)
+
+    # sab on Metal2 over the NAND's output strip
+    d.via_stack(side, second_out, ROW_1, METAL2, second)
+    d.via_stack(side, sab_pad, ROW_1, METAL2, second)
+    d.hline(side, METAL2, second_out, sab_pad, ROW_1, second, width=VIA_PAD)
+    return s0, cross_pad
+
+
+def draw_tail(d):
+    """Tail device on the centre line, its gate across it and contacted on both sides."""
+    d.box(ACTIV, -0.2, TAIL_Y, 0.2, TAIL_Y + 0.81)
+    gate_y = TAIL_Y + END
+    d.box(GATPOLY, -0.72, gate_y, 0.72, gate_y + 0.13)
+    d.devices["M0"] = (-0.2, TAIL_Y, 0.2, TAIL_Y + 0.81)
+    for y in (TAIL_Y + 0.07, gate_y + 0.13 + 0.11):
+        d.box(CONT, -0.08, y, 0.08, y + 0.16)
+    d.box(METAL1, -0.08, RAIL - 0.1, 0.08, TAIL_Y + 0.28)
+    d.box(METAL1, -0.08, gate_y + 0.19, 0.08, TAIL_BAR_Y + 0.2)
+    d.box(METAL1, -0.89, TAIL_BAR_Y, 0.89, TAIL_BAR_Y + 0.2)
+    d.nets.setdefault("tail", []).append((METAL1, -0.89, TAIL_BAR_Y, 0.89, TAIL_BAR_Y + 0.2))
+    pad_y = gate_y + 0.065
+    for side in (-1, 1):
+        d.side_box(side, GATPOLY, 0.41, pad_y - PAD / 2, 0.72, pad_y + PAD / 2)
+        d.side_box(side, CONT, 0.485, pad_y - 0.08, 0.645, pad_y + 0.08)
+        d.side_box(side, METAL1, 0.41, pad_y - PAD / 2, 0.72, pad_y + PAD / 2)
+        d.side_box(side, VIA1, 0.47, pad_y - 0.095, 0.66, pad_y + 0.095)
+
+    # clock on the centre line, from the bottom edge to the gate
+    d.box(METAL2, -0.1, 0.0, 0.1, pad_y + 0.15)
+    d.box(METAL2, -0.72, pad_y - 0.15, 0.72, pad_y + 0.15)
+    d.box(VIA2, -0.095, RAIL / 2 - 0.095, 0.095, RAIL / 2 + 0.095)
+    d.box(METAL3, -CLOCK_U - 0.1, RAIL / 2 - 0.15, CLOCK_U + 0.1, RAIL / 2 + 0.15)
+    d.text(METAL2, "clk", 0.0, 0.2)
+
+
+def draw_rails(d):
+    top = VSS_TOP_Y + RAIL
+    d.box(METAL1, -HALF_WIDTH, 0.0, HALF_WIDTH, RAIL)
+    d.box(METAL1, -HALF_WIDTH, VDD_Y, HALF_WIDTH, VDD_Y + 1.0)
+    d.box(METAL1, -HALF_WIDTH, VSS_TOP_Y, HALF_WIDTH, top)
+    d.text(METAL1, "vss", -HALF_WIDTH + 0.4, RAIL / 2)
+    d.text(METAL1, "vdd", -HALF_WIDTH + 0.4, VDD_Y + 0.5)
+    for side in (-1, 1):
+        for u in (1.0, 3.0):
+            x = u if side > 0 else -u - 0.78
+            d.ptap(x, 0.01)
+            d.ptap(x, VSS_TOP_Y + 0.01)
+        d.ntap(2.6 if side > 0 else -3.6, VDD_Y)
+
+        # vss straps joining both rails, clock branch up to the reset devices
+        d.vline(side, METAL2, STRAP_U, 0.1, top - 0.1, width=0.4)
+        for y in (RAIL / 2, VSS_TOP_Y + RAIL / 2):
+            d.side_box(side, VIA1, STRAP_U - 0.095, y - 0.095, STRAP_U + 0.095, y + 0.095)
+        d.vline(side, METAL3, CLOCK_U, RAIL / 2 - 0.15, LATCH_P_Y + 2.0 - RESET_WIDTH - 0.25, "clk")
+    d.ntap(-0.5, VDD_Y)
+
+    # n-well over both PMOS bands and the vdd rail, p+ implant over the PMOS bands
+    # pSD reaches 0.3 past every PMOS gate end.
+    d.box(NWELL, -HALF_WIDTH + 0.2, 9.9, HALF_WIDTH - 0.2, OUT_P_Y + 1.0)
+    d.box(PSD, -4.0, LATCH_P_Y - 0.3, 4.0, LATCH_P_Y + 2.3)
+    d.box(PSD, -4.9, OUT_P_Y - 0.3, 4.9, OUT_P_Y + 0.9)
+
+
+def draw():
+    d = Comparator()
+    draw_rails(d)
+    draw_tail(d)
+    for side in (-1, 1):
+        draw_pair(d, side)
+        draw_latch(d, side)
+
+    # input bars, both as long
+    d.box(METAL3, -1.45, PAIR_Y - 0.5 - BAR / 2, 1.45, PAIR_Y - 0.5 + BAR / 2)
+    d.box(METAL3, -1.45, PAIR_Y - 1.05 - BAR / 2, 1.45, PAIR_Y - 1.05 + BAR / 2)
+    d.text(METAL3, "inp", 0.0, PAIR_Y - 0.5)
+    d.text(METAL3, "inn", 0.0, PAIR_Y - 1.05)
+
+    # di buses on Metal3, both as long
+    for bus, net in ((BUS_P, "di_p"), (BUS_N, "di_n")):
+        d.box(METAL3, -2.05, bus - BAR / 2, 2.05, bus + BAR / 2)
+        d.nets.setdefault(net, []).append((METAL3, -2.05, bus - BAR / 2, 2.05, bus + BAR / 2))
+        d.text(METAL3, net, 0.0, bus)
+
+    # cross-coupling on Metal2: each drain to the opposite gate pad
+    for side, y in ((-1, CROSS_N), (1, CROSS_P)):
+        sa = SIDES[side]["sa"]
+        d.via_stack(side, 1.26, y, METAL2, sa)
+        pad = d.gate_pad(-side, (1.45, 1.71), y, 1)
+        d.side_box(-side, VIA1, pad - 0.095, y - 0.095, pad + 0.095, y + 0.095)
+        x0, x1 = sorted((side * 1.405, -side * (pad + 0.145)))
+        d.box(METAL2, x0, y - WIRE / 2, x1, y + WIRE / 2)
+        d.nets.setdefault(sa, []).append((METAL2, x0, y - WIRE / 2, x1, y + WIRE / 2))
+        d.text(METAL1, sa, side * 1.26, LATCH_N_Y + 1.0)
+
+    d.text(METAL1, "tail", 0.0, TAIL_BAR_Y + 0.1)
+
+    # output stage and the SR latch's cross wires on Metal3
+    outputs = {}
+    for side in (-1, 1):
+        outputs[side] = draw_output(d, side)
+    for side, y in ((-1, ROW_2), (1, ROW_2 + 0.6)):
+        strip, _ = outputs[side]
+        _, pad = outputs[-side]
+        out = SIDES[side]["out"]
+        d.via_stack(side, strip, y, METAL3, out)
+        d.via_stack(-side, pad, ROW_2, METAL3 if y == ROW_2 else METAL2, out)
+        if y != ROW_2:
+            d.vline(-side, METAL2, pad, ROW_2, y + 0.19, out, width=STACK_PAD)
+            d.via2(-side, pad, y)
+        x0, x1 = sorted((side * (strip + 0.19), -side * (pad + 0.19)))
+        d.box(METAL3, x0, y - BAR / 2, x1, y + BAR / 2)
+        d.text(METAL1, out, side * strip, OUT_N_TOP - 0.3)
+    return d
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="build/gds/wica_comparator.gds")
+    arguments = parser.parse_args()
+    library = gdstk.Library("wica", unit=1e-6, precision=1e-9)
+    library.add(draw().cell)
+    Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(arguments.out)
+
+
+if __name__ == "__main__":
+    main()
