@@ -6,8 +6,7 @@ from pathlib import Path
 
 import gdstk
 
-from wica_cdac import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, VIA1, VIA2, Drawing,
-                       contacts)
+from wica_cdac import ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, NWELL, PSD, VIA1, VIA2, VIA3, Drawing
 
 LABEL = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
 
@@ -26,19 +25,24 @@ WIRE = 0.2
 BAR = 0.3
 NAND_SPACE = 0.44
 
-# PAIR ROW, one island a side: di_p strip, gate B, tail strip, gate A, di_n strip (inner to outer)
-PAIR_INNER = 0.15
+# PAIR ROW: tail, B, di_p | di_n, A, tail from the centre outward, one island a finger
+PAIR_GAP = 0.3
+ISLAND = 2 * END + 0.13
 PAIR_WIDTH = 1.25
 PAIR_Y = 4.1
-DUMMY_SPACE = 0.1          # dummy gate to the island's end
+DUMMY_SPACE = 0.1       # dummy gate to the island's end
+PAD_Y = PAIR_Y - 0.5
+INP_Y, INN_Y = PAIR_Y - 1.0, PAIR_Y - 1.55
 
 # LEVELS
 RAIL = 0.8
 TAIL_Y = 1.3
 TAIL_BAR_Y = 2.4
 BUS_P, BUS_N = 6.2, 6.75   # di buses on Metal3
+TWIST = 0.15
+BUS_TRIM = 0.25
 LATCH_N_Y = 7.3
-CROSS_N, CROSS_P = 9.7, 10.2
+CROSS_N, CROSS_P = 9.65, 10.15
 LATCH_P_Y = 10.75
 RESET_WIDTH = 0.6
 VDD_Y = 13.3
@@ -137,37 +141,39 @@ def contact_rows(y0, y1):
 
 
 def draw_pair(d, side):
-    """One island of the ABBA pair, with its dummy gate, gate pads and drain drops."""
+    """Two fingers of the ABBA pair, each an island of its own, with the dummy gate at the row's end."""
     top = PAIR_Y + PAIR_WIDTH
-    centres, gates = d.mos(f"pair{side:+d}", side, PAIR_INNER, PAIR_Y, PAIR_WIDTH, [0.13, 0.13],
-                           ["di_p", "tail", "di_n"])
-    d.devices[f"B{side:+d}"] = gates[0]
-    d.devices[f"A{side:+d}"] = gates[1]
-    inner_strip, tail_strip, outer_strip = centres
+    (b_tail, b_drain), b_gates = d.mos(f"B{side:+d}", side, PAIR_GAP / 2, PAIR_Y, PAIR_WIDTH, [0.13], ["tail", "di_p"])
+    a_inner = PAIR_GAP / 2 + ISLAND + PAIR_GAP
+    (a_drain, a_tail), a_gates = d.mos(f"A{side:+d}", side, a_inner, PAIR_Y, PAIR_WIDTH, [0.13], ["di_n", "tail"])
 
     # dummy gate on vss
-    outer = gates[1][1] + END
+    outer = a_inner + ISLAND
     dummy = (outer + DUMMY_SPACE, outer + DUMMY_SPACE + 0.13)
     d.side_box(side, GATPOLY, dummy[0], PAIR_Y - 0.18, dummy[1], top + 0.18)
-    d.devices[f"dummy{side:+d}"] = dummy
-    dummy_pad = d.gate_pad(side, dummy, PAIR_Y - 0.5, 1, gate_top=PAIR_Y - 0.18)
-    d.vline(side, METAL1, dummy_pad, RAIL / 2, PAIR_Y - 0.5, width=0.16)
+    x0, x1 = sorted((side * dummy[0], side * dummy[1]))
+    d.devices[f"dummy{side:+d}"] = (x0, PAIR_Y, x1, top)
+    dummy_pad = d.gate_pad(side, dummy, PAD_Y, 1, gate_top=PAIR_Y - 0.18)
+    d.vline(side, METAL1, dummy_pad, RAIL / 2, PAD_Y, width=0.16)
 
-    # gates to the input bars on Metal3
-    a_pad = d.gate_pad(side, gates[1], PAIR_Y - 0.5, 1, gate_top=PAIR_Y - 0.18)
-    b_pad = d.gate_pad(side, gates[0], PAIR_Y - 1.05, -1, gate_top=PAIR_Y - 0.18)
-    d.via_stack(side, a_pad, PAIR_Y - 0.5, METAL3, "inp")
-    d.via_stack(side, b_pad, PAIR_Y - 1.05, METAL3, "inn")
+    # gates to the input bars on Metal3, both stubs as long
+    a_pad = d.gate_pad(side, a_gates[0], PAD_Y, -1, gate_top=PAIR_Y - 0.18)
+    b_pad = d.gate_pad(side, b_gates[0], PAD_Y, 1, gate_top=PAIR_Y - 0.18)
+    for pad, net, bar in ((a_pad, "inp", INP_Y), (b_pad, "inn", INN_Y)):
+        d.via_stack(side, pad, PAD_Y, METAL2, net)
+        d.vline(side, METAL2, pad, INN_Y - 0.145, PAD_Y, net)
+        d.via2(side, pad, bar)
 
-    # tail strip down to the tail bar
-    d.vline(side, METAL1, tail_strip, TAIL_BAR_Y, PAIR_Y, "tail", width=0.16)
+    # tail strips down to the tail bar
+    for strip in (b_tail, a_tail):
+        d.vline(side, METAL1, strip, TAIL_BAR_Y, PAIR_Y, "tail", width=0.16)
 
     # drain drops on Metal2, both as long, each with its via onto its own bus
-    for strip, net, bus in ((inner_strip, "di_p", BUS_P), (outer_strip, "di_n", BUS_N)):
+    for strip, net in ((b_drain, "di_p"), (a_drain, "di_n")):
         d.vline(side, METAL1, strip, top, top + 0.5, net, width=0.16)
         d.via_stack(side, strip, top + 0.35, METAL2, net)
         d.vline(side, METAL2, strip, top + 0.2, BUS_N + 0.15, net)
-        d.via2(side, strip, bus)
+        d.via2(side, strip, BUS_N if net == SIDES[side]["di"] else BUS_P)
     return a_pad, b_pad
 
 
@@ -187,7 +193,7 @@ def draw_latch(d, side):
     # di riser from the lower bus to the NMOS source
     riser_bottom = BUS_P - 0.15
     d.vline(side, METAL2, source, riser_bottom, LATCH_N_Y + 0.4, di)
-    d.via2(side, source, BUS_N if side < 0 else BUS_P)
+    d.via2(side, source, BUS_N)
     d.via_stack(side, source, LATCH_N_Y + 0.25, METAL2, di)
 
     # reset devices: di, clk, vdd, clk, sa (outer to inner)
@@ -268,6 +274,24 @@ def draw_output(d, side):
     return s0, cross_pad
 
 
+def draw_buses(d):
+    # di_n's bus runs further out at both ends, which balances the Metal4 bridge that di_p takes
+    # over the twist.
+    for side in (-1, 1):
+        own, other = SIDES[side]["di"], SIDES[-side]["di"]
+        d.hline(side, METAL3, TWIST + 0.21, 2.05 + (BUS_TRIM if own == "di_n" else 0), BUS_N, own, width=BAR)
+        d.hline(side, METAL3, TWIST + 0.21, 2.05 + (BUS_TRIM if other == "di_n" else 0), BUS_P, other, width=BAR)
+        d.text(METAL3, own, side * 1.2, BUS_N)
+    d.box(METAL3, -TWIST - 0.21, BUS_N - BAR / 2, TWIST, BUS_N + BAR / 2)
+    d.box(METAL3, -TWIST, BUS_P - BAR / 2, TWIST + 0.21, BUS_P + BAR / 2)
+    d.box(METAL3, -TWIST, BUS_P - BAR / 2, TWIST, BUS_N + BAR / 2)
+    for x0, x1, y0, y1 in ((-0.65, TWIST, BUS_P - 0.15, BUS_P + 0.15), (-TWIST, TWIST, BUS_P - 0.15, BUS_N + 0.15),
+                           (-TWIST, 0.65, BUS_N - 0.15, BUS_N + 0.15)):
+        d.box(METAL4, x0, y0, x1, y1)
+    for x, y in ((-0.5, BUS_P), (0.5, BUS_N)):
+        d.box(VIA3, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
 def draw_tail(d):
     """Tail device on the centre line, its gate across it and contacted on both sides."""
     d.box(ACTIV, -0.2, TAIL_Y, 0.2, TAIL_Y + 0.81)
@@ -278,8 +302,7 @@ def draw_tail(d):
         d.box(CONT, -0.08, y, 0.08, y + 0.16)
     d.box(METAL1, -0.08, RAIL - 0.1, 0.08, TAIL_Y + 0.28)
     d.box(METAL1, -0.08, gate_y + 0.19, 0.08, TAIL_BAR_Y + 0.2)
-    d.box(METAL1, -0.89, TAIL_BAR_Y, 0.89, TAIL_BAR_Y + 0.2)
-    d.nets.setdefault("tail", []).append((METAL1, -0.89, TAIL_BAR_Y, 0.89, TAIL_BAR_Y + 0.2))
+    d.box(METAL1, -2.0, TAIL_BAR_Y, 2.0, TAIL_BAR_Y + 0.2)
     pad_y = gate_y + 0.065
     for side in (-1, 1):
         d.side_box(side, GATPOLY, 0.41, pad_y - PAD / 2, 0.72, pad_y + PAD / 2)
@@ -317,8 +340,9 @@ def draw_rails(d):
     d.ntap(-0.5, VDD_Y)
 
     # n-well over both PMOS bands and the vdd rail, p+ implant over the PMOS bands
-    # pSD reaches 0.3 past every PMOS gate end.
-    d.box(NWELL, -HALF_WIDTH + 0.2, 9.9, HALF_WIDTH - 0.2, OUT_P_Y + 1.0)
+    # pSD reaches 0.3 past every PMOS gate end. The well starts above both cross-coupling wires,
+    # so both see the substrate.
+    d.box(NWELL, -HALF_WIDTH + 0.2, LATCH_P_Y - 0.35, HALF_WIDTH - 0.2, OUT_P_Y + 1.0)
     d.box(PSD, -4.0, LATCH_P_Y - 0.3, 4.0, LATCH_P_Y + 2.3)
     d.box(PSD, -4.9, OUT_P_Y - 0.3, 4.9, OUT_P_Y + 0.9)
 
@@ -332,16 +356,13 @@ def draw():
         draw_latch(d, side)
 
     # input bars, both as long
-    d.box(METAL3, -1.45, PAIR_Y - 0.5 - BAR / 2, 1.45, PAIR_Y - 0.5 + BAR / 2)
-    d.box(METAL3, -1.45, PAIR_Y - 1.05 - BAR / 2, 1.45, PAIR_Y - 1.05 + BAR / 2)
-    d.text(METAL3, "inp", 0.0, PAIR_Y - 0.5)
-    d.text(METAL3, "inn", 0.0, PAIR_Y - 1.05)
+    for y, net in ((INP_Y, "inp"), (INN_Y, "inn")):
+        d.box(METAL3, -1.7, y - BAR / 2, 1.7, y + BAR / 2)
+        d.text(METAL3, net, 0.0, y)
 
-    # di buses on Metal3, both as long
-    for bus, net in ((BUS_P, "di_p"), (BUS_N, "di_n")):
-        d.box(METAL3, -2.05, bus - BAR / 2, 2.05, bus + BAR / 2)
-        d.nets.setdefault(net, []).append((METAL3, -2.05, bus - BAR / 2, 2.05, bus + BAR / 2))
-        d.text(METAL3, net, 0.0, bus)
+    # di buses on Metal3, each on the upper track on its own side; they swap on the centre line,
+    # di_n on Metal3 and di_p over it on Metal4
+    draw_buses(d)
 
     # cross-coupling on Metal2: each drain to the opposite gate pad
     for side, y in ((-1, CROSS_N), (1, CROSS_P)):
