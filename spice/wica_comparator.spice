@@ -7,7 +7,8 @@
 * pair's gm/I and so the offset near its 0.55 V value.
 XM0 tail clk vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 * The pair is 2.5u wide and the tail 0.4u for the noise row. That is about
-* 4.8 fF of gate load, within the 6 fF top-plate share.
+* 4.8 fF of gate load, within the 6 fF top-plate share. Each is two fingers
+* for the common-centroid row, and every junction area is the drawn one.
 XM1 di_n inp tail vss sg13_lv_nmos w=2.5u l=0.13u ng=2 as=0.475p ad=0.85p ps=3.26u pd=6.36u
 XM2 di_p inn tail vss sg13_lv_nmos w=2.5u l=0.13u ng=2 as=0.475p ad=0.85p ps=3.26u pd=6.36u
 
@@ -20,10 +21,10 @@ XM5 sa_n sa_p vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u 
 XM6 sa_p sa_n vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * RESET
-XM7 sa_n clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XM8 sa_p clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XM9 di_n clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XM10 di_p clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XM7 sa_n clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.114p ad=0.204p ps=0.98u pd=1.88u
+XM8 sa_p clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.114p ad=0.204p ps=0.98u pd=1.88u
+XM9 di_n clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.114p ad=0.204p ps=0.98u pd=1.88u
+XM10 di_p clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.114p ad=0.204p ps=0.98u pd=1.88u
 
 * OUTPUT BUFFERS
 * The SR latch must not load sa_p and sa_n directly. Its gate load depends on
@@ -40,12 +41,12 @@ XI2p_p sab_p sai_p vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p 
 XI2p_n sab_p sai_p vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * NAND SR LATCH
-XM11 outp sab_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM12 outp outn vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM13 outp sab_n np vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XM14 np outn vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XM15 outn sab_p vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM16 outn outp vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM17 outn sab_p nn vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XM18 nn outp vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XM11 outp sab_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.11p ad=0.17p ps=0.94u pd=1.68u
+XM12 outp outn vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.11p ad=0.17p ps=0.94u pd=1.68u
+XM13 outp sab_n np vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.132p ad=0.204p ps=1.04u pd=1.88u
+XM14 np outn vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.132p ps=1.88u pd=1.04u
+XM15 outn sab_p vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.11p ad=0.17p ps=0.94u pd=1.68u
+XM16 outn outp vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.11p ad=0.17p ps=0.94u pd=1.68u
+XM17 outn sab_p nn vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.132p ad=0.204p ps=1.04u pd=1.88u
+XM18 nn outp vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.132p ps=1.88u pd=1.04u
 .ends
