@@ -31,20 +31,24 @@ ISLAND = 2 * END + 0.13
 PAIR_WIDTH = 1.25
 PAIR_Y = 4.1
 DUMMY_SPACE = 0.1       # dummy gate to the island's end
-PAD_Y = PAIR_Y - 0.5
-INP_Y, INN_Y = PAIR_Y - 1.0, PAIR_Y - 1.55
+DUMMY_PAD_Y = PAIR_Y - 0.5
+INP_Y, INN_Y = PAIR_Y - 0.6, PAIR_Y + PAIR_WIDTH + 0.35
 
 # LEVELS
 RAIL = 0.8
 TAIL_Y = 1.3
 TAIL_BAR_Y = 2.4
 BUS_P, BUS_N = 6.2, 6.75   # di buses on Metal3
+BUS_END = 1.555
 TWIST = 0.15
-BUS_TRIM = 0.25
-LATCH_N_Y = 7.3
-CROSS_N, CROSS_P = 9.65, 10.15
-LATCH_P_Y = 10.75
+BUS_TRIM = 0.45
+LATCH_N_Y = 7.2
+LATCH_INNER = 0.62
+CROSS_N, CROSS_P = 9.55, 10.05
+LATCH_P_Y = 10.65
 RESET_WIDTH = 0.6
+RESET_INNER = 2.21
+DI_RESET_Y = LATCH_N_Y + 0.6
 VDD_Y = 13.3
 OUT_P_Y = 14.9
 OUT_N_TOP = 17.3
@@ -74,16 +78,15 @@ class Comparator(Drawing):
         self.cell.add(gdstk.Label(name, (x, y), layer=number, texttype=datatype))
 
     def via_stack(self, side, u, y, top, net=None):
-        """Vias from Metal1 up to top (METAL2 or METAL3) at one point, with their landing pads."""
-        half = VIA_PAD / 2
-        self.side_box(side, METAL1, u - half, y - half, u + half, y + half, net)
-        self.side_box(side, VIA1, u - 0.095, y - 0.095, u + 0.095, y + 0.095)
-        if top == METAL3:
-            half = STACK_PAD / 2
-            self.side_box(side, METAL2, u - half, y - half, u + half, y + half, net)
-            self.side_box(side, VIA2, u - 0.095, y - 0.095, u + 0.095, y + 0.095)
-        else:
-            self.side_box(side, METAL2, u - half, y - half, u + half, y + half, net)
+        """Vias from Metal1 up to top (METAL2, METAL3 or METAL4) at one point, with their landing pads."""
+        layers = [METAL1, METAL2, METAL3, METAL4]
+        vias = [VIA1, VIA2, VIA3]
+        last = layers.index(top)
+        for index, layer in enumerate(layers[:last + 1]):
+            half = (STACK_PAD if 0 < index < last else VIA_PAD) / 2
+            self.side_box(side, layer, u - half, y - half, u + half, y + half, net)
+            if index < last:
+                self.side_box(side, vias[index], u - 0.095, y - 0.095, u + 0.095, y + 0.095)
 
     def via2(self, side, u, y):
         self.side_box(side, VIA2, u - 0.095, y - 0.095, u + 0.095, y + 0.095)
@@ -153,36 +156,49 @@ def draw_pair(d, side):
     d.side_box(side, GATPOLY, dummy[0], PAIR_Y - 0.18, dummy[1], top + 0.18)
     x0, x1 = sorted((side * dummy[0], side * dummy[1]))
     d.devices[f"dummy{side:+d}"] = (x0, PAIR_Y, x1, top)
-    dummy_pad = d.gate_pad(side, dummy, PAD_Y, 1, gate_top=PAIR_Y - 0.18)
-    d.vline(side, METAL1, dummy_pad, RAIL / 2, PAD_Y, width=0.16)
+    dummy_pad = d.gate_pad(side, dummy, DUMMY_PAD_Y, 1, gate_top=PAIR_Y - 0.18)
+    d.vline(side, METAL1, dummy_pad, RAIL / 2, DUMMY_PAD_Y, width=0.16)
 
-    # gates to the input bars on Metal3, both stubs as long
-    a_pad = d.gate_pad(side, a_gates[0], PAD_Y, -1, gate_top=PAIR_Y - 0.18)
-    b_pad = d.gate_pad(side, b_gates[0], PAD_Y, 1, gate_top=PAIR_Y - 0.18)
-    for pad, net, bar in ((a_pad, "inp", INP_Y), (b_pad, "inn", INN_Y)):
-        d.via_stack(side, pad, PAD_Y, METAL2, net)
-        d.vline(side, METAL2, pad, INN_Y - 0.145, PAD_Y, net)
-        d.via2(side, pad, bar)
+    # Both A gates hang from a poly bar below the row, both B gates from one above it, which keeps
+    # the input wiring far shorter than metal bars would.
+    a_gate = a_gates[0]
+    d.side_box(side, GATPOLY, a_gate[0], INP_Y, a_gate[1], PAIR_Y - 0.18)
+    d.side_box(side, GATPOLY, 0.0, INP_Y - 0.065, a_gate[1], INP_Y + 0.065)
+    pad = (b_drain + a_drain) / 2
+    d.side_box(side, GATPOLY, pad - PAD / 2, INP_Y - PAD / 2, pad + PAD / 2, INP_Y + PAD / 2)
+    d.side_box(side, CONT, pad - 0.08, INP_Y - 0.08, pad + 0.08, INP_Y + 0.08)
+    d.side_box(side, METAL1, pad - PAD / 2, INP_Y - PAD / 2, pad + PAD / 2, INP_Y + PAD / 2, "inp")
+    b_gate = b_gates[0]
+    d.side_box(side, GATPOLY, b_gate[0], top + 0.18, b_gate[1], INN_Y)
+    d.side_box(side, GATPOLY, 0.0, INN_Y - 0.065, b_gate[1], INN_Y + 0.065)
 
     # tail strips down to the tail bar
     for strip in (b_tail, a_tail):
         d.vline(side, METAL1, strip, TAIL_BAR_Y, PAIR_Y, "tail", width=0.16)
 
-    # drain drops on Metal2, both as long, each with its via onto its own bus
+    # Drain drops on Metal2. Each side's own di runs on the upper bus track. On the left the
+    # di_n drop goes on up to M3, on the right the di_n drop stops at the lower track and the
+    # di_p riser to M4 starts at the upper one.
+    own = SIDES[side]["di"]
     for strip, net in ((b_drain, "di_p"), (a_drain, "di_n")):
+        bus = BUS_N if net == own else BUS_P
+        end = LATCH_N_Y + 0.4 if strip == a_drain and net == own else bus + 0.145
         d.vline(side, METAL1, strip, top, top + 0.5, net, width=0.16)
         d.via_stack(side, strip, top + 0.35, METAL2, net)
-        d.vline(side, METAL2, strip, top + 0.2, BUS_N + 0.15, net)
-        d.via2(side, strip, BUS_N if net == SIDES[side]["di"] else BUS_P)
-    return a_pad, b_pad
+        d.vline(side, METAL2, strip, top + 0.2, end, net)
+        d.via2(side, strip, bus)
+    if own == "di_p":
+        d.vline(side, METAL2, a_drain, BUS_N - 0.145, LATCH_N_Y + 0.4, own)
+        d.via2(side, a_drain, BUS_N)
+    d.via_stack(side, a_drain, LATCH_N_Y + 0.25, METAL2, own)
 
 
 def draw_latch(d, side):
-    """Cross-coupled NMOS and PMOS of one side, its reset devices and the di riser."""
+    """Cross-coupled NMOS and PMOS of one side and its reset devices."""
     nets = SIDES[side]
     sa, di = nets["sa"], nets["di"]
-    (drain, source), gates = d.mos(f"M{3 if side < 0 else 4}", side, 1.11, LATCH_N_Y, 2.0, [0.26], [sa, di])
-    d.mos(f"M{5 if side < 0 else 6}", side, 1.11, LATCH_P_Y, 2.0, [0.26], [sa, "vdd"])
+    (drain, source), gates = d.mos(f"M{3 if side < 0 else 4}", side, LATCH_INNER, LATCH_N_Y, 2.0, [0.26], [sa, di])
+    d.mos(f"M{5 if side < 0 else 6}", side, LATCH_INNER, LATCH_P_Y, 2.0, [0.26], [sa, "vdd"])
     gate = gates[0]
     d.side_box(side, GATPOLY, gate[0], LATCH_N_Y + 2.0, gate[1], LATCH_P_Y)
 
@@ -190,39 +206,31 @@ def draw_latch(d, side):
     d.side_box(side, METAL1, drain - 0.08, LATCH_N_Y, drain + 0.08, LATCH_P_Y + 2.0, sa)
     d.side_box(side, METAL1, source - 0.08, LATCH_P_Y + 2.0, source + 0.08, VDD_Y + 0.1)
 
-    # di riser from the lower bus to the NMOS source
-    riser_bottom = BUS_P - 0.15
-    d.vline(side, METAL2, source, riser_bottom, LATCH_N_Y + 0.4, di)
-    d.via2(side, source, BUS_N)
-    d.via_stack(side, source, LATCH_N_Y + 0.25, METAL2, di)
-
-    # reset devices: di, clk, vdd, clk, sa (outer to inner)
+    # Reset devices, one for sa in the PMOS row and one for di in an n-well finger beside the
+    # latch NMOS, so di's reset wire stays short.
     reset_y = LATCH_P_Y + 2.0 - RESET_WIDTH
-    centres, reset_gates = d.mos(f"M{7 if side < 0 else 8}_M{9 if side < 0 else 10}", side, 2.45, reset_y,
-                                 RESET_WIDTH, [0.13, 0.13], [sa, "vdd", di])
-    reset_sa, reset_vdd, reset_di = centres
-    bar_y = reset_y - 0.4
-    d.side_box(side, GATPOLY, reset_gates[0][0], bar_y - 0.155, reset_gates[1][1], bar_y + 0.155)
-    for g0, g1 in reset_gates:
-        d.side_box(side, GATPOLY, g0, bar_y, g1, reset_y)
-    d.side_box(side, CONT, reset_vdd - 0.08, bar_y - 0.08, reset_vdd + 0.08, bar_y + 0.08)
-    d.side_box(side, METAL1, reset_vdd - PAD / 2, bar_y - PAD / 2, reset_vdd + PAD / 2, bar_y + PAD / 2)
-    d.via_stack(side, reset_vdd, bar_y, METAL3, "clk")
-    d.hline(side, METAL3, reset_vdd - 0.19, CLOCK_U + 0.1, bar_y, "clk", width=BAR)
-    d.side_box(side, METAL1, reset_vdd - 0.08, reset_y + RESET_WIDTH, reset_vdd + 0.08, VDD_Y + 0.1)
+    (reset_sa, reset_vdd), (sa_gate,) = d.mos(f"M{7 if side < 0 else 8}", side, RESET_INNER, reset_y, RESET_WIDTH,
+                                              [0.13], [sa, "vdd"])
+    (reset_di, _), (di_gate,) = d.mos(f"M{9 if side < 0 else 10}", side, RESET_INNER, DI_RESET_Y, RESET_WIDTH,
+                                      [0.13], [di, "vdd"])
+    d.side_box(side, METAL1, reset_vdd - 0.08, DI_RESET_Y, reset_vdd + 0.08, VDD_Y + 0.1)
+    for device_gate, y in ((sa_gate, reset_y - 0.4), (di_gate, DI_RESET_Y - 0.4)):
+        pad = d.gate_pad(side, device_gate, y, -1, gate_top=y + 0.4 - 0.18)
+        d.via_stack(side, pad, y, METAL3, "clk")
+        d.hline(side, METAL3, pad - 0.19, CLOCK_U + 0.1, y, "clk", width=BAR)
+    d.hline(side, METAL1, source, reset_di, DI_RESET_Y + 0.3, di)
 
     # sa to its reset device and up to the first inverter
     tap_y = reset_y + 0.3
     d.via_stack(side, drain, tap_y, METAL2, sa)
     d.via_stack(side, reset_sa, tap_y, METAL2, sa)
-    inverter_gate = 0.99
-    d.hline(side, METAL2, inverter_gate - 0.1, reset_sa + 0.145, tap_y, sa, width=VIA_PAD)
-    d.vline(side, METAL2, inverter_gate, tap_y, ROW_1 + 0.145, sa)
+    d.hline(side, METAL2, drain - 0.145, reset_sa + 0.145, tap_y, sa, width=VIA_PAD)
 
-    # di to its reset device, on Metal2 outside the latch
-    d.via_stack(side, reset_di, tap_y, METAL2, di)
-    d.vline(side, METAL2, reset_di, LATCH_N_Y + 0.15, tap_y + 0.145, di)
-    d.hline(side, METAL2, source - 0.1, reset_di + 0.1, LATCH_N_Y + 0.25, di)
+    # sa rises to the first inverter on Metal4, well above the vdd rail it crosses
+    d.side_box(side, VIA2, drain - 0.095, tap_y - 0.095, drain + 0.095, tap_y + 0.095)
+    d.side_box(side, METAL3, drain - STACK_PAD / 2, tap_y - STACK_PAD / 2, drain + STACK_PAD / 2, tap_y + STACK_PAD / 2, sa)
+    d.side_box(side, VIA3, drain - 0.095, tap_y - 0.095, drain + 0.095, tap_y + 0.095)
+    d.vline(side, METAL4, drain, tap_y - 0.145, ROW_1 + 0.145, sa)
     return drain, gate
 
 
@@ -245,9 +253,8 @@ def draw_output(d, side):
         d.side_box(side, METAL1, rail - 0.08, OUT_N_TOP - 0.1, rail + 0.08, VSS_TOP_Y + 0.1)
         return pad, output
 
-    first_pad, first_out = inverter(f"I1{chain}", 0.75, 0.3, 0.4, first, ROW_1)
-    d.side_box(side, VIA1, first_pad - 0.095, ROW_1 - 0.095, first_pad + 0.095, ROW_1 + 0.095)
-    d.side_box(side, METAL2, first_pad - 0.1, ROW_1 - 0.145, first_pad + 0.1, ROW_1 + 0.145, nets["sa"])
+    first_pad, first_out = inverter(f"I1{chain}", 0.53, 0.3, 0.4, first, ROW_1)
+    d.via_stack(side, first_pad, ROW_1, METAL4, nets["sa"])
     second_pad, second_out = inverter(f"I2{chain}", 2.0, 0.6, 0.3, second, ROW_2)
     d.side_box(side, METAL1, first_out - 0.08, ROW_2 - PAD / 2, second_pad, ROW_2 + PAD / 2, first)
 
@@ -279,8 +286,8 @@ def draw_buses(d):
     # over the twist.
     for side in (-1, 1):
         own, other = SIDES[side]["di"], SIDES[-side]["di"]
-        d.hline(side, METAL3, TWIST + 0.21, 2.05 + (BUS_TRIM if own == "di_n" else 0), BUS_N, own, width=BAR)
-        d.hline(side, METAL3, TWIST + 0.21, 2.05 + (BUS_TRIM if other == "di_n" else 0), BUS_P, other, width=BAR)
+        d.hline(side, METAL3, TWIST + 0.21, BUS_END + (BUS_TRIM if own == "di_n" else 0), BUS_N, own, width=BAR)
+        d.hline(side, METAL3, TWIST + 0.21, BUS_END + (BUS_TRIM if other == "di_n" else 0), BUS_P, other, width=BAR)
         d.text(METAL3, own, side * 1.2, BUS_N)
     d.box(METAL3, -TWIST - 0.21, BUS_N - BAR / 2, TWIST, BUS_N + BAR / 2)
     d.box(METAL3, -TWIST, BUS_P - BAR / 2, TWIST + 0.21, BUS_P + BAR / 2)
@@ -345,6 +352,9 @@ def draw_rails(d):
     d.box(NWELL, -HALF_WIDTH + 0.2, LATCH_P_Y - 0.35, HALF_WIDTH - 0.2, OUT_P_Y + 1.0)
     d.box(PSD, -4.0, LATCH_P_Y - 0.3, 4.0, LATCH_P_Y + 2.3)
     d.box(PSD, -4.9, OUT_P_Y - 0.3, 4.9, OUT_P_Y + 0.9)
+    for side in (-1, 1):
+        d.side_box(side, NWELL, 1.9, DI_RESET_Y - 0.35, 3.4, LATCH_P_Y - 0.35)
+        d.side_box(side, PSD, RESET_INNER - 0.18, DI_RESET_Y - 0.3, RESET_INNER + 0.99, DI_RESET_Y + RESET_WIDTH + 0.3)
 
 
 def draw():
@@ -355,25 +365,29 @@ def draw():
         draw_pair(d, side)
         draw_latch(d, side)
 
-    # input bars, both as long
-    for y, net in ((INP_Y, "inp"), (INN_Y, "inn")):
-        d.box(METAL3, -1.7, y - BAR / 2, 1.7, y + BAR / 2)
-        d.text(METAL3, net, 0.0, y)
+    # input ports: inp on the left pad of its bar, inn on a pad in the middle of its bar
+    d.text(METAL1, "inp", -(PAIR_GAP + ISLAND), INP_Y)
+    d.box(GATPOLY, -PAD / 2, INN_Y - PAD / 2, PAD / 2, INN_Y + PAD / 2)
+    d.box(CONT, -0.08, INN_Y - 0.08, 0.08, INN_Y + 0.08)
+    d.box(METAL1, -PAD / 2, INN_Y - PAD / 2, PAD / 2, INN_Y + PAD / 2)
+    d.text(METAL1, "inn", 0.0, INN_Y)
 
     # di buses on Metal3, each on the upper track on its own side; they swap on the centre line,
     # di_n on Metal3 and di_p over it on Metal4
     draw_buses(d)
 
     # cross-coupling on Metal2: each drain to the opposite gate pad
+    drain = LATCH_INNER + 0.15
+    gate = (LATCH_INNER + END, LATCH_INNER + END + 0.26)
     for side, y in ((-1, CROSS_N), (1, CROSS_P)):
         sa = SIDES[side]["sa"]
-        d.via_stack(side, 1.26, y, METAL2, sa)
-        pad = d.gate_pad(-side, (1.45, 1.71), y, 1)
+        d.via_stack(side, drain, y, METAL2, sa)
+        pad = d.gate_pad(-side, gate, y, 1)
         d.side_box(-side, VIA1, pad - 0.095, y - 0.095, pad + 0.095, y + 0.095)
-        x0, x1 = sorted((side * 1.405, -side * (pad + 0.145)))
+        x0, x1 = sorted((side * (drain + 0.145), -side * (pad + 0.145)))
         d.box(METAL2, x0, y - WIRE / 2, x1, y + WIRE / 2)
         d.nets.setdefault(sa, []).append((METAL2, x0, y - WIRE / 2, x1, y + WIRE / 2))
-        d.text(METAL1, sa, side * 1.26, LATCH_N_Y + 1.0)
+        d.text(METAL1, sa, side * drain, LATCH_N_Y + 1.0)
 
     d.text(METAL1, "tail", 0.0, TAIL_BAR_Y + 0.1)
 
