@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "layout"))
 import wica_comparator  # noqa: E402
 
 METAL_TEXT = {(8, 25): (8, 0), (10, 25): (10, 0), (30, 25): (30, 0)}
-MIRRORED = [("M3", "M4"), ("M5", "M6"), ("M7_M9", "M8_M10"), ("A-1", "A+1"), ("B-1", "B+1"),
+MIRRORED = [("M3", "M4"), ("M5", "M6"), ("M7", "M8"), ("M9", "M10"), ("A-1", "A+1"), ("B-1", "B+1"),
             ("dummy-1", "dummy+1")] + [(f"{stage}n_{kind}", f"{stage}p_{kind}") for stage in ("I1", "I2", "nand")
                                         for kind in ("p", "n")]
 
@@ -61,11 +61,17 @@ def test_sa_nets_carry_equal_wiring(drawing):
     assert shapes(drawing, "sa_n") == shapes(drawing, "sa_p")
 
 
+def length(drawing, net, layer):
+    return sum(max(x1 - x0, y1 - y0) for shape_layer, x0, y0, x1, y1 in drawing.nets[net] if shape_layer == layer)
+
+
 def test_di_nets_carry_equal_wiring_but_the_bus_trim(drawing):
-    assert shapes(drawing, "di_n", skip={wica_comparator.METAL3}) == shapes(drawing, "di_p", skip={wica_comparator.METAL3})
-    lengths = {net: sum(x1 - x0 for layer, x0, _, x1, _ in drawing.nets[net] if layer == wica_comparator.METAL3)
-               for net in ("di_n", "di_p")}
-    assert lengths["di_n"] - lengths["di_p"] == pytest.approx(2 * wica_comparator.BUS_TRIM)
+    others = {wica_comparator.METAL2, wica_comparator.METAL3}
+    assert shapes(drawing, "di_n", skip=others) == shapes(drawing, "di_p", skip=others)
+    metal2 = length(drawing, "di_p", wica_comparator.METAL2) - length(drawing, "di_n", wica_comparator.METAL2)
+    assert 0 < metal2 < wica_comparator.BUS_N - wica_comparator.BUS_P
+    metal3 = length(drawing, "di_n", wica_comparator.METAL3) - length(drawing, "di_p", wica_comparator.METAL3)
+    assert metal3 == pytest.approx(2 * wica_comparator.BUS_TRIM)
 
 
 def test_each_side_holds_its_own_di_on_the_upper_track(drawing):
