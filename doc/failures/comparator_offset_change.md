@@ -56,3 +56,12 @@ Its offset change, worst of 8 seeds (`signoff sim signoff/wica.toml comparator_o
 | ff_cold | 2.1 mV, met |
 
 The row stands unmet on the pending list with these figures (met only at ff_cold, with no margin). The next StrongARM step is a larger pair with a shorter evaluation of the pair's drains, traded against the 6 fF input budget.
+
+## Drawn comparator
+
+The drawn comparator (pair in two fingers a device, common-centroid, with the present sizes) was simulated extracted on 8 seeds at ss_hot (`signoff sim signoff/wica.toml comparator_offset --corner ss_hot --samples 8`, extracted layout).
+Its offset change is 0.475 to 5.175 mV, with 4 seeds over 2.1 mV, against 3.375 mV worst and 3 seeds over on the schematic.
+The offsets themselves spread from -9.8 to 14.7 mV at 0.55 V.
+The extracted devices draw their mismatch one finger at a time, so these seeds are not the schematic's, and 8 seeds do not separate the two.
+Without mismatch the drawn comparator's offset is at most 0.066 mV at either common mode (see the note on the drawn comparator's systematic offset), so the drawing adds no offset change of its own that the row could see.
+
