@@ -11,8 +11,8 @@ from wica_cdac import ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, NWEL
 LABEL = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
 
 # The left half (side -1) holds the devices of sa_n and di_n, the right half their mirror images.
-SIDES = {-1: {"sa": "sa_n", "other": "sa_p", "di": "di_n", "out": "outp", "cross": "outn", "chain": "n"},
-         1: {"sa": "sa_p", "other": "sa_n", "di": "di_p", "out": "outn", "cross": "outp", "chain": "p"}}
+SIDES = {-1: {"sa": "sa_n", "di": "di_n", "out": "outp", "chain": "n"},
+         1: {"sa": "sa_p", "di": "di_p", "out": "outn", "chain": "p"}}
 
 # DEVICE GRID
 END = 0.34                 # Activ past the outer gate edge, as the PCells draw it
@@ -346,9 +346,8 @@ def draw_rails(d):
         d.vline(side, METAL3, CLOCK_U, RAIL / 2 - 0.15, LATCH_P_Y + 2.0 - RESET_WIDTH - 0.25, "clk")
     d.ntap(-0.5, VDD_Y)
 
-    # n-well over both PMOS bands and the vdd rail, p+ implant over the PMOS bands
-    # pSD reaches 0.3 past every PMOS gate end. The well starts above both cross-coupling wires,
-    # so both see the substrate.
+    # N-well over both PMOS bands and the vdd rail, pSD 0.3 past every PMOS gate end. The well
+    # starts above both cross-coupling wires, so both see the substrate.
     d.box(NWELL, -HALF_WIDTH + 0.2, LATCH_P_Y - 0.35, HALF_WIDTH - 0.2, OUT_P_Y + 1.0)
     d.box(PSD, -4.0, LATCH_P_Y - 0.3, 4.0, LATCH_P_Y + 2.3)
     d.box(PSD, -4.9, OUT_P_Y - 0.3, 4.9, OUT_P_Y + 0.9)
