@@ -74,12 +74,16 @@ def codes_from_bus(waves, bits, valid, threshold):
 def decision_margins(waves, clock, fire, positive, negative, decision, swing, logic_threshold):
     """For each comparator firing, the time from its resolution to the clock edge that captures it.
 
-    A decision is resolved once the StrongARM outputs differ by half their swing and the decision
-    input of the controller has made its last crossing before the next firing. The decision input
-    is high when the positive output stays above the negative one. A crossing after the capture
-    edge, or a level at the capture edge that differs from the StrongARM's final state, gives a
-    negative margin. A firing that never resolves before the capture edge gives a negative margin
-    of the whole wait.
+    Both times are taken where the controller's ports see them: the clock and the decision input
+    (the outputs of the channel's input buffers) crossing the logic threshold. A decision is
+    resolved once the StrongARM outputs differ by half their swing and the decision input has made
+    its last crossing before the next firing. The decision input is high when the positive output
+    stays above the negative one. A firing that leaves the decision input where it was reaches the
+    port as late as the slowest firing that moved it, counted from the StrongARM's resolution,
+    because the opposite decision would have moved it. A crossing after the capture edge, or a
+    level at the capture edge that differs from the StrongARM's final state, gives a negative
+    margin. A firing that never resolves before the capture edge gives a negative margin of the
+    whole wait.
     """
     time = column(waves, "time")
     clock_edges = crossings(time, column(waves, clock), logic_threshold, True)
@@ -87,7 +91,7 @@ def decision_margins(waves, clock, fire, positive, negative, decision, swing, lo
     difference = column(waves, positive) - column(waves, negative)
     split = np.abs(difference) - swing / 2
     decision_level = column(waves, decision)
-    margins = []
+    found = []
     for index, start in enumerate(fires):
         later = clock_edges[clock_edges > start]
         if not later.size:
@@ -97,7 +101,7 @@ def decision_margins(waves, clock, fire, positive, negative, decision, swing, lo
         window = (time >= start) & (time <= capture)
         resolved = crossings(time[window], split[window], 0.0, True)
         if not resolved.size:
-            margins.append(start - capture)
+            found.append(("unresolved", start - capture, None))
             continue
 
         # final state and the latch's last move before the next firing
@@ -105,14 +109,21 @@ def decision_margins(waves, clock, fire, positive, negative, decision, swing, lo
         final_high = difference[evaluation][-1] > 0
         search = (time >= start) & (time <= stop)
         flips = crossings(time[search], decision_level[search], logic_threshold, None)
-        settled = max(resolved[0], flips[-1]) if flips.size else resolved[0]
         captured_high = value_at(time, decision_level, capture) > logic_threshold
-        if captured_high != final_high and settled <= capture:
-            settled = stop
-        margins.append(capture - settled)
-    if not margins:
+        if captured_high != final_high and (not flips.size or flips[-1] <= capture):
+            found.append(("wrong", capture - stop, None))
+        elif flips.size:
+            settled = max(resolved[0], flips[-1])
+            found.append(("moved", capture - settled, settled - resolved[0]))
+        else:
+            found.append(("held", capture - resolved[0], None))
+    if not found:
         raise MeasureError("no comparator firing with a capture edge after it")
-    return margins
+    delays = [delay for kind, _, delay in found if kind == "moved"]
+    if any(kind == "held" for kind, _, _ in found) and not delays:
+        raise MeasureError("the decision input never followed a firing, so a held decision has no delay to the port")
+    port_delay = max(delays, default=0.0)
+    return [margin - port_delay if kind == "held" else margin for kind, margin, _ in found]
 
 
 # SAMPLING EDGE

@@ -121,10 +121,53 @@ def test_flip_after_the_capture_edge_is_negative():
 
 
 def test_decision_that_never_follows_is_negative():
-    waves = margin_waves([1.0e-9, 1.0e-9], flip_after=[None, None])
+    # the third firing moves the decision input 0.5 ns after its split, which the held second one inherits
+    waves = margin_waves([1.0e-9, 1.0e-9, 1.0e-9], flip_after=[None, None, 1.5e-9])
     margins = measure.decision_margins(waves, "clk", "fire", "p", "n", "d", 1.2, 0.6)
-    assert margins[0] == pytest.approx(-4.0e-9, abs=20e-12)
-    assert margins[1] == pytest.approx(3.0e-9, abs=20e-12)
+    assert margins == pytest.approx([-4.0e-9, 2.5e-9, 2.5e-9], abs=20e-12)
+
+
+def held_waves(resolve_after, highs, flip_delay, period=8e-9):
+    """Firings at the falling clock edges deciding highs in turn; the decision input follows each
+    StrongARM split after flip_delay when its level changes."""
+    time = np.arange(0, (len(resolve_after) + 1) * period, 5e-12)
+    phase = (time % period) / period
+    clock = np.where(phase < 0.5, 1.2, 0.0)
+    fire = np.where(phase >= 0.5, 1.2, 0.0)
+    positive, negative = np.full_like(time, 1.2), np.full_like(time, 1.2)
+    decision = np.zeros_like(time)
+    for cycle, (delay, high) in enumerate(zip(resolve_after, highs)):
+        start = (cycle + 0.5) * period
+        falling = negative if high else positive
+        falling[(time >= start + delay) & (time < start + period / 2)] = 0.0
+        decision[time >= start + delay + flip_delay] = 1.2 * high
+    return {"time": time, "clk": clock, "fire": fire, "p": positive, "n": negative, "d": decision}
+
+
+def test_held_decision_reaches_the_port_as_late_as_a_moved_one():
+    # 1, 1, 0: the second firing leaves the decision input high, resolved 2 ns after firing
+    waves = held_waves([1.0e-9, 2.0e-9, 1.0e-9], [True, True, False], 0.3e-9)
+    margins = measure.decision_margins(waves, "clk", "fire", "p", "n", "d", 1.2, 0.6)
+    assert margins == pytest.approx([2.7e-9, 1.7e-9, 2.7e-9], abs=20e-12)
+    reversed_order = held_waves([1.0e-9, 1.0e-9, 2.0e-9], [False, True, True], 0.3e-9)
+    margins = measure.decision_margins(reversed_order, "clk", "fire", "p", "n", "d", 1.2, 0.6)
+    assert margins == pytest.approx([4.0e-9 - 1.0e-9 - 0.3e-9, 2.7e-9, 1.7e-9], abs=20e-12)
+
+
+def test_held_decision_takes_the_slowest_port_delay():
+    def run(first, second):
+        waves = margin_waves([1.0e-9, 1.0e-9, 1.0e-9, 1.0e-9], flip_after=[first, second, None, None])
+        return measure.decision_margins(waves, "clk", "fire", "p", "n", "d", 1.2, 0.6)
+    # firings 0 and 1 move the input after 0.2 ns and 0.6 ns; firing 3 (low) is held, firing 2 is wrong
+    for first, second in ((1.2e-9, 1.6e-9), (1.6e-9, 1.2e-9)):
+        margins = run(first, second)
+        assert margins[3] == pytest.approx(4.0e-9 - 1.0e-9 - 0.6e-9, abs=20e-12)
+
+
+def test_run_whose_decision_never_moves_fails():
+    waves = held_waves([1.0e-9, 1.0e-9], [False, False], 0.3e-9)
+    with pytest.raises(MeasureError):
+        measure.decision_margins(waves, "clk", "fire", "p", "n", "d", 1.2, 0.6)
 
 
 def test_margin_needs_a_firing():
