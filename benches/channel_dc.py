@@ -23,6 +23,7 @@ PERIOD = 1 / 120e6
 FIRST_EDGE = 2e-9
 FIRST_FRAME_EDGE = 8            # clock edge that starts cycle 0 of the first frame after reset
 FRAME = 12
+DC_COUNT = 16
 LSB = 1.8 / 256
 SINGLE_BIT_CODES = [128, 64, 32, 16, 8, 4, 2, 1]
 MIRROR_CODES = [192, 224, 240, 248, 252, 254, 255]
@@ -77,11 +78,15 @@ def steps(levels, change_times, rise=100e-12):
 
 
 def input_sources(differentials_lsb, common_mode=0.6):
-    """Frame k converts differentials_lsb[k]; each level is set in the hold phase of the frame before."""
+    """Frame k converts differentials_lsb[k]; each level is set in the hold phase of the frame before.
+
+    Vshift_p and Vshift_n add a differential shift that the deck sets once the DC codes are known.
+    """
     changes = [0.0] + [cycle_time(frame - 1, 6.5) for frame in range(1, len(differentials_lsb))]
     positive = [common_mode + value * LSB / 2 for value in differentials_lsb]
     negative = [common_mode - value * LSB / 2 for value in differentials_lsb]
-    return (f"Vinp inp_source 0 {steps(positive, changes)}\nVinn inn_source 0 {steps(negative, changes)}\n"
+    return (f"Vinp inp_base 0 {steps(positive, changes)}\nVinn inn_base 0 {steps(negative, changes)}\n"
+            "Vshift_p inp_source inp_base 0\nVshift_n inn_base inn_source 0\n"
             "Rinp inp_source vinp 200\nRinn inn_source vinn 200\n")
 
 
@@ -131,25 +136,55 @@ def channel_text(folder, corner):
     return text.replace(blocks[0], card)
 
 
-def simulate(folder, name, stimulus, frames):
+def simulate(folder, stimulus, frames, vddd, shift_at):
+    """One run of the channel over its frames, DC and test mode alike.
+
+    The run stops at shift_at, once the DC codes are out. Their offset, found by this script from the
+    waveforms so far, sets the input shift of the test frames, and the run resumes.
+    """
     stop = cycle_time(frames, 1)
     (folder / "wica_channel.spice").write_text(channel_text(folder, os.environ.get("SIGNOFF_CORNER")))
-    deck = folder / f"{name}.sp"
+    helper = folder / "channel_dc.py"
+    helper.unlink(missing_ok=True)
+    helper.symlink_to(Path(__file__).resolve())
+    vectors = " ".join(SAVED)
+    deck = folder / "channel.sp"
     deck.write_text(
-        f"{name}\n.include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
+        f"channel\n.include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
         f".include wica_channel.spice\n.include {ROOT}/benches/channel_rig.spice\n{stimulus}\n"
         ".control\n"
-        f"save {' '.join(SAVED)}\ntran 100p {stop:.6g}\nset wr_singlescale\nset wr_vecnames\n"
-        f"wrdata {name}.txt {' '.join(SAVED)}\n.endc\n.end\n")
-    log = folder / f"{name}.log"
+        f"save {vectors}\nset wr_singlescale\nset wr_vecnames\n"
+        f"stop when time = {shift_at:.9g}\ntran 100p {stop:.9g}\n"
+        f"wrdata dc.txt {vectors}\n"
+        f"set shift = `python3 channel_dc.py shift --waves dc.txt --vddd {vddd}`\n"
+        "echo applied shift $shift\nalter vshift_p dc = $shift\nalter vshift_n dc = $shift\nresume\n"
+        f"wrdata channel.txt {vectors}\n.endc\n.end\n")
+    log = folder / "channel.log"
     with open(log, "w") as stream:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     if done.returncode or "Error" in text or "Timestep too small" in text:
-        raise measure.MeasureError(f"ngspice failed in {name}; see {log}")
-    waves = measure.read_waves(folder / f"{name}.txt")
-    check_alignment(waves, frames, float(os.environ["SIGNOFF_VDDD"]))
-    return waves
+        raise measure.MeasureError(f"ngspice failed in the channel run; see {log}")
+    waves = measure.read_waves(folder / "channel.txt")
+    if waves["time"][-1] < stop * (1 - 1e-6):
+        raise measure.MeasureError(f"the channel run ended at {waves['time'][-1] * 1e9:.1f} ns, not at {stop * 1e9:.1f} ns")
+    check_alignment(waves, frames, vddd)
+    return waves, applied_shift(text)
+
+
+def applied_shift(log_text):
+    values = re.findall(r"^applied shift (\S+)\s*$", log_text, flags=re.M)
+    if len(values) != 1:
+        raise measure.MeasureError(f"expected one applied input shift in the channel log, found {len(values)}")
+    try:
+        return float(values[0])
+    except ValueError:
+        raise measure.MeasureError(f"unreadable input shift {values[0]!r}") from None
+
+
+def shift_volts(offset_lsb):
+    """Shift of each input that moves the differential input by the offset."""
+    return offset_lsb * LSB / 2
 
 
 def check_alignment(waves, frames, vddd):
@@ -177,23 +212,6 @@ def model_difference(folder, inputs, codes, common_mode):
     return int(np.max(np.abs(np.asarray(codes) - predicted)))
 
 
-def dc_run(folder, count, vdda, vddd, common_mode, with_model=False):
-    inputs = dc_inputs(count)
-    waves = simulate(folder, "dc", input_sources(inputs, common_mode) + mode_sources(vddd), count)
-    codes, _ = channel_codes(waves, vddd)
-    if len(codes) < count:
-        raise measure.MeasureError(f"{len(codes)} DC conversions, {count} needed")
-    codes = codes[:count]
-    print("dc inputs (LSB): " + " ".join(f"{value:.5g}" for value in inputs))
-    print("dc codes: " + " ".join(map(str, codes)))
-    result = static_figures(inputs, codes)
-    # A mismatch sample of the block decks is not the channel's own draw, so the model is compared
-    # only in the run without mismatch.
-    if with_model and not os.environ.get("SIGNOFF_SEED"):
-        result["model_diff_lsb"] = model_difference(folder, inputs, codes, common_mode)
-    return result, margin_ns(waves, vdda, vddd)
-
-
 def static_figures(inputs, codes):
     """Code error against the fitted line, offset, and gain against that of ideal codes on the same inputs.
 
@@ -206,27 +224,33 @@ def static_figures(inputs, codes):
             "gain_error_pct": (gain / ideal_gain - 1) * 100}
 
 
-def test_run(folder, name, codes, offset, vdda, vddd, common_mode):
-    """Frame 0 loads the first code; frames 2i+1 and 2i+2 test code i below and above its transition.
+def run_plan(codes, count=DC_COUNT):
+    """Differential inputs in LSB before the shift, scans and expected decisions of one run.
 
-    Returns the codes that were decided wrongly, as code and side (192- or 192+).
+    Frames 0 to count-1 convert the DC inputs. The first code is shifted in during the last DC frame,
+    which reads scan_en only at its cycle 0, and test mode starts with the next frame, so that every
+    frame of the run is judged. Frames count+2i and count+2i+1 test code i below and above its
+    transition, and the next code is shifted in during the second of them.
     """
-    inputs, scans, expected = [0.0], [(0, codes[0])], []
+    if not codes:
+        raise measure.MeasureError("a run needs at least one test code")
+    inputs, scans, expected = dc_inputs(count), [(count - 1, codes[0])], []
     for index, code in enumerate(codes):
-        transition = code - 128 + offset
-        inputs += [transition - 1, transition + 1]
+        inputs += [code - 128 - 1, code - 128 + 1]
         expected += [0, 1]
         if index + 1 < len(codes):
-            scans.append((2 * index + 2, codes[index + 1]))
-    frames = len(inputs)
-    waves = simulate(folder, name, input_sources(inputs, common_mode) + mode_sources(vddd, scans, test_from=1), frames)
-    results, _ = channel_codes(waves, vddd)
-    if len(results) < frames:
-        raise measure.MeasureError(f"{len(results)} conversions in {name}, {frames} needed")
-    decisions = [result & 1 for result in results[1:frames]]
+            scans.append((count + 2 * index + 1, codes[index + 1]))
+    return inputs, scans, expected
+
+
+def wrong_decisions(results, codes, expected):
+    """Test-mode codes decided wrongly, as code and side (192- or 192+)."""
+    if len(results) < len(expected):
+        raise measure.MeasureError(f"{len(results)} test-mode conversions, {len(expected)} needed")
+    decisions = [result & 1 for result in results[:len(expected)]]
     wrong = [f"{codes[i // 2]}{'-+'[i % 2]}" for i, (got, want) in enumerate(zip(decisions, expected)) if got != want]
-    print(f"{name} decisions: " + " ".join(map(str, decisions)) + (f" (wrong: {' '.join(wrong)})" if wrong else ""))
-    return wrong, margin_ns(waves, vdda, vddd)
+    print("test decisions: " + " ".join(map(str, decisions)) + (f" (wrong: {' '.join(wrong)})" if wrong else ""))
+    return wrong
 
 
 def errors_within(wrong, codes):
@@ -269,30 +293,65 @@ def added_codes():
 
 def parse_arguments(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["dc"])
+    parser.add_argument("bench", choices=["dc", "shift"], help="dc: the bench; shift: the input shift from a run's DC codes")
     parser.add_argument("--common-mode", type=float, default=0.6, help="input common mode in V")
     parser.add_argument("--every-set", action="store_true", help="test every code set in every run")
+    parser.add_argument("--waves", type=Path, help="shift: waveforms of the DC frames")
+    parser.add_argument("--vddd", type=float, help="shift: logic supply in V")
     arguments = parser.parse_args(argv)
     if not 0.3 <= arguments.common_mode <= 0.9:
         parser.error(f"input common mode {arguments.common_mode} V is outside 0.3 to 0.9 V")
+    if arguments.bench == "shift" and (arguments.waves is None or arguments.vddd is None):
+        parser.error("shift needs --waves and --vddd")
     return arguments
+
+
+def dc_shift(waves, vddd):
+    """Input shift, in V a side, that the DC codes of a run give to its test frames."""
+    codes, _ = channel_codes(waves, vddd)
+    if len(codes) < DC_COUNT:
+        raise measure.MeasureError(f"{len(codes)} DC conversions before the test frames, {DC_COUNT} needed")
+    return shift_volts(static_figures(dc_inputs(DC_COUNT), codes[:DC_COUNT])["offset_lsb"])
 
 
 def main():
     arguments = parse_arguments()
+    if arguments.bench == "shift":
+        print(f"{dc_shift(measure.read_waves(arguments.waves), arguments.vddd):.9g}")
+        return
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdda, vddd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"])
     sampled = bool(os.environ.get("SIGNOFF_SEED"))
     sets = code_sets(sampled, os.environ["SIGNOFF_CORNER"], arguments.every_set)
-    figures, margin = dc_run(folder, 16, vdda, vddd, arguments.common_mode, with_model=True)
-
-    # One test-mode run holds every set of this run, each code tested below and above its transition.
     codes = [code for _, members in sets for code in members]
     print("test-mode sets: " + ", ".join(f"{figure[:-7]} {' '.join(map(str, members))}" for figure, members in sets))
-    wrong, test_margin = test_run(folder, "test", codes, figures["offset_lsb"], vdda, vddd, arguments.common_mode)
+
+    # ONE RUN: DC FRAMES, THEN EACH CODE BELOW AND ABOVE ITS SHIFTED TRANSITION
+    inputs, scans, expected = run_plan(codes)
+    stimulus = input_sources(inputs, arguments.common_mode) + mode_sources(vddd, scans, test_from=DC_COUNT)
+    waves, shift = simulate(folder, stimulus, len(inputs), vddd, cycle_time(DC_COUNT, 1))
+    results, _ = channel_codes(waves, vddd)
+    if len(results) < len(inputs):
+        raise measure.MeasureError(f"{len(results)} conversions, {len(inputs)} needed")
+
+    # DC FIGURES
+    dc_codes = results[:DC_COUNT]
+    print("dc inputs (LSB): " + " ".join(f"{value:.5g}" for value in inputs[:DC_COUNT]))
+    print("dc codes: " + " ".join(map(str, dc_codes)))
+    figures = static_figures(inputs[:DC_COUNT], dc_codes)
+    if abs(shift - shift_volts(figures["offset_lsb"])) > 1e-9:
+        raise measure.MeasureError(f"the test inputs were shifted by {shift:.9g} V, the DC codes give "
+                                   f"{shift_volts(figures['offset_lsb']):.9g} V")
+    # A mismatch sample of the block decks is not the channel's own draw, so the model is compared
+    # only in the run without mismatch.
+    if not sampled:
+        figures["model_diff_lsb"] = model_difference(folder, inputs[:DC_COUNT], dc_codes, arguments.common_mode)
+
+    # TEST-MODE FIGURES
+    wrong = wrong_decisions(results[DC_COUNT:], codes, expected)
     for figure, members in sets:
         figures[figure] = errors_within(wrong, members)
-    figures["decision_margin_ns"] = min(margin, test_margin)
+    figures["decision_margin_ns"] = margin_ns(waves, vdda, vddd)
     measure.print_figures(figures)
 
 

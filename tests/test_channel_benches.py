@@ -62,6 +62,43 @@ def test_common_mode_option():
             channel_dc.parse_arguments(wrong)
 
 
+def test_run_plan_judges_every_frame():
+    inputs, scans, expected = channel_dc.run_plan([128, 64, 255])
+    count = channel_dc.DC_COUNT
+    assert inputs[:count] == channel_dc.dc_inputs(count)
+    assert inputs[count:] == [-1, 1, -65, -63, 126, 128]
+    assert expected == [0, 1] * 3
+    assert scans == [(count - 1, 128), (count + 1, 64), (count + 3, 255)]
+    with pytest.raises(MeasureError):
+        channel_dc.run_plan([])
+
+
+def test_shift_follows_the_offset_of_the_dc_codes(monkeypatch):
+    inputs = np.array(channel_dc.dc_inputs(channel_dc.DC_COUNT))
+    for offset in (0.8, -1.3):
+        codes = list(np.floor(inputs - offset).astype(int) + 128) + [7, 9]
+        monkeypatch.setattr(channel_dc, "channel_codes", lambda waves, vddd, codes=codes: (codes, []))
+        assert channel_dc.dc_shift({}, 1.2) == pytest.approx(offset * channel_dc.LSB / 2, abs=0.05 * channel_dc.LSB)
+    monkeypatch.setattr(channel_dc, "channel_codes", lambda waves, vddd: ([128] * 15, []))
+    with pytest.raises(MeasureError):
+        channel_dc.dc_shift({}, 1.2)
+
+
+def test_applied_shift_is_read_once_from_the_log():
+    assert channel_dc.applied_shift("x\napplied shift -0.00123\ny\n") == pytest.approx(-0.00123)
+    for garbled in ("applied shift\n", "applied shift abc\n", "", "applied shift 1e-3\napplied shift 1e-3\n"):
+        with pytest.raises(MeasureError):
+            channel_dc.applied_shift(garbled)
+
+
+def test_shift_sources_move_the_inputs_apart():
+    text = channel_dc.input_sources([0.0], 0.6)
+    assert "Vshift_p inp_source inp_base 0" in text and "Vshift_n inn_base inn_source 0" in text
+    assert channel_dc.parse_arguments(["shift", "--waves", "dc.txt", "--vddd", "1.2"]).vddd == 1.2
+    with pytest.raises(SystemExit):
+        channel_dc.parse_arguments(["shift", "--vddd", "1.2"])
+
+
 def test_code_sets_follow_the_run():
     names = lambda sets: [figure for figure, _ in sets]
     assert names(channel_dc.code_sets(True, "tt")) == ["test_errors", "codes_errors"]
@@ -172,3 +209,4 @@ def test_channel_without_routed_delays_fails(routed_root):
     (root / "spice/wica.spice").write_text(channel.replace("delay=150p", "delay=50p", 1))
     with pytest.raises(MeasureError):
         channel_dc.channel_text(folder, "tt")
+
