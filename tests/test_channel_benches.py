@@ -1,10 +1,12 @@
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import capture  # noqa: E402
 import channel_dc  # noqa: E402
 import channel_post  # noqa: E402
 import measure  # noqa: E402
@@ -210,3 +212,33 @@ def test_channel_without_routed_delays_fails(routed_root):
     with pytest.raises(MeasureError):
         channel_dc.channel_text(folder, "tt")
 
+
+# CAPTURE PATH OF THE DECISION
+
+CAPTURE_REPORT = (Path(__file__).parent / "cases/capture_report.txt").read_text()
+
+
+def test_capture_need_of_known_paths():
+    paths = capture.capture_paths(CAPTURE_REPORT)
+    assert [path[0] for path in paths] == ["up_n7$_DFF_PN0_", "up_p7$_DFF_PN0_"]
+    assert paths[0][1:] == pytest.approx((0.889, 0.627, 0.143, 0.405), abs=1e-6)
+    assert paths[1][4] == pytest.approx(0.854 - 0.627 + 0.159, abs=1e-6)
+    first, second = CAPTURE_REPORT.split("Startpoint: ")[1:]
+    swapped = capture.capture_paths("Startpoint: " + second + "Startpoint: " + first)
+    assert max(path[4] for path in swapped) == pytest.approx(0.405, abs=1e-6)
+
+
+def test_capture_report_garbled_fails():
+    for garbled in ("", CAPTURE_REPORT.replace("library setup time", "setup"),
+                    CAPTURE_REPORT.replace("decision (input port", "scan_in (input port", 1),
+                    CAPTURE_REPORT.replace("0.889   data arrival time", "n/a   data arrival time", 1)):
+        with pytest.raises(capture.CaptureError):
+            capture.capture_paths(garbled)
+
+
+def test_margin_bars_cover_the_routed_capture_path():
+    need = max(path[4] for path in capture.capture_paths(capture.report()))
+    rows = tomllib.loads((channel_dc.ROOT / "signoff/wica.toml").read_text())["spec"]
+    bars = {row["name"]: row["min"] for row in rows if row["figure"].endswith(".decision_margin_ns")}
+    assert set(bars) == {"decision_margin_sine", "decision_margin_ripple", "decision_margin_dc", "decision_margin_dc_mismatch"}
+    assert all(bar >= need for bar in bars.values())
