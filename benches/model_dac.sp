@@ -72,6 +72,10 @@ Xbuffer_n13 ctl_n13 c13 vddd 0 sg13g2_buf_4
 Xdac_p top_p ctl_p13 ctl_p12 ctl_p11 ctl_p10 ctl_p9 ctl_p8 ctl_p7 ctl_p6 ctl_p5 ctl_p4 ctl_p3 ctl_p2 ctl_p1 ctl_p0 vref 0 wica_cdac
 Xdac_n top_n ctl_n13 ctl_n12 ctl_n11 ctl_n10 ctl_n9 ctl_n8 ctl_n7 ctl_n6 ctl_n5 ctl_n4 ctl_n3 ctl_n2 ctl_n1 ctl_n0 vref 0 wica_cdac
 
+* TOP-PLATE ROUTE ESTIMATE
+Xroute_p top_p 0 wica_top_route
+Xroute_n top_n 0 wica_top_route
+
 * COMPARATOR IN RESET
 Vclock clock_drive 0 0
 Xbuffer_clock comp_clk clock_drive vddd 0 sg13g2_buf_4

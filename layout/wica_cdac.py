@@ -196,9 +196,12 @@ def draw(trim_side=TRIM_SIDE_UM):
     for (column, row), half in sorted(sites.items()):
         x, y = site_x(column), site_y(row)
         if half == "0b":
-            # A unit's plate, so the site shields like the others; the MIM keeps clear of the spine.
+            # A unit's plate, so the site shields like the others; a trim MIM keeps clear of the spine.
             plate = (x - PLATE_MARGIN, y - PLATE_MARGIN, x + unit + PLATE_MARGIN, y + unit + PLATE_MARGIN)
-            drawing.capacitor(x + unit - trim_side, y + (unit - trim_side) / 2, trim_side, plate)
+            if trim_side:
+                drawing.capacitor(x + unit - trim_side, y + (unit - trim_side) / 2, trim_side, plate)
+            else:
+                drawing.box(METAL5, *plate)
         else:
             drawing.capacitor(x, y, unit)
         nets = column_nets.setdefault(column, [])

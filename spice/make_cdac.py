@@ -4,7 +4,7 @@
 from pathlib import Path
 
 UNIT_SIDE_UM = 3.5
-TRIM_SIDE_UM = 1.15  # the smallest MIM the rules allow: the extracted top-plate wiring takes the rest of the unit
+TRIM_SIDE_UM = None  # no C0b: the top plate's parasitic alone terminates the array
 
 # HALVES
 # name, units, driver NMOS width, PMOS width (um); ctl index 2k+1 is half a of C(k), 2k half b
@@ -53,14 +53,16 @@ def netlist():
         lines += [f"XC{half}_{unit} top b{half} cap_cmim w={UNIT_SIDE_UM}u l={UNIT_SIDE_UM}u mm_ok=1"
                   for unit in range(units)]
         lines.append("")
+    # The trim site keeps its plate and driver, so that it shields like every other site and ctl0,
+    # which the controller holds high, keeps its load.
     lines += [
-        "* C0b: gain trim, never switches",
+        "* C0b: gain trim, never switches" if TRIM_SIDE_UM else "* C0b site: plate without a capacitor, held at vss",
         mos("MN0b", "b0b", "ctl0", "vss", "vss", "sg13_lv_nmos", 0.3),
         mos("MP0b", "b0b", "ctl0", "vref", "vref", "sg13_lv_pmos", 0.5),
-        f"XC0b top b0b cap_cmim w={TRIM_SIDE_UM}u l={TRIM_SIDE_UM}u mm_ok=1",
-        "",
-        ".ends wica_cdac",
     ]
+    if TRIM_SIDE_UM:
+        lines.append(f"XC0b top b0b cap_cmim w={TRIM_SIDE_UM}u l={TRIM_SIDE_UM}u mm_ok=1")
+    lines += ["", ".ends wica_cdac"]
     return "\n".join(lines) + "\n"
 
 

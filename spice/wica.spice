@@ -8,6 +8,10 @@ Xswitch_n vinn top_n sample vdda vssa wica_bootstrap
 Xdac_p top_p ctl_p13 ctl_p12 ctl_p11 ctl_p10 ctl_p9 ctl_p8 ctl_p7 ctl_p6 ctl_p5 ctl_p4 ctl_p3 ctl_p2 ctl_p1 ctl_p0 vref vssa wica_cdac
 Xdac_n top_n ctl_n13 ctl_n12 ctl_n11 ctl_n10 ctl_n9 ctl_n8 ctl_n7 ctl_n6 ctl_n5 ctl_n4 ctl_n3 ctl_n2 ctl_n1 ctl_n0 vref vssa wica_cdac
 
+* TOP-PLATE ROUTE ESTIMATE
+Xroute_p top_p vssa wica_top_route
+Xroute_n top_n vssa wica_top_route
+
 * COMPARATOR
 Xcomp top_p top_n comp_clk decision decision_b vdda vssa wica_comparator
 

@@ -57,13 +57,16 @@ def mims(cell):
 def test_drawn_capacitors_match_the_schematic(cell):
     sides = Counter(mims(cell))
     dummies = 2 * (COLUMNS + 2) + 2 * ROWS
-    assert sides[make_cdac.UNIT_SIDE_UM] == 127 + dummies
-    assert sides[make_cdac.TRIM_SIDE_UM] == 1
+    assert sides == {make_cdac.UNIT_SIDE_UM: 127 + dummies}
+    assert make_cdac.TRIM_SIDE_UM is None
+    assert "XC0b" not in make_cdac.netlist() and "XMN0b b0b ctl0" in make_cdac.netlist()
 
 
 def test_trim_follows_its_side():
     cell = wica_cdac.draw(trim_side=2.0)
     assert Counter(mims(cell))[2.0] == 1
+    plates = [polygon for polygon in wica_cdac.draw().polygons if (polygon.layer, polygon.datatype) == wica_cdac.METAL5]
+    assert len(plates) == len([polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == wica_cdac.METAL5])
 
 
 def test_every_port_is_labelled(cell):
@@ -79,10 +82,9 @@ def test_schematic_has_no_wire_estimate():
 
 def test_wiring_bench_uses_the_drawn_sides():
     deck = (ROOT / "benches" / "cdac_wiring.sp").read_text()
-    trim = re.search(r"^XCtrim \S+ \S+ cap_cmim w=([\d.]+)u l=([\d.]+)u", deck, re.M)
     units = re.search(r"^XCunits \S+ \S+ cap_cmim w=([\d.]+)u l=([\d.]+)u m=(\d+)", deck, re.M)
-    assert float(trim[1]) == float(trim[2]) == make_cdac.TRIM_SIDE_UM
-    assert float(units[1]) == make_cdac.UNIT_SIDE_UM and int(units[3]) == 127
+    assert float(units[1]) == float(units[2]) == make_cdac.UNIT_SIDE_UM and int(units[3]) == 127
+    assert "XCtrim" not in deck
 
 
 def test_gds_is_written(tmp_path):
