@@ -8,7 +8,7 @@ from pathlib import Path
 CONFIG = "benches/crossings.toml"
 BLOCK_BENCHES = ["comparator", "bootstrap", "cdac"]
 CROSSINGS = ["ff_hot_low", "ss_cold_high", "ff_passives_wcs", "ss_passives_bcs"]
-CHANNEL_RUNS = [("channel_dc_cm055", "ss_cold"), ("channel_dc_cm065", "ss_cold")]
+CHANNEL_RUNS = [(f"channel_dc_cm{level}", corner) for corner in ("ss_cold", "ss_hot") for level in ("055", "065")]
 
 
 def run(bench, corner, log_folder):
@@ -25,7 +25,7 @@ def run(bench, corner, log_folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("--blocks-only", action="store_true", help="leave out the two channel runs")
+    parser.add_argument("--blocks-only", action="store_true", help="leave out the four channel runs")
     arguments = parser.parse_args(argv)
     log_folder = Path("build/crossings")
     log_folder.mkdir(parents=True, exist_ok=True)
