@@ -187,6 +187,16 @@ def shift_volts(offset_lsb):
     return offset_lsb * LSB / 2
 
 
+def check_shift(applied, offset_lsb):
+    """The shift that the deck applied must be the one that the run's DC codes give.
+
+    ngspice keeps six digits of it, a few nV here.
+    """
+    if abs(applied - shift_volts(offset_lsb)) > 1e-6:
+        raise measure.MeasureError(f"the test inputs were shifted by {applied:.9g} V, the DC codes give "
+                                   f"{shift_volts(offset_lsb):.9g} V")
+
+
 def check_alignment(waves, frames, vddd):
     """Every stimulus is timed from the first frame after reset, so the frames must start where expected.
 
@@ -339,9 +349,7 @@ def main():
     print("dc inputs (LSB): " + " ".join(f"{value:.5g}" for value in inputs[:DC_COUNT]))
     print("dc codes: " + " ".join(map(str, dc_codes)))
     figures = static_figures(inputs[:DC_COUNT], dc_codes)
-    if abs(shift - shift_volts(figures["offset_lsb"])) > 1e-9:
-        raise measure.MeasureError(f"the test inputs were shifted by {shift:.9g} V, the DC codes give "
-                                   f"{shift_volts(figures['offset_lsb']):.9g} V")
+    check_shift(shift, figures["offset_lsb"])
     # A mismatch sample of the block decks is not the channel's own draw, so the model is compared
     # only in the run without mismatch.
     if not sampled:

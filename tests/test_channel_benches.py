@@ -93,6 +93,15 @@ def test_applied_shift_is_read_once_from_the_log():
             channel_dc.applied_shift(garbled)
 
 
+def test_applied_shift_must_match_the_dc_offset():
+    offset = 1.2523
+    channel_dc.check_shift(float(f"{channel_dc.shift_volts(offset):.6g}"), offset)
+    channel_dc.check_shift(0.0, 0.0)
+    for wrong in (-channel_dc.shift_volts(offset), 2 * channel_dc.shift_volts(offset), 0.0):
+        with pytest.raises(MeasureError):
+            channel_dc.check_shift(wrong, offset)
+
+
 def test_shift_sources_move_the_inputs_apart():
     text = channel_dc.input_sources([0.0], 0.6)
     assert "Vshift_p inp_source inp_base 0" in text and "Vshift_n inn_base inn_source 0" in text
