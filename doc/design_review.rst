@@ -225,3 +225,49 @@ Changes to the plan made with the flow
        dropped output edges (design failure note on the routed controller in d_cosim).
      - Every channel row at every corner, with the routed controller; the rebuilt check of the sign-off run.
 
+
+Findings on the drawn-DAC channel
+---------------------------------
+
+The channel with the extracted DAC, the model, the gated routed controller and the datasheet was read as a whole,
+with a clean-clone CI run, waveforms of channel_sine at ss_hot, the routed controller's timing and power, and
+channel_dc at 0.55 V input common mode on the present design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - CR11
+     - At ss_cold and 0.55 V common mode channel_dc printed decision_margin_ns = -6.78 ns: the frame that
+       loaded the first scan code converted exactly 0 LSB, and the balanced comparator took 6.8 ns to split.
+       No row read channel_dc's margin, and the 0 ns bar of decision_margin_sine was below what the routed
+       capture path needs.
+     - medium
+     - channel_dc is one simulation in which every frame is judged (no loading frame). The margin is taken
+       at the controller's ports, and a decision that leaves the decision input unchanged counts the
+       slowest move to the port of its run. Every margin bar is 0.41 ns, the slowest capture path from the
+       decision port at the slow corner with the 5 % derate (the note on the decision margin).
+     - Rows decision_margin_sine, decision_margin_ripple, decision_margin_dc and decision_margin_dc_mismatch
+       at every corner; a unit test that fails if a bar falls below benches/capture.py's path; the corner
+       crossings at 0.55 V and 0.65 V at ss_cold and ss_hot.
+   * - CR12
+     - The top-plate route from the DAC to the switch and the comparator was in no netlist, and
+       cdac_gain_error read -0.261 % at ff_cold against -0.3 %.
+     - medium
+     - The route is estimated at 2 fF a side (wica_top_route) in the channel, the cdac bench and the model's
+       DAC deck, and C0b is dropped so that the parasitic alone terminates the array: -0.265 % at ff_cold.
+       The 0.1 % margin that the drawn switch and comparator need is not reached; it takes a larger unit or
+       less DAC wiring (the design failure note on the top-plate wiring).
+     - Row cdac_gain_error at every corner; wica_cdac's own sign-off (DRC, LVS, the plate-gap fault).
+   * - CR17
+     - The clean-clone CI took 31 min 28 s, at its 30-minute aim before any further drawn block.
+     - medium
+     - channel_dc runs its DC and test frames in one ngspice process, which stops after the DC frames,
+       sets the test inputs' shift from their offset and resumes: 5.7 % fewer time points with the same
+       codes. A longer time step is still open (the design failure note on the channel run time).
+     - The CPU figures in that note; CI wall time on a clean clone.

@@ -2,7 +2,7 @@
 
 The sign-off corners pair slow devices with low supply and fast devices with high supply, with passives that follow the devices.
 Before the corners count as closed, each block's shortest bench also runs where the specification's ranges cross those pairings.
-`make crossings` runs them through benches/crossings.py, which reads benches/crossings.toml (the sign-off configuration plus the corners below and the two channel runs).
+`make crossings` runs them through benches/crossings.py, which reads benches/crossings.toml (the sign-off configuration plus the corners below and the channel runs).
 CI never runs it, and `make crossings CROSSINGS_OPTIONS=--blocks-only` leaves out the channel.
 
 | corner | devices | vdd | temp | passives |
@@ -40,13 +40,19 @@ They are on the extracted DAC.
 
 ## Channel at the ends of the input common mode
 
-benches/crossings.toml holds two command benches that run channel_dc at ss_cold with the input common mode at 0.55 V and 0.65 V (`python3 benches/channel_dc.py dc --common-mode 0.55 --every-set`, and 0.65), which test every code set in test mode.
-The figures below were taken before the option existed, when the run without mismatch held the single-bit codes alone.
-Both channel runs were made once with `signoff sim benches/crossings.toml channel_dc_cm055 --corner ss_cold -j 1` (and channel_dc_cm065), on the extracted DAC with the schematic switch and comparator, without mismatch.
+benches/crossings.toml holds two command benches that run channel_dc with the input common mode at 0.55 V and 0.65 V (`python3 benches/channel_dc.py dc --common-mode 0.55 --every-set`, and 0.65), which test every code set in test mode, and rows of their own that judge them as the sign-off rows judge channel_dc.
+`make crossings` runs each at ss_cold and ss_hot, the two corners where the comparator is slowest.
+The four runs below were made with `signoff sim benches/crossings.toml channel_dc_cm055 --corner ss_cold -j 1` (and channel_dc_cm065, and ss_hot) on commit f883097, with the extracted DAC, the schematic switch and comparator, the top-plate route estimate and the routed controller, without mismatch.
+Each run is one simulation of 16 DC frames and 42 test-mode frames (about 10.5 CPU min).
 
-| input common mode | code_error_lsb | test_errors | decision_margin_ns |
-|---|---|---|---|
-| 0.55 V | 0.463 | 0 | 0.873 |
-| 0.65 V | 0.463 | 0 | 2.399 |
+| input common mode | corner | code_error_lsb | test, mirror and added codes wrong | decision_margin_ns |
+|---|---|---|---|---|
+| 0.55 V | ss_cold | 0.537 | 0 | 1.343 |
+| 0.55 V | ss_hot | 0.537 | 0 | 1.669 |
+| 0.65 V | ss_cold | 0.432 | 0 | 1.566 |
+| 0.65 V | ss_hot | 0.432 | 0 | 1.681 |
 
-Both meet dc_code_error (at most 1 LSB) and test_mode (no wrong decision). At 0.55 V the worst margin is the slow D7 of the lowest common mode, still positive.
+Every row is met: code error at most 1 LSB, no wrong decision, and a margin of at least 0.41 ns at the controller's ports (the note on the decision margin).
+The model's codes differ from the transistors' by at most 1 LSB in all four.
+At 0.55 V and ss_cold the worst margin is 1.343 ns with a held decision's port delay of 0.938 ns; counted from the StrongARM's resolution alone it would read 1.566 ns.
+An earlier form of the bench loaded the first scan code with a frame that converted exactly 0 LSB, and at 0.55 V and ss_cold the balanced comparator then took 6.8 ns to split; every frame is now judged and none sits on a transition.

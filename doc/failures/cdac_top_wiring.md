@@ -31,3 +31,25 @@ Fix so far: the trim is cut to the smallest MIM the rules allow (1.15 um), and t
 | ff_cold | -0.238 % | 0.024 LSB |
 
 The trim has no range left, so a later rise in Cp (comparator or switch) can only be met in the layout.
+
+## Route to the switch and the comparator
+
+The top plate's route from the DAC's spine to the switch and the comparator is in no layout until the channel is drawn, so it is estimated in wica_top_route (2 fF a side, 18 um of TopMetal2 between two sides stacked as mirror images) and placed on both top plates in the channel, the cdac bench and the model's DAC deck.
+With the trim still in place, those 2 fF would move cdac_gain_error at ff_cold by about 0.09 %, to about -0.35 %, past its limit.
+
+Fix: C0b is dropped, so the top plate's parasitic alone terminates the array. Its site keeps the unit plate and the driver, held at vss by ctl0, so that it shields like every other site.
+`signoff sim signoff/wica.toml cdac --corner ff_cold,ss_cold,tt,ss_hot -j 1`, extracted DAC, schematic switch and comparator:
+
+| corner | with C0b, no route (commit 30633f8) | no C0b, 2 fF route (commit 0040ba7) | cdac_settling (0040ba7) |
+|---|---|---|---|
+| tt | -0.171 % | -0.167 % | 0.013 LSB |
+| ss_cold | -0.096 % | -0.085 % | 0.008 LSB |
+| ss_hot | -0.097 % | -0.086 % | 0.001 LSB |
+| ff_cold | -0.261 % | -0.265 % | 0.024 LSB |
+
+`signoff run signoff/wica_cdac.toml -j 1` on commit 0040ba7 gave no DRC error, an LVS match, 13.99 to 14.03 fF on cdac_top_wiring and the planted plate-gap fault caught.
+
+The row holds, but with 0.035 % to spare at ff_cold, not the 0.1 % that the drawn switch and comparator need, which will add a few fF of their own wiring.
+At ff_cold the top plate carries 1.34 units (22.8 fF against a 17.0 fF unit), and every further fF costs 0.046 %.
+Within 0.2 % the top plate may carry 1.26 units, so with 3 fF more from the drawn blocks the unit must reach about 20.5 fF at ff_cold (a side of about 3.9 um), or the DAC's own 14 fF of wiring must shrink by about 4.4 fF.
+Neither is done yet, so the integrated channel must rerun cdac at every corner once the drawn blocks arrive.

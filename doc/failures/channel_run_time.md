@@ -50,3 +50,31 @@ Fix, with no change to any time step or tolerance:
 `signoff sim signoff/wica.toml channel_dc --corner tt -j 1` then gave the same DC codes and figures on both seeds as the run of 145b99b, with no wrong decision at the mirror codes (run without mismatch) and at the added codes (seed 2; seed 1 ran before they moved there).
 The routed controller in d_cosim, which came in the same run, adds about 8 % to each channel run (3.9 against 3.6 CPU minutes for 1.2 us of channel_sine at ss_cold).
 The clean-clone run of commit bcd326b took 26 min 45 s and 178 CPU minutes, against 34 min 41 s and 224 CPU minutes before.
+
+## One simulation for channel_dc
+
+Each channel_dc run was two ngspice processes: dc.sp with reset and the 16 DC frames, then test.sp with reset again, a frame that loaded the first scan code and the test-mode frames.
+The test inputs needed the offset of the DC frames, which is why the run was split, and the loading frame converted an input of exactly 0 LSB, on the 127/128 transition.
+
+Fix: one process. The deck stops at cycle 1 of the frame after the DC frames, where all 16 DC codes are out, calls channel_dc.py to fit their offset from the waveforms so far, sets two series sources (Vshift_p, Vshift_n) to it with alter, and resumes.
+The first code is shifted in during the last DC frame, which reads scan_en only at its cycle 0, so test mode starts with the next frame and every frame of the run is judged.
+The run checks that the shift ngspice applied is the one that its own DC codes give.
+Every DC code, offset, gain error, code error and test-mode decision stayed the same as with the two processes (design of commit 30633f8, extracted DAC):
+
+| run | before: dc.sp + test.sp | after: one process |
+|---|---|---|
+| tt, no mismatch | 3.70 + 2.50 CPU min, 77130 time points | 5.92 CPU min, 72668 time points |
+| ss_cold, no mismatch | 3.68 + 2.65 CPU min, 76890 time points | 6.13 CPU min, 72479 time points |
+| ss_cold, seed 1 | 3.93 + 2.97 CPU min, 80371 time points | 6.38 CPU min, 75755 time points |
+| ss_cold, seed 2 | 3.62 + 2.95 CPU min, 80383 time points | 6.32 CPU min, 75840 time points |
+| whole bench at ss_cold, 3 runs with the model's block decks | 1218.5 s user | 1152.1 s user |
+
+The CPU minutes are `ps` samples every 5 s (the last seconds of a process are not counted), and the user times are from `/usr/bin/time -v signoff sim signoff/wica.toml channel_dc --corner ss_cold -j 1`, with a second simulation running beside it.
+A run takes 5.7 % fewer time points, and about 5 % less CPU time, which is within the spread between two runs of the same bench on this machine.
+The mismatch runs at tt, which test 14 codes, took 8.4 CPU min each before (1009 s user for the bench with two seeds).
+
+The other channel benches are unchanged: channel_sine took 7.67 and 7.42 CPU min at tt and ss_cold, channel_ripple 3.88 and 4.50 CPU min (`ps` samples of `signoff sim signoff/wica.toml BENCH --corner CORNER -j 1`, commit 30633f8).
+channel_sine's last frame starts to convert its first input again, and channel_ripple converts a 17th frame at a code centre; cutting both would save about 1 % and 6 % of their time.
+
+Still open: a longer time step. 16 % of the time points of a DC run sit at the 100 ps maximum step, about 40 % of the simulated time, but the d_cosim output delay (150 ps) must stay well above that step, and a longer delay moves every control and comparator clock.
+The saved vectors are those that the measurements read.
