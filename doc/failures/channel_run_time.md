@@ -71,7 +71,8 @@ Every DC code, offset, gain error, code error and test-mode decision stayed the 
 
 The CPU minutes are `ps` samples every 5 s (the last seconds of a process are not counted), and the user times are from `/usr/bin/time -v signoff sim signoff/wica.toml channel_dc --corner ss_cold -j 1`, with a second simulation running beside it.
 A run takes 5.7 % fewer time points, and about 5 % less CPU time, which is within the spread between two runs of the same bench on this machine.
-The mismatch runs at tt, which test 14 codes, took 8.4 CPU min each before (1009 s user for the bench with two seeds).
+The mismatch runs at tt, which test 14 codes, took 3.50 + 4.82 and 3.50 + 4.80 CPU min before and 7.95 and 8.02 CPU min after, with the same codes and decisions on both seeds (1009 s user for the two seeds before, 1320 s for the whole bench with its run without mismatch after, which took 5.67 CPU min).
+On the design of commit f883097 (the route estimate, no C0b), channel_sine at ss_cold gave the same SNDR (50.796 dB) and power (32.46 uW) as before, in 7.42 CPU min, and channel_ripple 3.83 CPU min.
 
 The other channel benches are unchanged: channel_sine took 7.67 and 7.42 CPU min at tt and ss_cold, channel_ripple 3.88 and 4.50 CPU min (`ps` samples of `signoff sim signoff/wica.toml BENCH --corner CORNER -j 1`, commit 30633f8).
 channel_sine's last frame starts to convert its first input again, and channel_ripple converts a 17th frame at a code centre; cutting both would save about 1 % and 6 % of their time.
