@@ -1,10 +1,12 @@
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import capture  # noqa: E402
 import channel_dc  # noqa: E402
 import channel_post  # noqa: E402
 import measure  # noqa: E402
@@ -60,6 +62,52 @@ def test_common_mode_option():
     for wrong in (["dc", "--common-mode", "low"], ["dc", "--common-mode", "1.5"], ["dc", "--common-mode"]):
         with pytest.raises(SystemExit):
             channel_dc.parse_arguments(wrong)
+
+
+def test_run_plan_judges_every_frame():
+    inputs, scans, expected = channel_dc.run_plan([128, 64, 255])
+    count = channel_dc.DC_COUNT
+    assert inputs[:count] == channel_dc.dc_inputs(count)
+    assert inputs[count:] == [-1, 1, -65, -63, 126, 128]
+    assert expected == [0, 1] * 3
+    assert scans == [(count - 1, 128), (count + 1, 64), (count + 3, 255)]
+    with pytest.raises(MeasureError):
+        channel_dc.run_plan([])
+
+
+def test_shift_follows_the_offset_of_the_dc_codes(monkeypatch):
+    inputs = np.array(channel_dc.dc_inputs(channel_dc.DC_COUNT))
+    for offset in (0.8, -1.3):
+        codes = list(np.floor(inputs - offset).astype(int) + 128) + [7, 9]
+        monkeypatch.setattr(channel_dc, "channel_codes", lambda waves, vddd, codes=codes: (codes, []))
+        assert channel_dc.dc_shift({}, 1.2) == pytest.approx(offset * channel_dc.LSB / 2, abs=0.05 * channel_dc.LSB)
+    monkeypatch.setattr(channel_dc, "channel_codes", lambda waves, vddd: ([128] * 15, []))
+    with pytest.raises(MeasureError):
+        channel_dc.dc_shift({}, 1.2)
+
+
+def test_applied_shift_is_read_once_from_the_log():
+    assert channel_dc.applied_shift("x\napplied shift -0.00123\ny\n") == pytest.approx(-0.00123)
+    for garbled in ("applied shift\n", "applied shift abc\n", "", "applied shift 1e-3\napplied shift 1e-3\n"):
+        with pytest.raises(MeasureError):
+            channel_dc.applied_shift(garbled)
+
+
+def test_applied_shift_must_match_the_dc_offset():
+    offset = 1.2523
+    channel_dc.check_shift(float(f"{channel_dc.shift_volts(offset):.6g}"), offset)
+    channel_dc.check_shift(0.0, 0.0)
+    for wrong in (-channel_dc.shift_volts(offset), 2 * channel_dc.shift_volts(offset), 0.0):
+        with pytest.raises(MeasureError):
+            channel_dc.check_shift(wrong, offset)
+
+
+def test_shift_sources_move_the_inputs_apart():
+    text = channel_dc.input_sources([0.0], 0.6)
+    assert "Vshift_p inp_source inp_base 0" in text and "Vshift_n inn_base inn_source 0" in text
+    assert channel_dc.parse_arguments(["shift", "--waves", "dc.txt", "--vddd", "1.2"]).vddd == 1.2
+    with pytest.raises(SystemExit):
+        channel_dc.parse_arguments(["shift", "--vddd", "1.2"])
 
 
 def test_code_sets_follow_the_run():
@@ -172,3 +220,34 @@ def test_channel_without_routed_delays_fails(routed_root):
     (root / "spice/wica.spice").write_text(channel.replace("delay=150p", "delay=50p", 1))
     with pytest.raises(MeasureError):
         channel_dc.channel_text(folder, "tt")
+
+
+# CAPTURE PATH OF THE DECISION
+
+CAPTURE_REPORT = (Path(__file__).parent / "cases/capture_report.txt").read_text()
+
+
+def test_capture_need_of_known_paths():
+    paths = capture.capture_paths(CAPTURE_REPORT)
+    assert [path[0] for path in paths] == ["up_n7$_DFF_PN0_", "up_p7$_DFF_PN0_"]
+    assert paths[0][1:] == pytest.approx((0.889, 0.627, 0.143, 0.405), abs=1e-6)
+    assert paths[1][4] == pytest.approx(0.854 - 0.627 + 0.159, abs=1e-6)
+    first, second = CAPTURE_REPORT.split("Startpoint: ")[1:]
+    swapped = capture.capture_paths("Startpoint: " + second + "Startpoint: " + first)
+    assert max(path[4] for path in swapped) == pytest.approx(0.405, abs=1e-6)
+
+
+def test_capture_report_garbled_fails():
+    for garbled in ("", CAPTURE_REPORT.replace("library setup time", "setup"),
+                    CAPTURE_REPORT.replace("decision (input port", "scan_in (input port", 1),
+                    CAPTURE_REPORT.replace("0.889   data arrival time", "n/a   data arrival time", 1)):
+        with pytest.raises(capture.CaptureError):
+            capture.capture_paths(garbled)
+
+
+def test_margin_bars_cover_the_routed_capture_path():
+    need = max(path[4] for path in capture.capture_paths(capture.report()))
+    rows = tomllib.loads((channel_dc.ROOT / "signoff/wica.toml").read_text())["spec"]
+    bars = {row["name"]: row["min"] for row in rows if row["figure"].endswith(".decision_margin_ns")}
+    assert set(bars) == {"decision_margin_sine", "decision_margin_ripple", "decision_margin_dc", "decision_margin_dc_mismatch"}
+    assert all(bar >= need for bar in bars.values())
