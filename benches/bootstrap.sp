@@ -57,13 +57,13 @@ Xwell_mid_on6 mid_on6 vdda 0 isolbox l=6.7u w=6.1u
 Xon7 in7 out7 sample vdda 0 cbot_on7 mid_on7 wica_bootstrap
 Xwell_cbot_on7 cbot_on7 vdda 0 isolbox l=12.34u w=8.1u
 Xwell_mid_on7 mid_on7 vdda 0 isolbox l=6.7u w=6.1u
-Xload1 out1 0 cap_cmim w=40.1u l=40.1u mm_ok=1
-Xload2 out2 0 cap_cmim w=40.1u l=40.1u mm_ok=1
-Xload3 out3 0 cap_cmim w=40.1u l=40.1u mm_ok=1
-Xload4 out4 0 cap_cmim w=40.1u l=40.1u mm_ok=1
-Xload5 out5 0 cap_cmim w=40.1u l=40.1u mm_ok=1
-Xload6 out6 0 cap_cmim w=40.1u l=40.1u mm_ok=1
-Xload7 out7 0 cap_cmim w=40.1u l=40.1u mm_ok=1
+Xload1 out1 0 cap_cmim w=43.5u l=43.5u mm_ok=1
+Xload2 out2 0 cap_cmim w=43.5u l=43.5u mm_ok=1
+Xload3 out3 0 cap_cmim w=43.5u l=43.5u mm_ok=1
+Xload4 out4 0 cap_cmim w=43.5u l=43.5u mm_ok=1
+Xload5 out5 0 cap_cmim w=43.5u l=43.5u mm_ok=1
+Xload6 out6 0 cap_cmim w=43.5u l=43.5u mm_ok=1
+Xload7 out7 0 cap_cmim w=43.5u l=43.5u mm_ok=1
 Iprobe1 out1 0 pulse(0 {iprobe} 140n 1n 1n 15n 100n)
 Iprobe2 out2 0 pulse(0 {iprobe} 140n 1n 1n 15n 100n)
 Iprobe3 out3 0 pulse(0 {iprobe} 140n 1n 1n 15n 100n)
@@ -90,7 +90,7 @@ Rsine sine_source ind 200
 Xdroop ind outd sample vdda 0 cbot_droop mid_droop wica_bootstrap
 Xwell_cbot_droop cbot_droop vdda 0 isolbox l=12.34u w=8.1u
 Xwell_mid_droop mid_droop vdda 0 isolbox l=6.7u w=6.1u
-Xloadd outd 0 cap_cmim w=40.1u l=40.1u mm_ok=1
+Xloadd outd 0 cap_cmim w=43.5u l=43.5u mm_ok=1
 
 * STRESS
 * Both ends of the input range from 200 ohm into a DAC side. The record is
@@ -101,13 +101,13 @@ Rstress_low stress_low_source in_low 200
 Xstress_low in_low out_low sample vdda 0 cbot_low mid_low wica_bootstrap
 Xwell_cbot_low cbot_low vdda 0 isolbox l=12.34u w=8.1u
 Xwell_mid_low mid_low vdda 0 isolbox l=6.7u w=6.1u
-Xload_low out_low 0 cap_cmim w=40.1u l=40.1u mm_ok=1
+Xload_low out_low 0 cap_cmim w=43.5u l=43.5u mm_ok=1
 Vstress_high stress_high_source 0 1.1
 Rstress_high stress_high_source in_high 200
 Xstress_high in_high out_high sample vdda 0 cbot_high mid_high wica_bootstrap
 Xwell_cbot_high cbot_high vdda 0 isolbox l=12.34u w=8.1u
 Xwell_mid_high mid_high vdda 0 isolbox l=6.7u w=6.1u
-Xload_high out_high 0 cap_cmim w=40.1u l=40.1u mm_ok=1
+Xload_high out_high 0 cap_cmim w=43.5u l=43.5u mm_ok=1
 * The third input steps over the whole range in the middle of every hold, up and
 * down in turn, so each track starts with vout 0.95 V away from the input.
 Vstress_step stress_step_source 0 pulse(0.15 1.1 95n 1n 1n 99n 200n)
@@ -115,7 +115,7 @@ Rstress_step stress_step_source in_step 200
 Xstress_step in_step out_step sample vdda 0 cbot_step mid_step wica_bootstrap
 Xwell_cbot_step cbot_step vdda 0 isolbox l=12.34u w=8.1u
 Xwell_mid_step mid_step vdda 0 isolbox l=6.7u w=6.1u
-Xload_step out_step 0 cap_cmim w=40.1u l=40.1u mm_ok=1
+Xload_step out_step 0 cap_cmim w=43.5u l=43.5u mm_ok=1
 
 * DISCHARGED START
 * The bootstrap capacitor of the mid-scale switch starts empty, and first_boost_v

@@ -24,9 +24,9 @@ Xwell_cbot3 cbot3 vdda 0 isolbox l=12.34u w=8.1u
 Xwell_mid1 mid1 vdda 0 isolbox l=6.7u w=6.1u
 Xwell_mid2 mid2 vdda 0 isolbox l=6.7u w=6.1u
 Xwell_mid3 mid3 vdda 0 isolbox l=6.7u w=6.1u
-Xload1 out1 0 cap_cmim w=40.1u l=40.1u mm_ok=1
-Xload2 out2 0 cap_cmim w=40.1u l=40.1u mm_ok=1
-Xload3 out3 0 cap_cmim w=40.1u l=40.1u mm_ok=1
+Xload1 out1 0 cap_cmim w=43.5u l=43.5u mm_ok=1
+Xload2 out2 0 cap_cmim w=43.5u l=43.5u mm_ok=1
+Xload3 out3 0 cap_cmim w=43.5u l=43.5u mm_ok=1
 Iprobe1 out1 0 pulse(0 {iprobe} 140n 1n 1n 15n 100n)
 Iprobe2 out2 0 pulse(0 {iprobe} 140n 1n 1n 15n 100n)
 Iprobe3 out3 0 pulse(0 {iprobe} 140n 1n 1n 15n 100n)

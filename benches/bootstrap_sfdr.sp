@@ -32,8 +32,8 @@ Xwell_mid_p mid_p vdda 0 isolbox l=6.7u w=6.1u
 Xswitchn vinn outn sample vdda 0 cbot_n mid_n wica_bootstrap
 Xwell_cbot_n cbot_n vdda 0 isolbox l=12.34u w=8.1u
 Xwell_mid_n mid_n vdda 0 isolbox l=6.7u w=6.1u
-Xdacp outp 0 cap_cmim w=40.1u l=40.1u mm_ok=1
-Xdacn outn 0 cap_cmim w=40.1u l=40.1u mm_ok=1
+Xdacp outp 0 cap_cmim w=43.5u l=43.5u mm_ok=1
+Xdacn outn 0 cap_cmim w=43.5u l=43.5u mm_ok=1
 * comparator input and top-plate wiring, estimated
 Cwirep outp 0 10f
 Cwiren outn 0 10f

@@ -12,7 +12,7 @@ Vtop top 0 pwl(0 0.4 1n 0.4 2n 0.5)
 * BARE CAPACITORS
 * Their side must equal the drawn one (UNIT_SIDE_UM of the DAC's generator).
 Vbare bare 0 pwl(0 0.4 1n 0.4 2n 0.5)
-XCunits bare 0 cap_cmim w=3.5u l=3.5u m=127 mm_ok=0
+XCunits bare 0 cap_cmim w=3.8u l=3.8u m=127 mm_ok=0
 
 .options method=gear reltol=1e-4
 .tran 10p 10n

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Top-plate capacitance to the substrate of small MIM arrays, as signoff's extraction gives it.
 
-Each array is n x n units of the DAC's size on one continuous Metal5 plate, which shields the whole
+Each array is n x n units of 3.5 um on one continuous Metal5 plate, which shields the whole
 substrate under it, with one TopMetal1 pad a unit joined by straps. A unit on its own and its
 TopMetal1 pad alone over a Metal5 plate separate the MIM area's share from the metal's. The cells,
 their schematics and a configuration are written into build/mim, and `signoff extract` matches and
@@ -18,12 +18,11 @@ import gdstk
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "layout"))
-sys.path.insert(0, str(ROOT / "spice"))
-from make_cdac import UNIT_SIDE_UM  # noqa: E402
-from wica_cdac import (MIM, METAL5, PITCH, PLATE_MARGIN, STRAP_WIDTH, TOPMETAL1, VMIM,  # noqa: E402
-                       Drawing)
+from wica_cdac import MIM, METAL5, PLATE_MARGIN, STRAP_WIDTH, TOPMETAL1, VMIM, Drawing  # noqa: E402
 
 SIZES = (3, 6, 10)
+UNIT_SIDE_UM = 3.5
+PITCH = 5.0
 PAD_INSET = (UNIT_SIDE_UM - STRAP_WIDTH) / 2
 UNIT = 1e-15
 

@@ -264,6 +264,37 @@ channel_dc at 0.55 V input common mode on the present design.
        The 0.1 % margin that the drawn switch and comparator need is not reached; it takes a larger unit or
        less DAC wiring (the design failure note on the top-plate wiring).
      - Row cdac_gain_error at every corner; wica_cdac's own sign-off (DRC, LVS, the plate-gap fault).
+   * - CR13
+     - The pending reason of cdac_top_wiring laid the whole excess on the extraction, although only the
+       share that grows with the MIM area under a continuous Metal5 plate is an artefact.
+     - medium
+     - Arrays of n x n units on one continuous Metal5 plate were extracted (benches/mim_extraction.py):
+       0.361 fF for a lone unit, 1.84, 4.45 and 8.69 fF for n = 3, 6 and 10, so about 0.53 fF per unit of
+       side and 27 to 34 aF per unit. The pending reason gives the artefact (3.5 to 4.4 fF of a side) and
+       the real fringe (about 10 fF). The row and its limit stand.
+     - signoff/pending; the design failure note on the top-plate wiring; `make mim_extraction`.
+   * - CR14
+     - comp_clk is bounded by a set_max_delay that ignores the clock latency of the gate that clocks
+       fire_d7, so the D7 clock path is 1.19 ns at the slow corner against the 1.0 ns that the D7 input
+       budget assumes.
+     - low
+     - Open. It is mended with the controller's next change (the on-demand conversion mode), by a
+       constraint from the clock port with the latency counted.
+     - Open (signoff/pending, review_cr14); rows ctrl_setup_slack and ctrl_hold_slack once the constraint is in.
+   * - CR15
+     - A reset with the clock stopped low leaves comp_clk unknown, because the fire gate's latch has no reset
+       and is opaque while clk is low.
+     - low
+     - Open. It is mended with the controller's next change, by forcing comp_clk low from the reset.
+     - Open (signoff/pending, review_cr15); ctrl_reset with reset in both clock phases and from power-up
+       with the clock stopped, row ctrl_reset_unknowns.
+   * - CR16
+     - first_boost_v, the only start from an empty bootstrap capacitor, was printed but judged by no row.
+     - low
+     - The bootstrap bench holds four cycles (the shortest reset) before its first track, and a row judges
+       the first boost. Its bar of 0.75 V is the boost at which the extracted switch's on-resistance would
+       reach 250 ohm at ss_cold, with the resistance taken as proportional to 1/(boost - Vt).
+     - Row bootstrap_first_boost at every corner (extracted switch).
    * - CR17
      - The clean-clone CI took 31 min 28 s, at its 30-minute aim before any further drawn block.
      - medium

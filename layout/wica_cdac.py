@@ -33,7 +33,7 @@ LABEL = {METAL1: (8, 25), TOPMETAL1: (126, 25)}
 
 # ARRAY GRID
 COLUMNS, ROWS = 16, 8
-PITCH = 5.0                # 4.7 um plates 0.3 um apart
+PITCH = 5.3                # 5.0 um plates 0.3 um apart
 PLATE_MARGIN = 0.6         # Metal5 around MIM
 PLATE_GAP = 0.3
 RING_CLEARANCE = 2.0       # extra space to the dummy ring, which is on vss

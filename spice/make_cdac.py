@@ -3,7 +3,7 @@
 
 from pathlib import Path
 
-UNIT_SIDE_UM = 3.5
+UNIT_SIDE_UM = 3.8  # 22.3 fF: the top plate carries about one unit of parasitic at typical
 TRIM_SIDE_UM = None  # no C0b: the top plate's parasitic alone terminates the array
 
 # HALVES
