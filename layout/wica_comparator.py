@@ -24,6 +24,8 @@ STACK_PAD = 0.38           # Metal2 between stacked vias, for the area rule
 WIRE = 0.2
 BAR = 0.3
 NAND_SPACE = 0.44
+FIRST_P = 0.7              # first inverter's PMOS
+LATCH_N = 0.4              # output cell's NMOS
 
 # PAIR ROW: tail, B, di_p | di_n, A, tail from the centre outward, one island a finger
 PAIR_GAP = 0.3
@@ -53,6 +55,8 @@ VDD_Y = 13.3
 OUT_P_Y = 14.9
 OUT_N_TOP = 17.3
 ROW_1, ROW_2 = 15.85, 16.4
+OUT_LOW_Y, OUT_HIGH_Y = 14.55, 17.65   # outp and outn across the centre line
+ORIGIN_U, CROSS_U = 4.6, 3.7
 VSS_TOP_Y = 17.7
 CLOCK_U = 4.4
 STRAP_U = 5.0
@@ -235,50 +239,64 @@ def draw_latch(d, side):
 
 
 def draw_output(d, side):
-    """Two inverters and the NAND gate of the SR latch that the side drives."""
+    """Two inverters and the drivers and keeper of the output that the side pulls up."""
     nets = SIDES[side]
     chain = nets["chain"]
     first, second = f"sai_{chain}", f"sab_{chain}"
-    out = nets["out"]
+    out, other = nets["out"], SIDES[-side]["out"]
 
-    def inverter(name, inner, p_width, n_width, out_net, row):
-        centres, gates = d.mos(f"{name}_p", side, inner, OUT_P_Y, p_width, [0.13], ["vdd", out_net])
+    def inverter(name, inner, p_width, n_width, out_net, row, p_bottom=OUT_P_Y):
+        centres, gates = d.mos(f"{name}_p", side, inner, p_bottom, p_width, [0.13], ["vdd", out_net])
         d.mos(f"{name}_n", side, inner, OUT_N_TOP - n_width, n_width, [0.13], ["vss", out_net])
         rail, output = centres
         g0, g1 = gates[0]
-        d.side_box(side, GATPOLY, g0, OUT_P_Y + p_width, g1, OUT_N_TOP - n_width)
+        d.side_box(side, GATPOLY, g0, p_bottom + p_width, g1, OUT_N_TOP - n_width)
         pad = d.gate_pad(side, gates[0], row, -1)
-        d.side_box(side, METAL1, output - 0.08, OUT_P_Y, output + 0.08, OUT_N_TOP, out_net)
-        d.side_box(side, METAL1, rail - 0.08, VDD_Y + 0.9, rail + 0.08, OUT_P_Y + 0.1)
+        d.side_box(side, METAL1, output - 0.08, p_bottom, output + 0.08, OUT_N_TOP, out_net)
+        d.side_box(side, METAL1, rail - 0.08, VDD_Y + 0.9, rail + 0.08, p_bottom + 0.1)
         d.side_box(side, METAL1, rail - 0.08, OUT_N_TOP - 0.1, rail + 0.08, VSS_TOP_Y + 0.1)
         return pad, output
 
-    first_pad, first_out = inverter(f"I1{chain}", 0.53, 0.3, 0.4, first, ROW_1)
+    # The first inverter's PMOS hangs below the row, so its gate pad keeps clear of the Activ.
+    first_pad, first_out = inverter(f"I1{chain}", 0.53, FIRST_P, 0.4, first, ROW_1, OUT_P_Y + 0.45 - FIRST_P)
     d.via_stack(side, first_pad, ROW_1, METAL4, nets["sa"])
-    second_pad, second_out = inverter(f"I2{chain}", 2.0, 0.6, 0.3, second, ROW_2)
+    second_pad, second_out = inverter(f"I2{chain}", 2.0, 0.3, 0.3, second, ROW_2)
     d.side_box(side, METAL1, first_out - 0.08, ROW_2 - PAD / 2, second_pad, ROW_2 + PAD / 2, first)
 
-    # NAND: P is out, sab, vdd, other output, out; N is out, sab, np, other output, vss
-    # The middle strip is wider than the others to leave room for both gate pads.
-    centres, gates = d.mos(f"nand{chain}_p", side, 3.2, OUT_P_Y, 0.5, [0.13, 0.13], [out, "vdd", out], NAND_SPACE)
-    d.mos(f"nand{chain}_n", side, 3.2, OUT_N_TOP - 0.6, 0.6, [0.13, 0.13], [out, None, "vss"], NAND_SPACE)
+    # Output cell. P: own output, sab, vdd, other output, own output. N: other output, sai, vss,
+    # other output, own output. The keeper's gate runs through, the driver gates are split.
+    centres, gates = d.mos(f"latch{chain}_p", side, 3.2, OUT_P_Y, 0.5, [0.13, 0.13], [out, "vdd", out], NAND_SPACE)
+    _, n_gates = d.mos(f"latch{chain}_n", side, 3.2, OUT_N_TOP - LATCH_N, LATCH_N, [0.13, 0.13], [other, "vss", out],
+                       NAND_SPACE)
     s0, s1, s2 = centres
-    for g0, g1 in gates:
-        d.side_box(side, GATPOLY, g0, OUT_P_Y + 0.5, g1, OUT_N_TOP - 0.6)
-    sab_pad = d.gate_pad(side, gates[0], ROW_1, 1)
+    g0, g1 = gates[1]
+    d.side_box(side, GATPOLY, g0, OUT_P_Y + 0.5, g1, OUT_N_TOP - LATCH_N)
+    sab_pad = d.gate_pad(side, gates[0], ROW_1, 1, gate_top=OUT_P_Y + 0.5)
+    sai_pad = d.gate_pad(side, n_gates[0], ROW_2, -1, gate_top=OUT_N_TOP - LATCH_N)
     cross_pad = d.gate_pad(side, gates[1], ROW_2, -1)
-    d.side_box(side, METAL1, s0 - 0.08, OUT_P_Y, s0 + 0.08, OUT_N_TOP, out)
+    d.side_box(side, METAL1, s2 - 0.08, OUT_P_Y, s2 + 0.08, OUT_N_TOP, out)
     d.side_box(side, METAL1, s1 - 0.08, VDD_Y + 0.9, s1 + 0.08, OUT_P_Y + 0.1)
-    d.side_box(side, METAL1, s2 - 0.08, OUT_N_TOP - 0.1, s2 + 0.08, VSS_TOP_Y + 0.1)
+    d.side_box(side, METAL1, s1 - 0.08, OUT_N_TOP - 0.1, s1 + 0.08, VSS_TOP_Y + 0.1)
     d.via_stack(side, s0, OUT_P_Y + 0.25, METAL2, out)
     d.via_stack(side, s2, OUT_P_Y + 0.25, METAL2, out)
     d.hline(side, METAL2, s0, s2, OUT_P_Y + 0.25, out, width=VIA_PAD)
+    d.via2(side, s2, OUT_P_Y + 0.25)
 
-    # sab on Metal2 over the NAND's output strip
+    # sab on Metal2 over the output strip, sai on Metal2 over sab's strip
     d.via_stack(side, second_out, ROW_1, METAL2, second)
     d.via_stack(side, sab_pad, ROW_1, METAL2, second)
     d.hline(side, METAL2, second_out, sab_pad, ROW_1, second, width=VIA_PAD)
-    return s0, cross_pad
+    d.via_stack(side, second_pad, ROW_2, METAL2, first)
+    d.via_stack(side, sai_pad, ROW_2, METAL2, first)
+    d.hline(side, METAL2, second_pad, sai_pad, ROW_2, first, width=VIA_PAD)
+
+    # The other output lands on Metal3 at the keeper's gate and at the pull-down's drain.
+    other_y = OUT_N_TOP - LATCH_N / 2
+    d.via_stack(side, cross_pad, ROW_2, METAL3, other)
+    d.via_stack(side, s0, other_y, METAL3, other)
+    d.hline(side, METAL3, CROSS_U, cross_pad, ROW_2, other, width=VIA_PAD)
+    d.hline(side, METAL3, s0, CROSS_U, other_y, other, width=VIA_PAD)
+    return s2, s2
 
 
 def draw_buses(d):
@@ -350,7 +368,7 @@ def draw_rails(d):
     # starts above both cross-coupling wires, so both see the substrate.
     d.box(NWELL, -HALF_WIDTH + 0.2, LATCH_P_Y - 0.35, HALF_WIDTH - 0.2, OUT_P_Y + 1.0)
     d.box(PSD, -4.0, LATCH_P_Y - 0.3, 4.0, LATCH_P_Y + 2.3)
-    d.box(PSD, -4.9, OUT_P_Y - 0.3, 4.9, OUT_P_Y + 0.9)
+    d.box(PSD, -4.9, OUT_P_Y - 0.55, 4.9, OUT_P_Y + 0.9)
     for side in (-1, 1):
         d.side_box(side, NWELL, 1.9, DI_RESET_Y - 0.35, 3.4, LATCH_P_Y - 0.35)
         d.side_box(side, PSD, RESET_INNER - 0.18, DI_RESET_Y - 0.3, RESET_INNER + 0.99, DI_RESET_Y + RESET_WIDTH + 0.3)
@@ -390,21 +408,18 @@ def draw():
 
     d.text(METAL1, "tail", 0.0, TAIL_BAR_Y + 0.1)
 
-    # output stage and the SR latch's cross wires on Metal3
-    outputs = {}
-    for side in (-1, 1):
-        outputs[side] = draw_output(d, side)
-    for side, y in ((-1, ROW_2), (1, ROW_2 + 0.6)):
-        strip, _ = outputs[side]
-        _, pad = outputs[-side]
+    # Output stage. Each output runs from its own side's strap on Metal3, outp below the stage and
+    # outn above it, down or up the other side's Metal3 column.
+    for side, y in ((-1, OUT_LOW_Y), (1, OUT_HIGH_Y)):
+        via, strip = draw_output(d, side)
         out = SIDES[side]["out"]
-        d.via_stack(side, strip, y, METAL3, out)
-        d.via_stack(-side, pad, ROW_2, METAL3 if y == ROW_2 else METAL2, out)
-        if y != ROW_2:
-            d.vline(-side, METAL2, pad, ROW_2, y + 0.19, out, width=STACK_PAD)
-            d.via2(-side, pad, y)
-        x0, x1 = sorted((side * (strip + 0.19), -side * (pad + 0.19)))
-        d.box(METAL3, x0, y - BAR / 2, x1, y + BAR / 2)
+        strap_y = OUT_P_Y + 0.25
+        d.hline(side, METAL3, via - VIA_PAD / 2, ORIGIN_U + 0.1, strap_y, out, width=VIA_PAD)
+        d.vline(side, METAL3, ORIGIN_U, min(y, strap_y) - 0.1, max(y, strap_y) + 0.1, out)
+        d.vline(-side, METAL3, CROSS_U, min(y, ROW_2) - 0.1, max(y, OUT_N_TOP - LATCH_N / 2) + 0.1, out)
+        x0, x1 = sorted((side * (ORIGIN_U + 0.1), -side * (CROSS_U + 0.1)))
+        d.box(METAL3, x0, y - WIRE / 2, x1, y + WIRE / 2)
+        d.nets.setdefault(out, []).append((METAL3, x0, y - WIRE / 2, x1, y + WIRE / 2))
         d.text(METAL1, out, side * strip, OUT_N_TOP - 0.3)
     return d
 

@@ -27,26 +27,32 @@ XM9 di_n clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.114p ad=0.204p ps=0.9
 XM10 di_p clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.114p ad=0.204p ps=0.98u pd=1.88u
 
 * OUTPUT BUFFERS
-* The SR latch must not load sa_p and sa_n directly. Its gate load depends on
-* the state it holds, and that gave a hysteresis of more than 3.5 mV. The
-* first inverters have a weak PMOS so that they trip only well below the
-* common-mode dip of the StrongARM outputs.
-XI1n_p sai_n sa_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* The output latch must not load sa_p and sa_n directly. Its gate load depends
+* on the state it holds, and that gave a hysteresis of more than 3.5 mV. The
+* first inverters trip below the common-mode dip of the StrongARM outputs. A
+* 0.7u PMOS lifts the losing sai by at most 0.1 V in that dip, far below the
+* pull-down's threshold, and charges sai sooner than the former 0.3u.
+XI1n_p sai_n sa_n vdd vdd sg13_lv_pmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
 XI1n_n sai_n sa_n vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XI2n_p sab_n sai_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* sab drives one 0.5u pull-up only, so both devices are small.
+XI2n_p sab_n sai_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XI2n_n sab_n sai_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XI1p_p sai_p sa_p vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XI1p_p sai_p sa_p vdd vdd sg13_lv_pmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
 XI1p_n sai_p sa_p vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XI2p_p sab_p sai_p vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XI2p_p sab_p sai_p vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XI2p_n sab_p sai_p vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* NAND SR LATCH
+* OUTPUT LATCH
+* Each output is pulled up by its own side's sab and pulled down by the other
+* side's sai, so both outputs move one gate after the decision, where a NAND
+* latch moved the second output two gates after it. The cross-coupled pair
+* holds the state through reset and is overdriven by the pull-downs.
 XM11 outp sab_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.11p ad=0.17p ps=0.94u pd=1.68u
 XM12 outp outn vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.11p ad=0.17p ps=0.94u pd=1.68u
-XM13 outp sab_n np vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.132p ad=0.204p ps=1.04u pd=1.88u
-XM14 np outn vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.132p ps=1.88u pd=1.04u
+XM13 outn sai_n vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.088p ad=0.136p ps=0.84u pd=1.48u
+XM14 outp outn vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.088p ad=0.136p ps=0.84u pd=1.48u
 XM15 outn sab_p vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.11p ad=0.17p ps=0.94u pd=1.68u
 XM16 outn outp vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.11p ad=0.17p ps=0.94u pd=1.68u
-XM17 outn sab_p nn vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.132p ad=0.204p ps=1.04u pd=1.88u
-XM18 nn outp vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.132p ps=1.88u pd=1.04u
+XM17 outp sai_p vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.088p ad=0.136p ps=0.84u pd=1.48u
+XM18 outn outp vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.088p ad=0.136p ps=0.84u pd=1.48u
 .ends

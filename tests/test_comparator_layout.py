@@ -13,7 +13,7 @@ import wica_comparator  # noqa: E402
 
 METAL_TEXT = {(8, 25): (8, 0), (10, 25): (10, 0), (30, 25): (30, 0)}
 MIRRORED = [("M3", "M4"), ("M5", "M6"), ("M7", "M8"), ("M9", "M10"), ("A-1", "A+1"), ("B-1", "B+1"),
-            ("dummy-1", "dummy+1")] + [(f"{stage}n_{kind}", f"{stage}p_{kind}") for stage in ("I1", "I2", "nand")
+            ("dummy-1", "dummy+1")] + [(f"{stage}n_{kind}", f"{stage}p_{kind}") for stage in ("I1", "I2", "latch")
                                         for kind in ("p", "n")]
 
 
