@@ -23,7 +23,7 @@ VIA_PAD = 0.29
 STACK_PAD = 0.38           # Metal2 between stacked vias, for the area rule
 WIRE = 0.2
 BAR = 0.3
-NAND_SPACE = 0.44
+LATCH_SPACE = 0.44
 FIRST_P = 0.7              # first inverter's PMOS
 LATCH_N = 0.4              # output cell's NMOS
 
@@ -265,9 +265,9 @@ def draw_output(d, side):
 
     # Output cell. P: own output, sab, vdd, other output, own output. N: other output, sai, vss,
     # other output, own output. The keeper's gate runs through, the driver gates are split.
-    centres, gates = d.mos(f"latch{chain}_p", side, 3.2, OUT_P_Y, 0.5, [0.13, 0.13], [out, "vdd", out], NAND_SPACE)
+    centres, gates = d.mos(f"latch{chain}_p", side, 3.2, OUT_P_Y, 0.5, [0.13, 0.13], [out, "vdd", out], LATCH_SPACE)
     _, n_gates = d.mos(f"latch{chain}_n", side, 3.2, OUT_N_TOP - LATCH_N, LATCH_N, [0.13, 0.13], [other, "vss", out],
-                       NAND_SPACE)
+                       LATCH_SPACE)
     s0, s1, s2 = centres
     g0, g1 = gates[1]
     d.side_box(side, GATPOLY, g0, OUT_P_Y + 0.5, g1, OUT_N_TOP - LATCH_N)
@@ -296,7 +296,7 @@ def draw_output(d, side):
     d.via_stack(side, s0, other_y, METAL3, other)
     d.hline(side, METAL3, CROSS_U, cross_pad, ROW_2, other, width=VIA_PAD)
     d.hline(side, METAL3, s0, CROSS_U, other_y, other, width=VIA_PAD)
-    return s2, s2
+    return s2
 
 
 def draw_buses(d):
@@ -411,10 +411,10 @@ def draw():
     # Output stage. Each output runs from its own side's strap on Metal3, outp below the stage and
     # outn above it, down or up the other side's Metal3 column.
     for side, y in ((-1, OUT_LOW_Y), (1, OUT_HIGH_Y)):
-        via, strip = draw_output(d, side)
+        strip = draw_output(d, side)
         out = SIDES[side]["out"]
         strap_y = OUT_P_Y + 0.25
-        d.hline(side, METAL3, via - VIA_PAD / 2, ORIGIN_U + 0.1, strap_y, out, width=VIA_PAD)
+        d.hline(side, METAL3, strip - VIA_PAD / 2, ORIGIN_U + 0.1, strap_y, out, width=VIA_PAD)
         d.vline(side, METAL3, ORIGIN_U, min(y, strap_y) - 0.1, max(y, strap_y) + 0.1, out)
         d.vline(-side, METAL3, CROSS_U, min(y, ROW_2) - 0.1, max(y, OUT_N_TOP - LATCH_N / 2) + 0.1, out)
         x0, x1 = sorted((side * (ORIGIN_U + 0.1), -side * (CROSS_U + 0.1)))

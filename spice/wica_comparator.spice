@@ -29,9 +29,9 @@ XM10 di_p clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.114p ad=0.204p ps=0.
 * OUTPUT BUFFERS
 * The output latch must not load sa_p and sa_n directly. Its gate load depends
 * on the state it holds, and that gave a hysteresis of more than 3.5 mV. The
-* first inverters trip below the common-mode dip of the StrongARM outputs. A
-* 0.7u PMOS lifts the losing sai by at most 0.1 V in that dip, far below the
-* pull-down's threshold, and charges sai sooner than the former 0.3u.
+* first inverters trip below the common-mode dip of the StrongARM outputs. The
+* 0.7u PMOS charges sai sooner than a 0.3u one and lifts the losing sai by at
+* most 0.17 V in that dip, well below the pull-down's threshold.
 XI1n_p sai_n sa_n vdd vdd sg13_lv_pmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
 XI1n_n sai_n sa_n vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 * sab drives one 0.5u pull-up only, so both devices are small.

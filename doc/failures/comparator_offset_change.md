@@ -65,3 +65,5 @@ The offsets themselves spread from -9.8 to 14.7 mV at 0.55 V.
 The extracted devices draw their mismatch one finger at a time, so these seeds are not the schematic's, and 8 seeds do not separate the two.
 Without mismatch the drawn comparator's offset is at most 0.066 mV at either common mode (see the note on the drawn comparator's systematic offset), so the drawing adds no offset change of its own that the row could see.
 
+With the driver latch and the 0.7u first-inverter PMOS (see the note on the drawn comparator's decision time), the same command gives 0.525 to 3.625 mV, with 1 seed over 2.1 mV (extracted layout).
+The offsets spread from -17.9 to 7.5 mV at 0.55 V, so these seeds again draw differently from the earlier ones.
