@@ -87,6 +87,7 @@ Figures of the drawn circuit (`signoff sim signoff/wica.toml BENCH --corner CORN
 | row | corner | figure | limit |
 |---|---|---|---|
 | comparator_decision_066 | ss_cold | 1.445 ns | 1.5 ns |
+| comparator_decision_066 | ss_hot | 1.157 ns | 1.5 ns |
 | comparator_decision_066 | tt | 0.768 ns | 1.5 ns |
 | comparator_decision_066 | ff_cold | 0.576 ns | 1.5 ns |
 | comparator_decision_066 | ss_cold, schematic | 1.275 ns | 1.5 ns |
