@@ -61,11 +61,11 @@ They are not drawn, except the last.
 | 13 | attempt 12 with NAND PMOS 1u and NMOS 1.2u | 1.470 ns |
 | 14 | NOR latch straight on sai, second inverter dropped, first inverter PMOS 0.8u | 1.460 ns |
 | 15 | cross-coupled inverters set by NMOS on sai, second inverter dropped, first inverter PMOS 0.8u | 1.420 ns |
-| 16 | driver latch (see Fix), first inverter PMOS 0.3u | 1.603 ns |
-| 17 | driver latch, first inverter PMOS 0.8u, pull-ups 1u | 1.383 ns |
+| 16 | driver latch (see Fix) with 0.6u drivers and 0.3u keepers, first inverter PMOS 0.3u | 1.603 ns |
+| 17 | attempt 16 with pull-ups 1u and first inverter PMOS 0.8u | 1.383 ns |
 | 18 | driver latch as drawn: first inverter PMOS 0.7u, second inverter 0.3u and 0.3u, pull-ups and keeper PMOS 0.5u, pull-downs and keeper NMOS 0.4u | 1.411 ns |
 
-Attempts 6 to 9 show that no drawing of the present circuit reaches 1.5 ns, since even an output stage without wiring gives 1.485 ns.
+Attempts 6 to 9 show that drawing alone cannot meet the row with any margin. An output stage with no wiring at all still gives 1.485 ns, and halving the output stage's or the sa wiring saves about 0.11 ns each.
 The first inverter's PMOS was weak so that it would not trip in the StrongARM's common-mode dip.
 The losing sa dips to 0.57 V at ss_cold and 0.75 V at ff_cold at 0.66 V common mode, and with a 0.8u PMOS the losing sai rises by only 0.02 V and 0.09 V, so the PMOS can be much wider.
 
