@@ -102,7 +102,7 @@ while k < 3
   alterparam vd = 3.5m
   alterparam rhold = 1t
   reset
-  tran 10p 2n
+  tran 10p 6n
   let hclk = v(vddd_src)[0] / 2
   let trip = v(vdda_src)[0] - 0.3
   meas tran tint trig v(clk) val=$&hclk rise=1 targ v(xcomp.sa_n) val=$&trip fall=1

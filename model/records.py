@@ -11,7 +11,7 @@ NYQUIST_CYCLES = 2047          # 4.9976 MHz
 CYCLES_3MHZ = 1229             # 3.0005 MHz
 LEVEL_DBFS = -1
 RAMP_POINTS_PER_LSB = 256
-RAMP_OVERRANGE_LSB = 2
+RAMP_OVERRANGE_LSB = 8  # beyond the largest comparator offset of the mismatch samples (18.7 mV, 2.7 LSB)
 
 # SUPPLY RIPPLE
 # The square on vdda and vddd of the specification's ripple row: 20 mV peak-to-peak at 2.71 MHz.

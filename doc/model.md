@@ -52,7 +52,7 @@ A deck that ngspice fails, or a figure that is missing or unreadable, stops the 
 |---|---|
 | sndr_db | 4096 conversions of a -1 dBFS sine with 2047 cycles (4.9976 MHz), coherent |
 | sndr_3mhz_db | the same with 1229 cycles (3.0005 MHz) |
-| dnl_max_lsb, inl_max_lsb, missing_codes | code density of a ramp of 256 points per LSB from -130 to +130 LSB, inner codes 1 to 254 |
+| dnl_max_lsb, inl_max_lsb, missing_codes | code density of a ramp of 256 points per LSB from -136 to +136 LSB, inner codes 1 to 254 |
 
 Every record carries comparator noise, kT/C, the held-signal distortion and the supply ripple.
 
