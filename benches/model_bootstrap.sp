@@ -39,6 +39,9 @@ Cwiren outn 0 10f
 * reltol=1e-3 and 100 ps steps move the held values by at most 0.19 mV against 1e-4 and 50 ps, at
 * half the run time, and almost all of it as gain.
 .options method=gear reltol=1e-3
+* The kit's well junctions stalled the operating point at ss_cold with mismatch; a 100 Gohm shunt
+* converges it and draws at most 6 pA from the held nodes.
+.options rshunt=1e11
 
 .control
 * The held value is read 70 ns into each hold, and the instant of sampling is where sample falls

@@ -260,10 +260,12 @@ channel_dc at 0.55 V input common mode on the present design.
        cdac_gain_error read -0.261 % at ff_cold against -0.3 %.
      - medium
      - The route is estimated at 2 fF a side (wica_top_route) in the channel, the cdac bench and the model's
-       DAC deck, and C0b is dropped so that the parasitic alone terminates the array: -0.265 % at ff_cold.
-       The 0.1 % margin that the drawn switch and comparator need is not reached; it takes a larger unit or
-       less DAC wiring (the design failure note on the top-plate wiring).
-     - Row cdac_gain_error at every corner; wica_cdac's own sign-off (DRC, LVS, the plate-gap fault).
+       DAC deck, and C0b is dropped so that the parasitic alone terminates the array. With the drawn switch
+       and comparator the gain error still read -0.29 % at ff_cold, so the unit grew to a 3.8 um square
+       (22.3 fF), which matches the top plate's parasitic at typical: -0.181 % at ff_cold and -0.015 to
+       -0.091 % elsewhere (the design failure note on the top-plate wiring).
+     - Row cdac_gain_error at every corner with the extracted DAC, switch and comparator and the route
+       estimate; wica_cdac's own sign-off (DRC, LVS, the plate-gap fault).
    * - CR13
      - The pending reason of cdac_top_wiring laid the whole excess on the extraction, although only the
        share that grows with the MIM area under a continuous Metal5 plate is an artefact.

@@ -1,11 +1,11 @@
 # WICA
 
 WICA is an 8-bit, 10 MS/s differential charge-redistribution SAR ADC on IHP SG13G2 (sg13_lv devices, 1.08 to 1.32 V, -40 to 85 C), the readout channel of a linear image sensor.
-Two bootstrapped switches sample the inputs onto the top plates of two binary cap_cmim arrays of 128 units a side.
+Two bootstrapped switches sample the inputs onto the top plates of two binary cap_cmim arrays of 128 units a side (3.8 um units, 2.85 pF a side).
 The first decision needs no switching, the MSB step switches one side only, and every later bit steps up one side (higher-bit switching), so the top plates never leave the input range and the comparator's common mode stays within 0.55 to 0.875 V.
 A StrongARM comparator with an SR latch decides, inverters on vref drive the bottom plates, and a synchronous controller on sg13g2_stdcell runs one conversion every twelve cycles of the 120 MHz clock.
 The switches open at a falling clock edge, half a cycle before the comparator fires for the first decision.
-Each DAC side is drawn common-centroid by a gdstk script and simulated extracted in every bench that holds it.
+The DAC side, the comparator and the sampling switch are each drawn by a gdstk script of their own (the DAC and the comparator's input pair common-centroid, the switch's boosted NMOS in isolated p-wells), signed off alone, and simulated extracted in every bench that holds them.
 Only the controller's sequence counter, sample and its clock gates see every clock edge, and every other register group sits behind an sg13g2_lgcp_1 gate. The controller is routed by the stock OpenROAD flow, and the channel benches run its routed netlist in d_cosim with the delays of their corner.
 A Python model, whose parameters the block decks simulate at each corner and mismatch seed, gives the linearity figures that a transistor run is too short for.
 A test mode lets a tester check the capacitor weights by scanning in a code and reading the comparator's raw decision.
@@ -93,7 +93,7 @@ Run the channel converting a -1 dBFS sine near Nyquist at the typical corner, an
 
     make sine
 
-Run the unit tests, the layout rule script and the whole sign-off, as CI does:
+Run the unit tests, the layout rule scripts and the whole sign-off, as CI does:
 
     make check
 
@@ -104,6 +104,14 @@ Run the controller through the stock OpenROAD flow with its timing, routed power
 After a change to the RTL, the SDC or the flow settings, write the routed netlist and its three SDFs into rtl/routed, where the channel benches read them, and commit them (about 2 CPU minutes). The sign-off run fails while they differ from those its flow bench builds:
 
     make routed
+
+Render the three drawn blocks into doc/ (needs KLayout's Python module):
+
+    make picture
+
+Extract small MIM arrays on one Metal5 plate and print their top plates' capacitance to the substrate, the extraction's share of the DAC's top-plate wiring (outside CI, seconds):
+
+    make mim_extraction
 
 Choose the production test codes on the model's switching sequence and print what they can't see:
 
@@ -126,13 +134,13 @@ The plot scripts under doc/ also need matplotlib, which CI does not use.
 
 | folder | contents |
 |---|---|
-| spice/ | one subcircuit a file; wica_cdac.spice is typed out by make_cdac.py, wica.spice is the channel |
+| spice/ | one subcircuit a file; wica_cdac.spice is typed out by make_cdac.py, wica.spice is the channel, wica_top_route.spice the estimate of the top-plate route |
 | rtl/ | wica_ctrl.sv, the d_cosim wrapper, and in routed/ the routed netlist with its SDFs, written by `make routed` |
 | flow/ | the controller's configuration, SDC and script for the stock OpenROAD flow, its timing and power steps |
 | model/ | the converter's Python model, its bench and parameter step, and the choice of the production test codes |
-| layout/ | the gdstk script of wica_cdac and the rule script for LU.b and wide-line spacing |
+| layout/ | the gdstk scripts of wica_cdac, wica_comparator and wica_bootstrap, the rule script for LU.b and wide-line spacing, and the isolated-well check |
 | benches/ | ngspice decks, the channel bench scripts and measurements, the controller's testbench, the corner crossings |
-| signoff/ | wica.toml, the locked wica.limits.toml, wica_cdac.toml, pending |
+| signoff/ | wica.toml, the locked wica.limits.toml, wica_cdac.toml, wica_comparator.toml, wica_bootstrap.toml, pending |
 | doc/ | datasheet, model note, design review table, corner crossings, design failure notes, the plots and their scripts |
 | tests/ | unit tests of the measurements, the model, the flow's report readers and the layout scripts, planted faults in faults/ |
 

@@ -2,7 +2,7 @@
 
 WICA is an 8-bit, 10 MS/s differential charge-redistribution SAR ADC on IHP SG13G2 with the 1.2 V sg13_lv devices.
 It is the readout channel of a linear image sensor and sits beside the pixel sequencer's logic.
-Two bootstrapped switches, whose boosted NMOS sit in isolated p-wells that follow the input in track, sample the inputs onto two binary cap_cmim arrays of 128 units a side, a StrongARM comparator decides, and a synchronous controller on sg13g2_stdcell runs the conversion.
+Two bootstrapped switches, whose boosted NMOS sit in isolated p-wells that follow the input in track, sample the inputs onto two binary cap_cmim arrays of 128 units a side, a StrongARM comparator with an SR latch decides, and a synchronous controller on sg13g2_stdcell runs the conversion.
 The first decision needs no switching, the MSB step switches one side only, and every later bit steps up one side, so both top plates stay within the input range.
 A test mode lets a production tester check the capacitor weights with a few dozen frames instead of a linearity ramp.
 
@@ -15,7 +15,7 @@ A test mode lets a production tester check the capacitor weights with a few doze
 | reference | 0.9 V on vref, the DAC high level |
 | supplies | vdda and vddd 1.08 to 1.32 V |
 | temperature | -40 to 85 C |
-| DAC | 2.42 pF a side, 3.5 um cap_cmim units, drawn common-centroid |
+| DAC | 2.85 pF a side, 3.8 um cap_cmim units, drawn common-centroid |
 
 ## Ports
 
@@ -146,8 +146,8 @@ Each transition is set by the weights of the capacitor halves that are at vref w
 3. Apply the input 1 LSB below the transition into X, shifted by the offset from step 1, and read dout[0] at dout_valid. It must be 0.
 4. Apply the input 1 LSB above that transition and read dout[0]. It must be 1.
 
-The scan register is read only at cycle 0, so the next code can be shifted in during the last test frame of the code before.
-The whole procedure takes 16 conversions, one frame that loads the first code and 42 test frames, about 6 us at 10 MS/s.
+The scan register is read only at cycle 0, so the first code can be shifted in during the last of the 16 conversions, and each later code during the last test frame of the code before.
+The whole procedure takes 16 conversions and 42 test frames, about 5.8 us at 10 MS/s.
 
 | codes | transitions (LSB) | halves that they check |
 |---|---|---|
@@ -173,7 +173,7 @@ The 84 compensating pairs that the fifteen miss are exactly those with both halv
 
 The set does not see:
 
-- An error of C0b, which never switches. It changes only the gain, which step 1 measures.
+- An error of the top plate's parasitic capacitance, which terminates the array in place of a unit that never switches. It changes only the gain, which step 1 measures.
 - An error too small to move a tested transition past a test input. The test inputs lie 1 LSB from each transition, so a part fails only when a transition moves by more than about 1 LSB, and the offset's uncertainty and the comparator's noise blur that edge. A compensating pair of exactly 1 LSB moves its transitions by exactly 1 LSB onto a test input, so the test fails it reliably only when it is larger.
 - Errors on three or more halves that cancel on every tested transition.
 - A comparator offset that moves between common modes, which shifts transitions in the same way as a weight error and is not told apart from one.
@@ -182,10 +182,10 @@ The transistor benches apply every code of the set: the single-bit codes in the 
 
 ## DAC layout
 
-Each DAC side (wica_cdac) measures 93.7 um by 72.4 um (6781 um2, figure wica_cdac.area_um2 of `signoff run signoff/wica_cdac.toml`, drawn layout).
-The 127 units are 3.5 um cap_cmim squares on a 16 by 8 grid at a 5.0 um pitch.
+Each DAC side (wica_cdac) measures 99.1 um by 75.4 um (7469 um2, figure wica_cdac.area_um2 of `signoff run signoff/wica_cdac.toml` in the sign-off run above, drawn layout).
+The 127 units are 3.8 um cap_cmim squares on a 16 by 8 grid at a 5.3 um pitch.
 Every half is placed point-symmetric about the array's centre, and C6a and C6b share the edge columns.
-C0b, the gain trim, is a 1.15 um MIM on a full unit plate next to the centre.
+The site next to the centre that held the gain trim keeps a unit's plate with no MIM, held at vss by its driver, so that it shields like the other sites. The top plate's parasitic capacitance terminates the array in place of a unit that never switches.
 A ring of 52 dummy units with both plates on vss stands 2 um off the array.
 
 | item | where |
@@ -196,9 +196,9 @@ A ring of 52 dummy units with both plates on vss stands 2 um off the array.
 | vref, vss | Metal1 rails along the driver row, vss also feeds the dummy ring |
 | ctl13 to ctl0 | Metal1 gate pads of the drivers |
 
-The extracted top plate carries 13.9 to 14.0 fF to nodes that never switch (row cdac_top_wiring, same run), against the 4 fF that the gain budget gave the wiring.
-Most of it is the extraction's substrate capacitance of TopMetal1 over the MIM area, which the Metal5 bottom plates shield in silicon.
-The trim is at the smallest MIM that the rules allow, and the DAC's gain error stays within 0.3 % at every corner on the extracted layout.
+The extracted top plate carries 15.25 to 15.29 fF to nodes that never switch (row cdac_top_wiring, same run), against the 4 fF that the gain budget gave the wiring.
+About 3.5 to 4.4 fF of it is the extraction's substrate capacitance of the MIM area under a continuous Metal5 plate, which the plate shields in silicon, and the rest is fringe at the array's edge and through the gaps between the plates.
+With that parasitic, the switch, the comparator and a 2 fF estimate of the route between them, the gain error stays within -0.18 % at every corner.
 
 The extracted units keep their mismatch draw. Two mismatch samples of the extracted DAC (`signoff sim signoff/wica.toml cdac --corner tt --samples 2 -j 2`, side N's half weights in units of 1/128 of its top plate) gave different weights:
 
@@ -218,3 +218,25 @@ The extracted units keep their mismatch draw. Two mismatch samples of the extrac
 | C1b | 1.004 | 1.003 | 1.006 |
 
 ![wica_cdac layout](wica_cdac_layout.png)
+
+## Comparator layout
+
+The comparator (wica_comparator) measures 10.8 um by 18.5 um (200 um2, figure wica_comparator.area_um2 of `signoff run signoff/wica_comparator.toml`, drawn layout).
+The input pair is drawn common-centroid, each device in two fingers in the order ABBA, with dummy gates on vss at the row ends.
+The cross-coupled pairs, the reset devices and the output stage are mirror images about the vertical centre line, the clock enters on that line, and sa_p, sa_n, di_p and di_n are routed as mirror images.
+The di buses change sides on the centre line, so di_p crosses on a short Metal4 bridge, and di_n's bus runs 0.45 um longer at each end to carry the same capacitance.
+Without mismatch the extracted comparator's offset is at most 0.059 mV at 0.55 V and 0.875 V common mode (row comparator_systematic_offset, limit 0.3 mV, every corner).
+
+![wica_comparator layout](wica_comparator_layout.png)
+
+## Switch layout
+
+Each sampling switch (wica_bootstrap) measures 54.2 um by 41.5 um (2245 um2, figure wica_bootstrap.area_um2 of `signoff run signoff/wica_bootstrap.toml`, drawn layout).
+XMupper, XMfollow, XMbottom and XMswitch sit in an isolated p-well on cbot (ring 12.34 um by 8.10 um), and XMcascode in one on mid (6.70 um by 6.10 um), each the hole of an NWell ring on vdda over nBuLay with a p+ tap inside and a substrate tie outside.
+XMcharge and XMtop sit in an n-well on ctop, and the 0.39 pF boot capacitor is a 16 um cap_cmim.
+vout is the shared inner drain of XMswitch's two fingers and has no wire of its own.
+The extraction holds no junction for the wells, so cbot and mid are ports, and the channel places the kit's isolbox for each ring beside the switch.
+A rule script of the project's own checks that every ring is closed and tied to vdda, that a contacted tap lies inside and that a substrate tie lies outside, which DRC and LVS do not see.
+
+![wica_bootstrap layout](wica_bootstrap_layout.png)
+

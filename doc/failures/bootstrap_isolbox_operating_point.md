@@ -22,3 +22,8 @@ One-off copies of the deck that signoff wrote for ff_cold, cut to 2 ns, run with
 The bench's shunt is now 100 Gohm, an operating-point option that leaves the devices as the kit has them.
 On the hold capacitor it draws at most 6 pA, which moves the droop over a hold by less than 0.2 uV and the hold capacitance by less than 0.01 fF.
 With it the bench converges at ss_hot, ss_cold and ff_cold. Against 1 Tohm, the figures at ss_hot and ss_cold move by at most 0.02 ohm, 0.0003 fF, 1.2 mV of first boost and 4.2 mV of stress (1.160 to 1.164 V at ss_cold).
+
+## The model's switch deck
+
+The model's switch deck (model_bootstrap, no shunt) then found no operating point at ss_cold for mismatch samples 1, 4, 6 and 7, with the same trouble in the isolbox diode of the well on cbot (clean-clone sign-off runs of commits 09a7326 and 2057b0e, extracted switch).
+It takes the same 100 Gohm shunt, and `signoff sim signoff/wica.toml model --corner ss_cold --samples 8 -j 4` then gave a value at every sample (model_sndr 48.54 dB worst, model_dnl 0.380 LSB worst).

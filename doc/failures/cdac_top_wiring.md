@@ -70,4 +70,23 @@ Fix: C0b is dropped, so the top plate's parasitic alone terminates the array. It
 The row holds, but with 0.035 % to spare at ff_cold, not the 0.1 % that the drawn switch and comparator need, which will add a few fF of their own wiring.
 At ff_cold the top plate carries 1.34 units (22.8 fF against a 17.0 fF unit), and every further fF costs 0.046 %.
 Within 0.2 % the top plate may carry 1.26 units, so with 3 fF more from the drawn blocks the unit must reach about 20.5 fF at ff_cold (a side of about 3.9 um), or the DAC's own 14 fF of wiring must shrink by about 4.4 fF.
-Neither is done yet, so the integrated channel must rerun cdac at every corner once the drawn blocks arrive.
+The next section takes the larger unit.
+
+## Larger unit
+
+With the drawn switch and comparator in the cdac bench as well, the gain error at ff_cold read -0.2895 % (`signoff sim signoff/wica.toml cdac --corner ff_cold`, extracted DAC, switch and comparator, 3.5 um units), 0.01 % inside its limit.
+The top plate then carried about 23.3 fF at ff_cold against a unit of 17.0 fF.
+The gain error is about -(Cp - Cu)/(128 Cu), and the passives' corners alone move Cu by ±10 %, which spreads it by about 0.2 % between ff_cold and the slow corners, so the only way to centre it is a unit that matches Cp at typical.
+
+Fix: the unit is a 3.8 um square (22.3 fF at typical, 2.85 pF a side) on a 5.3 um pitch, with the drivers unchanged.
+The clean-clone sign-off run of commit 2057b0e gave (extracted DAC, switch and comparator):
+
+| corner | cdac_gain_error | cdac_settling |
+|---|---|---|
+| tt | -0.091 % | 0.008 LSB |
+| ss_cold | -0.015 % | 0.016 LSB |
+| ss_hot | -0.018 % | 0.006 LSB |
+| ff_cold | -0.181 % | 0.021 LSB |
+
+The larger array also raises power_analog by about 4 uW and the top-plate wiring of the side to 15.25 to 15.29 fF (row cdac_top_wiring, `signoff run signoff/wica_cdac.toml`), because the array's edge is longer.
+The switch's benches load it with 2.85 pF in place of 2.42 pF.
