@@ -302,5 +302,7 @@ channel_dc at 0.55 V input common mode on the present design.
      - medium
      - channel_dc runs its DC and test frames in one ngspice process, which stops after the DC frames,
        sets the test inputs' shift from their offset and resumes: 5.7 % fewer time points with the same
-       codes. A longer time step is still open (the design failure note on the channel run time).
-     - The CPU figures in that note; CI wall time on a clean clone.
+       codes. A longer time step is still open (the design failure note on the channel run time). With the
+       extracted comparator and switches in every bench, the clean-clone run of commit a74ff38 took
+       28 min 24 s and 180 CPU minutes on 8 cores.
+     - The README's CPU table; CI wall time on a clean clone.

@@ -23,67 +23,79 @@ A test mode lets a tester check the capacitor weights by scanning in a code and 
 
 ## Results
 
-Every figure below was made by one run of `.ci/run` on a clean clone of commit bcd326b with an empty HOME, which ran `signoff run signoff/wica_cdac.toml` and then `signoff run signoff/wica.toml`.
-Both ended in SIGNOFF OPEN, with every failed item on the pending list, and the whole run took 26 min 45 s of wall time on 8 cores.
-In every transistor row the DAC is the extracted layout, while the sampling switch, the comparator, the decoupling cells and the kit buffers are schematics with junction areas. The controller in those rows is its routed netlist on the kit's cell models in d_cosim, with the SDF of the corner's Liberty.
-The model rows come from the Python model, whose parameters the same run simulated from the extracted DAC and the schematics of the switch and comparator at each corner and mismatch sample.
+Every figure below was made by one run of `.ci/run` on a clean clone of commit a74ff38 with an empty HOME, which ran `signoff run` on signoff/wica_cdac.toml, wica_bootstrap.toml, wica_comparator.toml and wica.toml.
+wica_bootstrap and wica_comparator ended in SIGNOFF PASS, wica_cdac and wica in SIGNOFF OPEN with every failed item on the pending list, and the whole run took 28 min 24 s of wall time on 8 cores.
+In every transistor row (marked extracted) the DAC, the sampling switches and the comparator are their extracted layouts, the switches' well junctions are the kit's isolbox placed beside them, and the top-plate route between the blocks is an estimate of 2 fF a side (wica_top_route). The decoupling cells and the kit buffers are schematics with junction areas. The controller in those rows is its routed netlist on the kit's cell models in d_cosim, with the SDF of the corner's Liberty.
+The model rows come from the Python model, whose parameters the same run simulated from the same extracted blocks at each corner and mismatch sample.
 The rows marked logic come from the controller's RTL in Icarus, and the rows marked routed from the controller's routed layout.
 
-| Row | Limit | Figure (worst) | Where | Status |
-|---|---|---|---|---|
-| sndr_typical: SNDR, 32 conversions of a -1 dBFS sine near Nyquist | at least 44 dB | 49.87 dB | tt | met |
-| sndr: the same at every corner | at least 44 dB | 49.25 dB (49.87 tt, 50.80 ss_cold, 51.07 ff_cold) | ss_hot | met |
-| dc_code_error: 16 DC inputs after offset and gain are removed, 2 mismatch seeds | at most 1 LSB | 0.512 LSB | ss_cold seed 2 (0.428 to 0.512 over all) | met |
-| test_mode: wrong test-mode decisions, 2 mismatch seeds | at most 0 | 0 | every corner | met |
-| ripple_spread: 16 conversions under 20 mV square supply ripple | at most 1 LSB | 0 LSB | every corner | met |
-| model_sndr: model, -1 dBFS near Nyquist, 8 mismatch seeds | at least 44 dB | 48.37 dB | ss_hot seed 5 (48.46 tt, 48.57 ss_cold, 48.49 ff_cold) | met |
-| model_dnl: model, code density of a ramp, 8 mismatch seeds | at most 0.6 LSB | 0.373 LSB | ss_hot seed 4 (0.300 tt, 0.277 ss_cold, 0.245 ff_cold) | met |
-| model_missing_codes: the same ramp | at most 0 | 0 | every corner and seed | met |
-| agreement: model against transistor codes on the 16 DC inputs | at most 1 LSB | 1 LSB | every corner | met |
-| model_sndr_3mhz (stretch): model near 3 MHz | at least 47 dB | 48.49 dB | tt seed 5 | met |
-| power_analog (stretch): vdda, vref and vddd at 10 MS/s | at most 300 uW | 37.2 uW | tt | met |
-| power_controller (stretch): routed controller on a converting run | at most 300 uW | 212.9 uW | routed, typical | met |
-| goal channel_power_uw: power_analog plus power_controller | at most 300 uW | 250.1 uW | tt | met |
-| ctrl_setup_slack: routed, slow and fast corners, 5 % derate | at least 0 ns | 0.089 ns | routed, slow (0.692 fast) | met |
-| ctrl_hold_slack: the same | at least 0 ns | 0.066 ns | routed, fast (0.148 slow) | met |
-| ctrl_drc, ctrl_antenna: routed controller | at most 0 | 0, 0 | routed | met |
-| ctrl_failures, ctrl_reset_unknowns: controller RTL in Icarus | at most 0 | 0, 0 | logic | met |
-| ctrl_routed_failures (own): the controller bench on the routed netlist with its typical delays | at most 0 | 0 | routed, typical | met |
-| mirror_codes (own): wrong decisions at the seven mirror codes, no mismatch | at most 0 | 0 | every corner | met |
-| test_codes_errors (own): wrong decisions at the six added production codes, 2 mismatch seeds | at most 0 | 0 | tt | met |
-| decision_margin_sine (own): resolution to capturing edge | at least 0 ns | 1.72 ns | ss_cold (2.62 tt) | met |
-| d7_clock_delay (own): switch open to D7 comparator clock | at least 300 ps | 4352 ps | ff_cold | met |
-| ctrl_scan_hold (own): unparked edges in a 400-edge scan | at most 0 | 0 | logic | met |
-| comparator_decision_055 (own): decision time, 3.5 mV at 0.55 V | at most 6 ns | 3.47 ns | ss_cold | met |
-| comparator_decision_066 (own): the same at 0.66 V | at most 1.5 ns | 1.47 ns | ss_cold | met |
-| comparator_decision_0875 (own): the same at 0.875 V | at most 1.5 ns | 1.02 ns | ss_cold | met |
-| comparator_input_capacitance (own) | at most 6 fF | 5.07 fF | ff_cold | met |
-| comparator_offset_change (own): 0.55 V against 0.875 V, 8 seeds | at most 2.1 mV | 3.375 mV (2.525 tt, 2.475 ss_cold, 2.075 ff_cold) | ss_hot seed 4 | **missed**, pending |
-| comparator_noise (own): .noise estimate | at most 0.6 mV rms | 0.596 mV rms | ss_hot | met |
-| cdac_gain_error (own): DAC step with switch and comparator on the top plate | within ±0.3 % | -0.261 % | ff_cold (-0.096 to -0.171 elsewhere) | met |
-| cdac_settling (own): largest step 3 ns after it starts | at most 0.25 LSB | 0.024 LSB | ff_cold | met |
-| bootstrap_on_resistance (own): worst over 0.15 to 1.05 V | at most 250 ohm | 131 ohm | ss_hot | met |
-| bootstrap_output_capacitance (own) | at most 6 fF | 5.24 fF | ss_hot | met |
-| bootstrap_sfdr (own): held signal, 4.6875 MHz, -1 dBFS | at least 60 dB | 69.5 dB | ff_cold | met |
-| bootstrap_stress (own): largest voltage between drain, gate and source, or across the capacitor | at most 1.45 V | 1.363 V | ff_cold | met |
-| bootstrap_stress_bulk (own): largest voltage between a bulk or well and any other terminal | at most 1.45 V | 1.363 V | ff_cold | met |
-| cdac_top_wiring (own, wica_cdac): top-plate capacitance to nodes that never switch, extracted | at most 4 fF | 13.97 fF | ff_cold | **missed**, pending (tool) |
+| Row | Limit | Figure (worst) | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| sndr_typical: SNDR, 32 conversions of a -1 dBFS sine near Nyquist | at least 44 dB | 48.64 dB | tt | extracted | met |
+| sndr: the same at every corner | at least 44 dB | 48.13 dB (48.64 tt, 48.61 ss_hot, 49.02 ff_cold) | ss_cold | extracted | met |
+| dc_code_error: 16 DC inputs after offset and gain are removed, 2 mismatch seeds | at most 1 LSB | 0.512 LSB | ss_hot seed 2 (0.428 to 0.512 over all) | extracted | met |
+| test_mode: wrong test-mode decisions, 2 mismatch seeds | at most 0 | 0 | every corner | extracted | met |
+| ripple_spread: 16 conversions under 20 mV square supply ripple | at most 1 LSB | 0 LSB | every corner | extracted | met |
+| model_sndr: model, -1 dBFS near Nyquist, 8 mismatch seeds | at least 44 dB | 48.32 dB | ff_cold seed 1 (48.41 tt, 48.54 ss_cold, 48.42 ss_hot) | model | met |
+| model_dnl: model, code density of a ramp, 8 mismatch seeds | at most 0.6 LSB | 0.380 LSB | ss_cold seed 6 (0.341 tt, 0.376 ss_hot, 0.333 ff_cold) | model | met |
+| model_missing_codes: the same ramp | at most 0 | 0 | every corner and seed | model | met |
+| agreement: model against transistor codes on the 16 DC inputs | at most 1 LSB | 1 LSB | tt and ff_cold (0 at ss_cold and ss_hot) | model and extracted | met |
+| model_sndr_3mhz (stretch): model near 3 MHz | at least 47 dB | 48.42 dB | tt seed 1 | model | met |
+| power_analog (stretch): vdda, vref and vddd at 10 MS/s | at most 300 uW | 41.7 uW | tt | extracted | met |
+| power_controller (stretch): routed controller on a converting run | at most 300 uW | 212.9 uW | typical | routed | met |
+| goal channel_power_uw: power_analog plus power_controller | at most 300 uW | 254.6 uW | tt | extracted and routed | met |
+| ctrl_setup_slack: slow and fast corners, 5 % derate | at least 0 ns | 0.089 ns | slow | routed | met |
+| ctrl_hold_slack: the same | at least 0 ns | 0.066 ns | fast | routed | met |
+| ctrl_drc, ctrl_antenna | at most 0 | 0, 0 | | routed | met |
+| ctrl_failures, ctrl_reset_unknowns: controller bench and reset test | at most 0 | 0, 0 | | logic | met |
+| ctrl_routed_failures (own): the controller bench on the routed netlist | at most 0 | 0 | typical | routed | met |
+| ctrl_scan_hold (own): unparked edges in a 400-edge scan | at most 0 | 0 | | logic | met |
+| mirror_codes (own): wrong decisions at the seven mirror codes, no mismatch | at most 0 | 0 | every corner | extracted | met |
+| test_codes_errors (own): wrong decisions at the six added production codes, 2 mismatch seeds | at most 0 | 0 | tt | extracted | met |
+| decision_margin_sine (own): decision at the controller's port to its capture edge | at least 0.41 ns | 1.240 ns | ss_cold (2.392 tt, 1.593 ss_hot, 2.984 ff_cold) | extracted | met |
+| decision_margin_dc (own): the same, channel_dc without mismatch | at least 0.41 ns | 1.258 ns | ss_cold | extracted | met |
+| decision_margin_dc_mismatch (own): the same, 2 mismatch seeds | at least 0.41 ns | 1.256 ns | ss_cold seed 1 | extracted | met |
+| decision_margin_ripple (own): the same, ripple bench | at least 0.41 ns | 2.021 ns | ss_cold | extracted | met |
+| d7_clock_delay (own): switch open to D7 comparator clock | at least 300 ps | 4353 ps | ff_cold | extracted | met |
+| comparator_decision_055 (own): decision time, 3.5 mV at 0.55 V | at most 6 ns | 3.88 ns | ss_cold | extracted | met |
+| comparator_decision_066 (own): the same at 0.66 V | at most 1.5 ns | 1.445 ns | ss_cold | extracted | met |
+| comparator_decision_0875 (own): the same at 0.875 V | at most 1.5 ns | 0.918 ns | ss_cold | extracted | met |
+| comparator_input_capacitance (own) | at most 6 fF | 5.53 fF | ss_cold | extracted | met |
+| comparator_offset_change (own): 0.55 V against 0.875 V, 8 seeds | at most 2.1 mV | 3.625 mV (3.075 tt, 2.625 ff_cold) | ss_cold seed 6 and ss_hot | extracted | **missed**, pending |
+| comparator_noise (own): .noise estimate | at most 0.6 mV rms | 0.548 mV rms | ss_hot | extracted | met |
+| cdac_gain_error (own): DAC step with switch and comparator on the top plate | within ±0.3 % | -0.181 % | ff_cold (-0.015 to -0.091 elsewhere) | extracted | met |
+| cdac_settling (own): largest step 3 ns after it starts | at most 0.25 LSB | 0.021 LSB | ff_cold | extracted | met |
+| bootstrap_on_resistance (own): worst over 0.15 to 1.05 V | at most 250 ohm | 148.7 ohm | ss_hot | extracted | met |
+| bootstrap_output_capacitance (own) | at most 6 fF | 5.57 fF | ss_hot | extracted | met |
+| bootstrap_sfdr (own): held signal, 4.6875 MHz, -1 dBFS | at least 60 dB | 68.1 dB | ff_cold | extracted | met |
+| bootstrap_stress (own): largest voltage between drain, gate and source, or across the capacitor | at most 1.45 V | 1.384 V | ff_cold | extracted | met |
+| bootstrap_stress_bulk (own): largest voltage between a bulk or well and any other terminal | at most 1.45 V | 1.381 V | ff_cold | extracted | met |
+| bootstrap_first_boost (own): gate boost in the first track after a four-cycle reset | at least 0.75 V | 0.949 V | ss_hot | extracted | met |
+| comparator_systematic_offset (own, wica_comparator): offset without mismatch at 0.55 V and 0.875 V | at most 0.3 mV | 0.059 mV | ss_cold | extracted | met |
+| bootstrap_block_on_resistance (own, wica_bootstrap): on-resistance in the first track | at most 250 ohm | 151.5 ohm | ss_hot | extracted | met |
+| cdac_top_wiring (own, wica_cdac): top-plate capacitance to nodes that never switch | at most 4 fF | 15.29 fF | ff_cold | extracted | **missed**, pending |
 
-In signoff/wica_cdac.toml the drawn DAC passes the kit's DRC with no error and matches its schematic in LVS (area 6781 um2).
-Its top-plate wiring figure misses for two reasons. The extraction gives the bare units 8.2 fF of substrate capacitance, which the Metal5 bottom plates shield in silicon, and the straps, spine and dummy ring add about 5.8 fF more. The design failure note on the top-plate wiring has the eight layouts tried.
-The sampling switch's NMOS with a gate or drain on the boosted nodes sit in isolated p-wells, which follow the input in track and sit at vssa in hold, so the pairs to the bulk stay within 1.45 V as well. The well junctions are estimates until the switch is drawn (design failure note on the switch's bulk stress).
+The three drawn blocks pass the kit's DRC with no error and match their schematics in LVS: the DAC side (area 7469 um2), the comparator (200 um2) and the switch (2245 um2).
+The comparator's input pair is common-centroid (ABBA with dummies), and its latch pairs, reset devices and sa and di routing are mirror images about the clock's centre line. Its systematic offset of at most 0.059 mV shows that the drawing adds almost nothing to the offset change, which stays on the pending list with its best figure; its failure note records twelve sizings, the drawing and the new output latch.
+The drawing first moved comparator_decision_066 to 1.733 ns at ss_cold. The output latch now switches the falling output one gate after the first inverters, which brought it to 1.445 ns (design failure note on the drawn comparator's decision time).
+The switch's boosted NMOS sit in isolated p-wells drawn as NWell rings on vdda over nBuLay, which a check of our own (layout/wells.py) finds closed, tied and tapped, since DRC and LVS pass a ring gap, a floating ring and a missing tie.
+cdac_top_wiring misses its 4 fF. Extracted MIM arrays on one continuous Metal5 plate (`make mim_extraction`) show that only 27 to 34 aF a unit, about 3.5 to 4.4 fF of a side, is an artefact of the extraction, and the rest is fringe at the array's edge and through the plate gaps. The DAC's unit therefore grew to 3.8 um, so that the top plate's parasitic terminates the array in place of C0b, and the gain error is -0.181 % at worst.
+The three decision-margin bars are the routed controller's slowest capture path from the decision port at the slow corner with the 5 % derate, 0.405 ns (note on the decision margin).
 The rebuilt check found the committed routed netlist and SDFs equal to those that the build wrote with the flow.
-The three planted faults were caught: bootstrap_switch_width by bootstrap_on_resistance at every corner, cdac_half_order (two DAC halves swapped in the DAC's generator, so schematic and layout still match) by model_dnl, and ctrl_gate_enable (a clock-gate enable that leaves out cycle 9) by ctrl_failures. The layout fault cdac_plate_gap was caught by the rule script in wica_cdac.toml.
-The sine bench also printed an SFDR of 53.9 dB at ss_hot (55.6 tt, 55.7 ss_cold, 57.2 ff_cold), which no row judges.
-agreement is met at its limit: at every corner the model puts the two outermost DC inputs one code inward of the transistors (5 and 250 against 4 and 251), and at three corners one or two codes in between differ by one too. The nearest DC input lies 1/32 LSB (0.2 mV) from a transition, so a difference of that size between model and transistors moves a code.
-The report notes that the operating points of the switch benches converged only by ngspice's transient fallback at some corners (bootstrap at ff_cold, bootstrap_sfdr at ss_cold). Both benches hold for four bit cycles before their first track.
-The row power_analog counts vdda, vref and vddd, although its locked description still names vdda and vref only.
-The controller's power is above the 150 uW that the plan aims at, and the design failure note on the controller's power has the six versions that were routed.
-The corner crossings (`make crossings`, outside CI) are recorded in doc/crossings.md, and every block row holds there.
+The three planted faults were caught: bootstrap_switch_width (the switch's schematic and drawing narrowed) by bootstrap_on_resistance, cdac_half_order by model_dnl, and ctrl_gate_enable by ctrl_failures. The layout fault cdac_plate_gap was caught by the rule script in wica_cdac.toml.
+The sine bench also printed an SFDR of 51.3 dB at tt (53.3 ss_cold, 55.2 ss_hot, 52.5 ff_cold), which no row judges, and about 4 dB lower than with the schematic switch and comparator and the smaller units.
+agreement reads 1 LSB at tt and ff_cold: at tt two of the 16 model codes lie one code from the transistors' (87 and 168 against 86 and 169). The nearest DC input lies 1/32 LSB (0.2 mV) from a transition.
+The model's ramp overdrives each end by 8 LSB, since the extracted comparator's offset reaches -18.7 mV in one mismatch sample (design failure note on the model ramp).
+The corner crossings (`make crossings`, outside CI) are recorded in doc/crossings.md.
+The controller's two findings of the last review (CR14 and CR15) are open on the pending list and come with the controller's next change.
 
 The whole list of open items, with their reasons, is in signoff/pending, and CI prints it.
 
 ![wica_cdac layout](doc/wica_cdac_layout.png)
+
+![wica_comparator layout](doc/wica_comparator_layout.png)
+
+![wica_bootstrap layout](doc/wica_bootstrap_layout.png)
 
 ![wica_ctrl routed](doc/wica_ctrl_layout.png)
 
@@ -147,18 +159,17 @@ The plot scripts under doc/ also need matplotlib, which CI does not use.
 ## Simulation cost
 
 CPU minutes of each ngspice process of the channel benches, read from `ps` every 5 s during the clean-clone run that made the results above (8 cores, 8 processes at a time, one thread each; a process's last seconds before it ended are not counted).
-Every figure is with the extracted DAC.
+Every figure is with the extracted DAC, switches and comparator.
 
 | Bench (simulated time) | tt | ss_cold |
 |---|---|---|
-| channel_sine (3.32 us: 0.32 us of reset, 30 conversions and the last codes) | 7.8 | 8.1 |
-| channel_dc, one mismatch seed (dc.sp, 16 DC inputs, then test.sp with the 8 single-bit codes, and at tt the 6 added codes) | 9.2 and 9.0 | 7.2 and 7.2 |
-| channel_dc, the run without mismatch (dc.sp, 16 DC inputs, the model's three block decks, then test.sp with the 7 mirror codes) | 6.4 | 6.6 |
-| channel_ripple | 4.2 | 4.4 |
+| channel_sine (3.32 us: 0.32 us of reset, 30 conversions and the last codes) | 7.5 | 8.0 |
+| channel_dc, one mismatch seed (one simulation: 16 DC inputs, then the 8 single-bit codes in test mode, and at tt the 6 added codes) | 8.4 and 8.4 | 6.6 and 6.7 |
+| channel_dc, the run without mismatch (16 DC inputs and the 7 mirror codes in one simulation, with the model's three block decks) | 6.5 | 6.6 |
+| channel_ripple | 4.0 | 4.2 |
 
-Over the four corners the channel benches took 136 CPU minutes, the block benches 15 (comparator_offset 6.0 of them, 32 runs) and the planted faults about 6. The model's runs are too short for this sampling to count them fully.
+Over the four corners the channel benches took 130 CPU minutes, the block benches and the model about 22 and the planted faults about 8.
 The build before the sign-off runs the flow once for the routed views (about 2 CPU minutes), and the flow bench runs it again.
-The whole clean-clone run took 26 min 45 s of wall time and 178 CPU minutes (user 10581 s and system 115 s, from `/usr/bin/time -v`), 20 min 56 s of it in the spec check and 3 min 48 s in the faults check, where the model's 32 runs of the planted DAC fault take two processes at a time.
-This is within the 30 minutes that CI aims at, and over the 25 minutes that the plan's CPU table counted.
-A clean-clone run of commit 4819f4d, which changed only comments, documents and the text of a pending reason, gave the same figures in 28 min 28 s and 191 CPU minutes.
-The run before, of commit 145b99b, took 34 min 41 s and 224 CPU minutes, and the design failure note on the channel run time says what changed since. Unchanged benches have taken up to 30 % more CPU time from one clean-clone run to the next on this machine.
+The whole clean-clone run took 28 min 24 s of wall time and 180 CPU minutes (user 10688 s and system 126 s, from `/usr/bin/time -v`), within the 30 minutes that CI aims at.
+The run before the drawn comparator and switch, of commit bcd326b, took 26 min 45 s and 178 CPU minutes. The extracted blocks cost little CPU time, and channel_dc's single simulation saved about 5 % of its own (design failure note on the channel run time).
+Unchanged benches have taken up to 30 % more CPU time from one clean-clone run to the next on this machine.

@@ -64,64 +64,68 @@ Cycle 0 of the first frame after reset starts at the third rising clock edge aft
 
 ## Results
 
-The figures below come from one sign-off run of the whole channel on a clean clone of commit bcd326b (`.ci/run`, which runs `signoff run signoff/wica.toml`), unless a row names another run.
-In every transistor row the DAC is the extracted layout, and the sampling switch, the comparator, the decoupling cells and the kit buffers are schematics with junction areas. The controller in those rows is the routed netlist on the kit's cell models, with the SDF of the slow Liberty at ss_cold and ss_hot, the fast one at ff_cold and the typical one at tt.
-Model rows come from the Python model, with parameters that the same run simulated from the extracted DAC and the schematics of the switch and comparator at each corner and mismatch seed.
+The figures below come from one sign-off run of the whole channel on a clean clone of commit a74ff38 (`.ci/run`, which runs `signoff run` on signoff/wica_cdac.toml, wica_bootstrap.toml, wica_comparator.toml and wica.toml), unless a row names another run.
+In every transistor row the DAC, the sampling switches and the comparator are their extracted layouts, the switches' well junctions are the kit's isolbox at the level above, the top-plate route between the blocks is an estimate of 2 fF a side, and the decoupling cells and the kit buffers are schematics with junction areas. The controller in those rows is the routed netlist on the kit's cell models, with the SDF of the slow Liberty at ss_cold and ss_hot, the fast one at ff_cold and the typical one at tt.
+Model rows come from the Python model, with parameters that the same run simulated from the same extracted blocks at each corner and mismatch seed.
 Rows marked logic come from the controller's RTL in Icarus, and rows marked routed from the controller's routed layout.
 
 | row | condition | limit | worst figure | where | source |
 |---|---|---|---|---|---|
-| sndr_typical | 32 conversions of a -1 dBFS sine at 4.6875 MHz | at least 44 dB | 49.87 dB | tt | transistors |
-| sndr | the same at every corner | at least 44 dB | 49.25 dB | ss_hot (49.87 tt, 50.80 ss_cold, 51.07 ff_cold) | transistors |
-| dc_code_error | 16 DC inputs after offset and gain are removed, 2 mismatch seeds | at most 1 LSB | 0.512 LSB | ss_cold seed 2 | transistors |
-| test_mode | wrong decisions at the single-bit codes, 2 mismatch seeds | 0 | 0 | every corner | transistors |
-| mirror_codes | wrong decisions at the mirror codes, no mismatch | 0 | 0 | every corner | transistors |
-| test_codes_errors | wrong decisions at the six added production codes, 2 mismatch seeds | 0 | 0 | tt only | transistors |
-| ripple_spread | 16 conversions under 20 mV square supply ripple | at most 1 LSB | 0 LSB | every corner | transistors |
-| model_sndr | -1 dBFS sine near Nyquist, 4096 conversions, 8 mismatch seeds | at least 44 dB | 48.37 dB | ss_hot seed 5 | model |
-| model_dnl | code density of a ramp of 256 points per LSB, 8 mismatch seeds | at most 0.6 LSB | 0.373 LSB | ss_hot seed 4 | model |
+| sndr_typical | 32 conversions of a -1 dBFS sine at 4.6875 MHz | at least 44 dB | 48.64 dB | tt | extracted |
+| sndr | the same at every corner | at least 44 dB | 48.13 dB | ss_cold (48.64 tt, 48.61 ss_hot, 49.02 ff_cold) | extracted |
+| dc_code_error | 16 DC inputs after offset and gain are removed, 2 mismatch seeds | at most 1 LSB | 0.512 LSB | ss_hot seed 2 | extracted |
+| test_mode | wrong decisions at the single-bit codes, 2 mismatch seeds | 0 | 0 | every corner | extracted |
+| mirror_codes | wrong decisions at the mirror codes, no mismatch | 0 | 0 | every corner | extracted |
+| test_codes_errors | wrong decisions at the six added production codes, 2 mismatch seeds | 0 | 0 | tt only | extracted |
+| ripple_spread | 16 conversions under 20 mV square supply ripple | at most 1 LSB | 0 LSB | every corner | extracted |
+| model_sndr | -1 dBFS sine near Nyquist, 4096 conversions, 8 mismatch seeds | at least 44 dB | 48.32 dB | ff_cold seed 1 | model |
+| model_dnl | code density of a ramp of 256 points per LSB, 8 mismatch seeds | at most 0.6 LSB | 0.380 LSB | ss_cold seed 6 | model |
 | model_missing_codes | the same ramp | 0 | 0 | every corner and seed | model |
-| model_sndr_3mhz | -1 dBFS sine near 3 MHz, 8 mismatch seeds (stretch) | at least 47 dB | 48.49 dB | tt seed 5 | model |
-| agreement | model against transistor codes on the 16 DC inputs | at most 1 LSB | 1 LSB | every corner | model and transistors |
-| power_analog | vdda, vref and vddd at 10 MS/s | at most 300 uW | 37.2 uW | tt | transistors |
+| model_sndr_3mhz | -1 dBFS sine near 3 MHz, 8 mismatch seeds (stretch) | at least 47 dB | 48.42 dB | tt seed 1 | model |
+| agreement | model against transistor codes on the 16 DC inputs | at most 1 LSB | 1 LSB | tt and ff_cold | model and extracted |
+| power_analog | vdda, vref and vddd at 10 MS/s | at most 300 uW | 41.7 uW | tt | extracted |
 | power_controller | routed controller with the activity of a converting run | at most 300 uW | 212.9 uW | typical | routed |
-| channel_power_uw | power_analog plus power_controller | at most 300 uW | 250.1 uW | typical | transistors and routed |
-| decision_margin_sine | resolution to capturing edge | at least 0 ns | 1.72 ns | ss_cold | transistors |
-| d7_clock_delay | switch open to D7 comparator clock | at least 300 ps | 4352 ps | ff_cold | transistors |
-| comparator_offset_change | 0.55 V against 0.875 V common mode, 8 seeds | at most 2.1 mV | 3.4 mV, **missed** | ss_hot seed 4 | comparator schematic |
-| comparator_noise | input-referred, an estimate from .noise | at most 0.6 mV rms | 0.596 mV rms | ss_hot | comparator schematic |
-| cdac_gain_error | DAC step with switch and comparator on the top plate | within +-0.3 % | -0.261 % | ff_cold | extracted DAC |
-| bootstrap_sfdr | held signal, 4.6875 MHz, -1 dBFS | at least 60 dB | 69.5 dB | ff_cold | switch schematic |
-| bootstrap_stress, bootstrap_stress_bulk | largest voltage between any two terminals of the switch's devices | at most 1.45 V | 1.363 V, 1.363 V | ff_cold | switch schematic |
+| channel_power_uw | power_analog plus power_controller | at most 300 uW | 254.6 uW | typical | extracted and routed |
+| decision_margin_sine, _dc, _dc_mismatch, _ripple | decision at the controller's port to the edge that captures it | at least 0.41 ns | 1.240 ns | ss_cold, sine bench | extracted |
+| d7_clock_delay | switch open to D7 comparator clock | at least 300 ps | 4353 ps | ff_cold | extracted |
+| comparator_decision_066 | 3.5 mV at 0.66 V common mode | at most 1.5 ns | 1.445 ns | ss_cold | extracted |
+| comparator_offset_change | 0.55 V against 0.875 V common mode, 8 seeds | at most 2.1 mV | 3.625 mV, **missed** | ss_cold seed 6 and ss_hot | extracted |
+| comparator_noise | input-referred, an estimate from .noise | at most 0.6 mV rms | 0.548 mV rms | ss_hot | extracted |
+| comparator_systematic_offset | no mismatch, 0.55 V and 0.875 V common mode | at most 0.3 mV | 0.059 mV | ss_cold | extracted |
+| cdac_gain_error | DAC step with switch and comparator on the top plate | within +-0.3 % | -0.181 % | ff_cold | extracted |
+| bootstrap_on_resistance | worst over 0.15 to 1.05 V | at most 250 ohm | 148.7 ohm | ss_hot | extracted |
+| bootstrap_sfdr | held signal, 4.6875 MHz, -1 dBFS | at least 60 dB | 68.1 dB | ff_cold | extracted |
+| bootstrap_stress, bootstrap_stress_bulk | largest voltage between any two terminals of the switch's devices | at most 1.45 V | 1.384 V, 1.381 V | ff_cold | extracted |
+| bootstrap_first_boost | first track after a four-cycle reset | at least 0.75 V | 0.949 V | ss_hot | extracted |
 | ctrl_setup_slack, ctrl_hold_slack | slow and fast corners, 5 % derate | at least 0 ns | 0.089 ns, 0.066 ns | slow, fast | routed |
 | ctrl_drc, ctrl_antenna | detailed routing | 0 | 0, 0 | | routed |
 | ctrl_failures, ctrl_reset_unknowns | controller bench and reset test | 0 | 0, 0 | | logic |
 
-The sine bench also printed an SFDR of 53.9 dB at ss_hot (55.6 tt, 55.7 ss_cold, 57.2 ff_cold), which no row judges.
-agreement reads 1 LSB at every corner: the model's codes of the two outermost inputs (-123.3 and +123.3 LSB) lie one code inward of the transistors' (5 and 250 against 4 and 251), and at tt, ss_cold and ss_hot one or two codes in between differ by one as well. The nearest DC input lies 1/32 of an LSB (0.2 mV) from a transition, so a difference of that size between model and transistors moves a code.
-The comparator's offset moves by up to 3.375 mV between the common modes of D7 and of the later decisions, against the 2.1 mV that the offset budget allows. The model takes the offset at the common mode of each decision from the same mismatch draws, and its DNL stays within 0.38 LSB at every corner.
-Before they moved into channel_dc, the six added codes were also run without mismatch at ss_cold and ff_cold by a bench of their own (`signoff sim signoff/wica.toml channel_codes --corner CORNER`, with the controller's RTL at zero delay), with no wrong decision and decision margins of 2.65 ns and 3.43 ns.
+The sine bench also printed an SFDR of 51.3 dB at tt (53.3 ss_cold, 55.2 ss_hot, 52.5 ff_cold), which no row judges.
+agreement reads 1 LSB at tt and ff_cold: at tt the model's codes of two inputs lie one code from the transistors' (87 and 168 against 86 and 169). The nearest DC input lies 1/32 of an LSB (0.2 mV) from a transition, so a difference of that size between model and transistors moves a code.
+The comparator's offset moves by up to 3.625 mV between the common modes of D7 and of the later decisions, against the 2.1 mV that the offset budget allows. The model takes the offset at the common mode of each decision from the same mismatch draws, and its DNL stays within 0.38 LSB at every corner.
+The decision margin is taken at the controller's decision port, and its bar is the slowest routed capture path from that port at the slow corner with the 5 % derate (0.405 ns).
 
 ## Plots
 
-The transistor channel at tt converts a -1 dBFS sine near Nyquist (channel_sine in the sign-off run above, extracted DAC, other blocks schematic, plotted by `python3 doc/plot_sine.py --wave RUN/channel_sine/tt/waves.txt`).
+The transistor channel at tt converts a -1 dBFS sine near Nyquist (channel_sine in the sign-off run above, extracted DAC, switches and comparator, plotted by `python3 doc/plot_sine.py --wave RUN/channel_sine/tt/waves.txt`).
 The 32 codes are read in phase order, which folds them into one period of the input.
-The run gave an SNDR of 49.87 dB and an SFDR of 55.6 dB.
+The run gave an SNDR of 48.64 dB and an SFDR of 51.3 dB.
 
 ![channel_sine codes and spectrum at tt](sine_tt.png)
 
-The model takes its half weights, comparator offset and noise (a .noise estimate), held-signal distortion and supply coupling from the block decks at each corner and mismatch sample. Those decks simulate the extracted DAC and the schematics of the other blocks.
-In the sign-off run above the lowest SNDR near Nyquist was 48.37 dB at ss_hot seed 5, and the largest |DNL| was 0.373 LSB at ss_hot seed 4, with no missing code at any corner.
-The plot rebuilds both records from that run's deck logs and checks them against the figures that the run printed (`python3 doc/plot_model.py --sine-run RUN/model/ss_hot_sample_5 --ramp-run RUN/model/ss_hot_sample_4`, where RUN is build/signoff/wica/spec).
+The model takes its half weights, comparator offset and noise (a .noise estimate), held-signal distortion and supply coupling from the block decks at each corner and mismatch sample. Those decks simulate the extracted DAC, switches and comparator.
+In the sign-off run above the lowest SNDR near Nyquist was 48.32 dB at ff_cold seed 1, and the largest |DNL| was 0.380 LSB at ss_cold seed 6, with no missing code at any corner.
+The plot rebuilds both records from that run's deck logs and checks them against the figures that the run printed (`python3 doc/plot_model.py --sine-run RUN/model/ff_cold_sample_1 --ramp-run RUN/model/ss_cold_sample_6`, where RUN is build/signoff/wica/spec).
 
 ![model spectrum and DNL and INL at the worst corners](model_worst.png)
 
 | corner | lowest SNDR (dB) | largest DNL (LSB) |
 |---|---|---|
-| tt | 48.47 | 0.283 |
-| ss_cold | 48.60 | 0.267 |
+| tt | 48.41 | 0.341 |
+| ss_cold | 48.54 | 0.380 |
 | ss_hot | 48.42 | 0.376 |
-| ff_cold | 48.49 | 0.244 |
+| ff_cold | 48.32 | 0.333 |
 
 The routed controller (`make controller_picture`, which runs the stock OpenROAD flow and renders its 6_final.gds) holds 35 registers and 6 sg13g2_lgcp_1 clock gates. Only counter bits 0 and 1, sample and the gates see every clock edge, and the clock tree on the free clock has three sg13g2_buf_2.
 
@@ -200,7 +204,7 @@ The extracted top plate carries 15.25 to 15.29 fF to nodes that never switch (ro
 About 3.5 to 4.4 fF of it is the extraction's substrate capacitance of the MIM area under a continuous Metal5 plate, which the plate shields in silicon, and the rest is fringe at the array's edge and through the gaps between the plates.
 With that parasitic, the switch, the comparator and a 2 fF estimate of the route between them, the gain error stays within -0.18 % at every corner.
 
-The extracted units keep their mismatch draw. Two mismatch samples of the extracted DAC (`signoff sim signoff/wica.toml cdac --corner tt --samples 2 -j 2`, side N's half weights in units of 1/128 of its top plate) gave different weights:
+The extracted units keep their mismatch draw. Two mismatch samples of the extracted DAC with its earlier 3.5 um units and C0b (`signoff sim signoff/wica.toml cdac --corner tt --samples 2 -j 2` on commit bcd326b, not rerun with the 3.8 um units), side N's half weights in units of 1/128 of its top plate) gave different weights:
 
 | half | no mismatch | sample 1 | sample 2 |
 |---|---|---|---|

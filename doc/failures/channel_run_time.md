@@ -79,3 +79,8 @@ channel_sine's last frame starts to convert its first input again, and channel_r
 
 Still open: a longer time step. 16 % of the time points of a DC run sit at the 100 ps maximum step, about 40 % of the simulated time, but the d_cosim output delay (150 ps) must stay well above that step, and a longer delay moves every control and comparator clock.
 The saved vectors are those that the measurements read.
+
+## With the drawn comparator and switches
+
+With the DAC, the switches and the comparator all extracted, the clean-clone run of commit a74ff38 took 28 min 24 s of wall time and 180 CPU minutes, and the channel benches 130 CPU minutes over the four corners (`ps` samples, the README's CPU table).
+channel_sine took 7.5 and 8.0 CPU minutes at tt and ss_cold, as on the schematic blocks, so the extracted blocks' wiring capacitors cost little.
