@@ -24,15 +24,15 @@ WIDE_SPACING = {
 }
 
 
-def load(path):
+def load(path, script="rules"):
     layout = db.Layout()
     try:
         layout.read(path)
     except RuntimeError as error:
-        raise SystemExit(f"rules: can't read {path}: {error}")
+        raise SystemExit(f"{script}: can't read {path}: {error}")
     tops = layout.top_cells()
     if len(tops) != 1:
-        raise SystemExit(f"rules: {path} has {len(tops)} top cells, expected one")
+        raise SystemExit(f"{script}: {path} has {len(tops)} top cells, expected one")
     return layout, tops[0]
 
 

@@ -6,24 +6,12 @@ import sys
 
 import klayout.db as db
 
+from rules import TIE_DISTANCE, load
+
 ACTIV, GATPOLY, CONT, NWELL, PSD, NBULAY = (1, 0), (5, 0), (6, 0), (31, 0), (14, 0), (32, 0)
 CONDUCTORS = [(8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0), (125, 0), (126, 0)]
 LABELS = {(8, 25): (8, 0), (10, 25): (10, 0), (30, 25): (30, 0), (50, 25): (50, 0), (67, 25): (67, 0),
           (126, 25): (126, 0)}
-
-TIE_DISTANCE = 20.0
-
-
-def load(path):
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise SystemExit(f"wells: can't read {path}: {error}")
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise SystemExit(f"wells: {path} has {len(tops)} top cells, expected one")
-    return layout, tops[0]
 
 
 class Connectivity:
@@ -80,7 +68,7 @@ class Connectivity:
 
 
 def check(path, supply="vdd", ground="vss"):
-    layout, top = load(path)
+    layout, top = load(path, "wells")
     drawing = Connectivity(layout, top)
     dbu = drawing.dbu
     failures = []

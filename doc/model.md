@@ -69,6 +69,7 @@ The figures come from the model, with parameters from the extracted DAC and the 
 | ff_cold | 48.32 | 0.243 | 0 | 48.39 | 0.281 |
 
 The limits are 44 dB, 0.6 LSB and no missing code (47 dB for the 3 MHz stretch figure, at tt only).
+These figures predate the drawn switch and comparator and the 3.8 um DAC unit. With all three extracted, the clean-clone sign-off run of commit a74ff38 gave a lowest SNDR of 48.32 dB (ff_cold seed 1), a largest DNL of 0.380 LSB (ss_cold seed 6) and no missing code; its trip points span -18.7 to +8.3 mV over the samples.
 An ideal 8-bit converter gives 48.9 dB on the same sine, so comparator noise, mismatch and distortion together cost about 0.5 dB.
 
 Over the same runs the comparator's trip point spans -14.3 to +9.3 mV over the samples, the noise estimate 0.40 to 0.62 mV rms, kT/C 0.049 to 0.060 mV rms, and the DAC gain error -0.09 % (ss) to -0.26 % (ff_cold).
