@@ -14,22 +14,24 @@ CI never runs it, and `make crossings CROSSINGS_OPTIONS=--blocks-only` leaves ou
 
 ## Block benches
 
-Every figure below is from the schematic, one run of `signoff sim benches/crossings.toml BENCH --corner CORNER` for each bench and corner.
-The comparator rows were run on its present pair (2.5u, tail 0.4u). The bootstrap rows are those of the switch with its boosted NMOS in isolated p-wells, from one run of `signoff sim benches/crossings.toml bootstrap --corner ff_hot_low,ss_cold_high,ff_passives_wcs,ss_passives_bcs -j 2` (the switch of commit ffef29c); before the wells, with XMtop at 1u, they read 153.1, 96.7, 88.0 and 185.1 ohm and a stress of 1.153, 1.435, 1.392 and 1.236 V.
+Every figure below is from one run of `signoff sim benches/crossings.toml BENCH --corner ff_hot_low,ss_cold_high,ff_passives_wcs,ss_passives_bcs -j 4` for each bench on commit a74ff38, with the DAC, the switch and the comparator extracted.
 wica_decap has no bench of its own, so it is seen only through the other benches.
 
 | row | limit | ff_hot_low | ss_cold_high | ff_passives_wcs | ss_passives_bcs |
 |---|---|---|---|---|---|
-| comparator_decision_055 | at most 6 ns | 0.912 | 2.803 | 1.005 | 3.473 |
-| comparator_decision_066 | at most 1.5 ns | 0.718 | 1.094 | 0.616 | 1.468 |
-| comparator_decision_0875 | at most 1.5 ns | 0.640 | 0.613 | 0.425 | 1.019 |
-| comparator_input_capacitance | at most 6 fF | 4.96 | 4.75 | 5.07 | 4.75 |
-| bootstrap_on_resistance | at most 250 ohm | 118.3 | 74.1 | 71.2 | 120.2 |
-| bootstrap_output_capacitance | at most 6 fF | 5.17 | 5.22 | 5.16 | 5.22 |
-| bootstrap_stress | at most 1.45 V | 1.150 | 1.398 | 1.368 | 1.177 |
-| bootstrap_stress_bulk | at most 1.45 V | 1.116 | 1.370 | 1.369 | 1.134 |
-| cdac_gain_error | within 0.3 % | -0.241 | -0.080 | -0.081 | -0.245 |
-| cdac_settling | at most 0.25 LSB | 0.009 | 0.004 | 0.015 | 0.002 |
+| comparator_decision_055 | at most 6 ns | 0.849 | 3.137 | 0.943 | 3.882 |
+| comparator_decision_066 | at most 1.5 ns | 0.649 | 1.100 | 0.576 | 1.445 |
+| comparator_decision_0875 | at most 1.5 ns | 0.558 | 0.567 | 0.379 | 0.918 |
+| comparator_input_capacitance | at most 6 fF | 4.48 | 5.83 | 4.55 | 5.53 |
+| bootstrap_on_resistance | at most 250 ohm | 132.4 | 81.1 | 75.8 | 146.7 |
+| bootstrap_output_capacitance | at most 6 fF | 5.45 | 5.54 | 5.43 | 5.54 |
+| bootstrap_stress | at most 1.45 V | 1.132 | 1.394 | 1.386 | 1.146 |
+| bootstrap_stress_bulk | at most 1.45 V | 1.130 | 1.392 | 1.383 | 1.145 |
+| bootstrap_first_boost | at least 0.75 V | 0.916 | 1.172 | 1.162 | 0.932 |
+| cdac_gain_error | within 0.3 % | -0.172 | -0.014 | -0.013 | -0.183 |
+| cdac_settling | at most 0.25 LSB | 0.008 | 0.003 | 0.013 | 0.009 |
+
+Every row is met. On the schematics of the comparator and the switch and the 3.5 um DAC units, comparator_decision_066 read 1.468 ns at ss_passives_bcs, bootstrap_stress 1.398 V at ss_cold_high, and cdac_gain_error -0.245 % at ss_passives_bcs.
 
 The cdac rows come from `signoff sim benches/crossings.toml cdac --corner ff_hot_low,ss_cold_high,ff_passives_wcs,ss_passives_bcs -j 4`, run again after the DAC bench was made to hold before it tracks (see the design failure note on the DAC bench start). Its first run had tracked from the operating point and read -0.352 % at ss_passives_bcs.
 They are on the extracted DAC.
@@ -42,17 +44,17 @@ They are on the extracted DAC.
 
 benches/crossings.toml holds two command benches that run channel_dc with the input common mode at 0.55 V and 0.65 V (`python3 benches/channel_dc.py dc --common-mode 0.55 --every-set`, and 0.65), which test every code set in test mode, and rows of their own that judge them as the sign-off rows judge channel_dc.
 `make crossings` runs each at ss_cold and ss_hot, the two corners where the comparator is slowest.
-The four runs below were made with `signoff sim benches/crossings.toml channel_dc_cm055 --corner ss_cold -j 1` (and channel_dc_cm065, and ss_hot) on commit f883097, with the extracted DAC, the schematic switch and comparator, the top-plate route estimate and the routed controller, without mismatch.
-Each run is one simulation of 16 DC frames and 42 test-mode frames (about 10.5 CPU min).
+The four runs below were made with `signoff sim benches/crossings.toml channel_dc_cm055 --corner ss_cold -j 1` (and channel_dc_cm065, and ss_hot) on commit a74ff38, with the DAC, the switches and the comparator extracted, the top-plate route estimate and the routed controller, without mismatch.
+Each run is one simulation of 16 DC frames and 42 test-mode frames.
 
 | input common mode | corner | code_error_lsb | test, mirror and added codes wrong | decision_margin_ns |
 |---|---|---|---|---|
-| 0.55 V | ss_cold | 0.537 | 0 | 1.343 |
-| 0.55 V | ss_hot | 0.537 | 0 | 1.669 |
-| 0.65 V | ss_cold | 0.432 | 0 | 1.566 |
-| 0.65 V | ss_hot | 0.432 | 0 | 1.681 |
+| 0.55 V | ss_cold | 0.462 | 0 | 1.075 |
+| 0.55 V | ss_hot | 0.462 | 0 | 1.513 |
+| 0.65 V | ss_cold | 0.462 | 0 | 1.340 |
+| 0.65 V | ss_hot | 0.462 | 0 | 1.636 |
 
 Every row is met: code error at most 1 LSB, no wrong decision, and a margin of at least 0.41 ns at the controller's ports (the note on the decision margin).
-The model's codes differ from the transistors' by at most 1 LSB in all four.
-At 0.55 V and ss_cold the worst margin is 1.343 ns with a held decision's port delay of 0.938 ns; counted from the StrongARM's resolution alone it would read 1.566 ns.
+The model's codes equal the transistors' in all four.
+On commit f883097 (schematic switch and comparator, 3.5 um units) the same runs gave code errors of 0.537 and 0.432 LSB and margins of 1.343 to 1.681 ns.
 An earlier form of the bench loaded the first scan code with a frame that converted exactly 0 LSB, and at 0.55 V and ss_cold the balanced comparator then took 6.8 ns to split; every frame is now judged and none sits on a transition.
