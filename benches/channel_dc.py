@@ -144,9 +144,9 @@ def simulate(folder, stimulus, frames, vddd, shift_at):
     """
     stop = cycle_time(frames, 1)
     (folder / "wica_channel.spice").write_text(channel_text(folder, os.environ.get("SIGNOFF_CORNER")))
-    helper = folder / "channel_dc.py"
-    helper.unlink(missing_ok=True)
-    helper.symlink_to(Path(__file__).resolve())
+    script = folder / "channel_dc.py"
+    script.unlink(missing_ok=True)
+    script.symlink_to(Path(__file__).resolve())
     vectors = " ".join(SAVED)
     deck = folder / "channel.sp"
     deck.write_text(
