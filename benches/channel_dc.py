@@ -104,7 +104,8 @@ def mode_sources(vddd, scans=(), test_from=None):
     if test_from is not None:
         change = cycle_time(test_from - 1, 11.5)
         test += [(change, 0.0), (change + 100e-12, vddd)]
-    return (f"Vtest test_source 0 {pwl(test)}\nRtest test_source test_mode 50\n"
+    return (f"Vrequest request_source 0 {vddd}\nRrequest request_source request 50\n"
+            f"Vtest test_source 0 {pwl(test)}\nRtest test_source test_mode 50\n"
             f"Vscan_en scan_en_source 0 {pwl(enable)}\nRscan_en scan_en_source scan_en 50\n"
             f"Vscan_in scan_in_source 0 {pwl(data)}\nRscan_in scan_in_source scan_in 50\n")
 

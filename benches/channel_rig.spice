@@ -26,7 +26,7 @@ Vrst rst_source 0 pwl(0 0 {2n+5.5*period} 0 {2n+5.5*period+100p} {vddd})
 Rrst rst_source rst_n 50
 
 * CHANNEL
-Xdut vinp vinn vref clk rst_n test_mode scan_en scan_in scan_out dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 dout_valid vdda 0 vddd 0 wica
+Xdut vinp vinn vref clk rst_n request test_mode scan_en scan_in scan_out dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 dout_valid vdda 0 vddd 0 wica
 
 * OUTPUT LOADS
 Cload_dout7 dout7 0 10f

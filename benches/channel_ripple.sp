@@ -16,6 +16,9 @@ Rinp inp_source vinp 200
 Rinn inn_source vinn 200
 
 * MODE PINS
+* The sequencer asks for every frame, so the channel converts at 10 MS/s.
+Vrequest request_source 0 {vddd}
+Rrequest request_source request 50
 Vtest test_source 0 0
 Rtest test_source test_mode 50
 Vscan_en scan_en_source 0 0

@@ -9,6 +9,7 @@ module ctrl_bench;
     // DUT
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
+    logic        request = 1'b1;
     logic        decision = 1'b0;
     logic        test_mode = 1'b0;
     logic        scan_en = 1'b0;
@@ -111,7 +112,7 @@ module ctrl_bench;
                 if (scan_en) ref_scan <= {ref_scan[6:0], scan_in};
                 ref_valid <= 1'b0;
                 case (ref_cycle)
-                    11: if (!scan_en) begin
+                    11: if (request && !scan_en) begin
                         ref_cycle <= 0;
                         ref_test  <= test_mode && ref_scan != '0;
                         ref_code  <= ref_scan;
@@ -167,12 +168,12 @@ module ctrl_bench;
     end
 
     // sample changes at the falling edge: it rises in the second half of the parked cycle
-    // unless a scan is in progress, and falls in the second half of cycle 2.
+    // when a frame is requested and no scan is in progress, and falls in the second half of cycle 2.
     always @(negedge clk) begin
         #(check_delay);
         if (reset_seen && ref_sync && comp_clk !== comp_high(ref_cycle, 1'b1))
             fail($sformatf("comp_clk %b in the second half of cycle %0d", comp_clk, ref_cycle));
-        if (reset_seen && sample !== (ref_sync && (ref_cycle <= 1 || (ref_cycle == 11 && !scan_en))))
+        if (reset_seen && sample !== (ref_sync && (ref_cycle <= 1 || (ref_cycle == 11 && request && !scan_en))))
             fail($sformatf("sample %b in the second half of cycle %0d", sample, ref_cycle));
     end
 

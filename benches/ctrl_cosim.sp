@@ -12,11 +12,11 @@ Cmode mode 0 10f
 Rmode mode 0 200
 
 * BRIDGES TO THE LOGIC
-Ain [clk rst_n mode mode mode] [d_clk d_rst d_test d_scan_en d_scan_in] to_logic
+Ain [clk rst_n mode mode mode rst_n] [d_clk d_rst d_test d_scan_en d_scan_in d_request] to_logic
 .model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p)
 
 * CONTROLLER
-Actrl [d_clk d_rst d_decision d_test d_scan_en d_scan_in]
+Actrl [d_clk d_rst d_decision d_test d_scan_en d_scan_in d_request]
 + [d_sample d_comp_clk d_p0 d_p1 d_p2 d_p3 d_p4 d_p5 d_p6 d_p7 d_p8 d_p9 d_p10 d_p11 d_p12 d_p13
 + d_n0 d_n1 d_n2 d_n3 d_n4 d_n5 d_n6 d_n7 d_n8 d_n9 d_n10 d_n11 d_n12 d_n13
 + d_dout0 d_dout1 d_dout2 d_dout3 d_dout4 d_dout5 d_dout6 d_dout7 d_valid d_scan_out] ctrl

@@ -6,6 +6,7 @@ module ctrl_reset;
 
     logic        clk = 1'b0;
     logic        rst_n;
+    logic        request = 1'b1;
     logic        decision;
     logic        test_mode;
     logic        scan_en;

@@ -4,6 +4,7 @@
 module wica_ctrl (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        request,    // convert one frame, read with scan_en
     input  logic        decision,
     input  logic        test_mode,
     input  logic        scan_en,
@@ -138,11 +139,11 @@ module wica_ctrl (
 
     // Timing exception: sample switches at the falling edge, half a cycle ahead of the frame,
     // so the switch is open well before the D7 comparator clock rises at the start of cycle 3.
-    // This register also decides the start of a frame, so scan_en is read at the falling edge
-    // of the parked cycle.
+    // This register also decides the start of a frame, so request and scan_en are read at the
+    // falling edge of the parked cycle.
     always_ff @(negedge clk or negedge reset_sync)
         if (!reset_sync) sample <= 1'b0;
-        else             sample <= in_cycle[11] ? !scan_en : in_cycle[0] || in_cycle[1];
+        else             sample <= in_cycle[11] ? request && !scan_en : in_cycle[0] || in_cycle[1];
 
     // COMPARATOR CLOCK
     // D7 fires for the whole of cycle 3 from fire_d7, D6 to D0 in the low phase of their

@@ -6,7 +6,7 @@
 // 32 bits a port and hangs on a wider one, so the outputs are split after bit 31 and continue
 // in dout_tail, which d_cosim lists right after dout.
 module wica_ctrl_cosim (
-    input  logic [0:5]   din,
+    input  logic [0:6]   din,
     output logic [0:31]  dout,
     output logic [32:39] dout_tail
 );
@@ -21,6 +21,7 @@ module wica_ctrl_cosim (
         .test_mode  (din[3]),
         .scan_en    (din[4]),
         .scan_in    (din[5]),
+        .request    (din[6]),
         .sample     (dout[0]),
         .comp_clk   (dout[1]),
         .ctl_p      (ctl_p),

@@ -1,4 +1,4 @@
-.subckt wica vinp vinn vref clk rst_n test_mode scan_en scan_in scan_out dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 dout_valid vdda vssa vddd vssd
+.subckt wica vinp vinn vref clk rst_n request test_mode scan_en scan_in scan_out dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 dout_valid vdda vssa vddd vssd
 
 * SAMPLING
 * Each switch's well junctions, the kit's isolbox with the drawn rings' outer sides
@@ -39,6 +39,7 @@ Xdecap_vddd1 vddd vssd wica_decap
 * INPUT BUFFERS
 Xin_clk clk_in clk vddd vssd sg13g2_buf_1
 Xin_rst rst_in rst_n vddd vssd sg13g2_buf_1
+Xin_request request_in request vddd vssd sg13g2_buf_1
 Xin_test test_in test_mode vddd vssd sg13g2_buf_1
 Xin_scan_en scan_en_in scan_en vddd vssd sg13g2_buf_1
 Xin_scan_in scan_in_in scan_in vddd vssd sg13g2_buf_1
@@ -47,8 +48,8 @@ Xin_decision decision_in decision vddd vssd sg13g2_buf_1
 * CONTROLLER
 * The controller runs in Icarus through d_cosim; bridges switch at mid-supply with 50 ps edges.
 * The bridges and the d_cosim delay add 225 ps to every path through the controller.
-Ain [clk_in rst_in decision_in test_in scan_en_in scan_in_in] [d_clk d_rst d_decision d_test d_scan_en d_scan_in] wica_to_logic
-Actrl [d_clk d_rst d_decision d_test d_scan_en d_scan_in] [d_sample d_comp_clk d_ctl_p0 d_ctl_p1 d_ctl_p2 d_ctl_p3 d_ctl_p4 d_ctl_p5 d_ctl_p6 d_ctl_p7 d_ctl_p8 d_ctl_p9 d_ctl_p10 d_ctl_p11 d_ctl_p12 d_ctl_p13 d_ctl_n0 d_ctl_n1 d_ctl_n2 d_ctl_n3 d_ctl_n4 d_ctl_n5 d_ctl_n6 d_ctl_n7 d_ctl_n8 d_ctl_n9 d_ctl_n10 d_ctl_n11 d_ctl_n12 d_ctl_n13 d_dout0 d_dout1 d_dout2 d_dout3 d_dout4 d_dout5 d_dout6 d_dout7 d_dout_valid d_scan_out] wica_ctrl_logic
+Ain [clk_in rst_in decision_in test_in scan_en_in scan_in_in request_in] [d_clk d_rst d_decision d_test d_scan_en d_scan_in d_request] wica_to_logic
+Actrl [d_clk d_rst d_decision d_test d_scan_en d_scan_in d_request] [d_sample d_comp_clk d_ctl_p0 d_ctl_p1 d_ctl_p2 d_ctl_p3 d_ctl_p4 d_ctl_p5 d_ctl_p6 d_ctl_p7 d_ctl_p8 d_ctl_p9 d_ctl_p10 d_ctl_p11 d_ctl_p12 d_ctl_p13 d_ctl_n0 d_ctl_n1 d_ctl_n2 d_ctl_n3 d_ctl_n4 d_ctl_n5 d_ctl_n6 d_ctl_n7 d_ctl_n8 d_ctl_n9 d_ctl_n10 d_ctl_n11 d_ctl_n12 d_ctl_n13 d_dout0 d_dout1 d_dout2 d_dout3 d_dout4 d_dout5 d_dout6 d_dout7 d_dout_valid d_scan_out] wica_ctrl_logic
 Aout [d_sample d_comp_clk d_ctl_p0 d_ctl_p1 d_ctl_p2 d_ctl_p3 d_ctl_p4 d_ctl_p5 d_ctl_p6 d_ctl_p7 d_ctl_p8 d_ctl_p9 d_ctl_p10 d_ctl_p11 d_ctl_p12 d_ctl_p13 d_ctl_n0 d_ctl_n1 d_ctl_n2 d_ctl_n3 d_ctl_n4 d_ctl_n5 d_ctl_n6 d_ctl_n7 d_ctl_n8 d_ctl_n9 d_ctl_n10 d_ctl_n11 d_ctl_n12 d_ctl_n13 d_dout0 d_dout1 d_dout2 d_dout3 d_dout4 d_dout5 d_dout6 d_dout7 d_dout_valid d_scan_out] [sample_out comp_clk_out ctl_p0_out ctl_p1_out ctl_p2_out ctl_p3_out ctl_p4_out ctl_p5_out ctl_p6_out ctl_p7_out ctl_p8_out ctl_p9_out ctl_p10_out ctl_p11_out ctl_p12_out ctl_p13_out ctl_n0_out ctl_n1_out ctl_n2_out ctl_n3_out ctl_n4_out ctl_n5_out ctl_n6_out ctl_n7_out ctl_n8_out ctl_n9_out ctl_n10_out ctl_n11_out ctl_n12_out ctl_n13_out dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout_valid scan_out] wica_to_analog
 .model wica_to_logic adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=50p fall_delay=50p)
 .model wica_to_analog dac_bridge(out_low=0 out_high={vddd} t_rise=50p t_fall=50p input_load=1e-15 out_undef=0)
