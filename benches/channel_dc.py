@@ -1,6 +1,7 @@
-"""channel_dc: DC codes, then test-mode decisions around transitions shifted by the offset just found."""
+"""channel_dc: DC codes, codes converted on request after parked gaps, then test-mode decisions around transitions shifted by the offset just found."""
 
 import argparse
+import collections
 import math
 import os
 import re
@@ -12,7 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-from channel_post import channel_codes, margin_ns  # noqa: E402
+from channel_post import channel_codes, margins_ns  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model import converter, parameters, test_codes  # noqa: E402
@@ -27,18 +28,30 @@ DC_COUNT = 16
 LSB = 1.8 / 256
 SINGLE_BIT_CODES = [128, 64, 32, 16, 8, 4, 2, 1]
 MIRROR_CODES = [192, 224, 240, 248, 252, 254, 255]
+DEMAND_GAPS = [20, 0, 1, 6, 0, 13, 2, 4]     # parked cycles ahead of each on-demand frame
+BITS = 8
 CORNER_DELAYS = {"tt": "typical", "ss_cold": "slow", "ss_hot": "slow", "ff_cold": "fast"}  # Liberty of each SDF
 SAVED = ["v(dout7)", "v(dout6)", "v(dout5)", "v(dout4)", "v(dout3)", "v(dout2)", "v(dout1)", "v(dout0)", "v(dout_valid)",
          "v(xdut.clk_in)", "v(xdut.comp_clk)", "v(xdut.xcomp.sa_p)", "v(xdut.xcomp.sa_n)", "v(xdut.decision_in)", "v(xdut.sample)"]
+
+
+Plan = collections.namedtuple("Plan", "inputs scans expected gaps demand")
 
 
 def edge_time(edge):
     return FIRST_EDGE + edge * PERIOD
 
 
-def cycle_time(frame, cycle):
+def start_edge(frame, gaps=()):
+    """Clock edge that starts cycle 0 of a frame; gaps[k] parked cycles go ahead of frame k."""
+    if any(gap < 0 or gap != int(gap) for gap in gaps):
+        raise measure.MeasureError(f"gaps must be whole numbers of cycles, not {list(gaps)}")
+    return FIRST_FRAME_EDGE + frame * FRAME + int(sum(gaps[:frame + 1]))
+
+
+def cycle_time(frame, cycle, gaps=()):
     """Start of a cycle of a frame, counted from the first frame after reset."""
-    return edge_time(FIRST_FRAME_EDGE + frame * FRAME + cycle)
+    return edge_time(start_edge(frame, gaps) + cycle)
 
 
 def dc_inputs(count, reach=123.5):
@@ -49,6 +62,8 @@ def dc_inputs(count, reach=123.5):
     +-reach, the one whose ideal codes fit a line of unit gain most closely is taken, so the fit
     resolves offset and gain to a small fraction of an LSB.
     """
+    if count < 2:
+        raise measure.MeasureError(f"{count} inputs span no range")
     choices = []
     for whole in range(1, int(2 * reach / (count - 1)) + 1):
         for part in range(1, count):
@@ -77,12 +92,12 @@ def steps(levels, change_times, rise=100e-12):
     return pwl(points)
 
 
-def input_sources(differentials_lsb, common_mode=0.6):
+def input_sources(differentials_lsb, common_mode=0.6, gaps=()):
     """Frame k converts differentials_lsb[k]; each level is set in the hold phase of the frame before.
 
     Vshift_p and Vshift_n add a differential shift that the deck sets once the DC codes are known.
     """
-    changes = [0.0] + [cycle_time(frame - 1, 6.5) for frame in range(1, len(differentials_lsb))]
+    changes = [0.0] + [cycle_time(frame - 1, 6.5, gaps) for frame in range(1, len(differentials_lsb))]
     positive = [common_mode + value * LSB / 2 for value in differentials_lsb]
     negative = [common_mode - value * LSB / 2 for value in differentials_lsb]
     return (f"Vinp inp_base 0 {steps(positive, changes)}\nVinn inn_base 0 {steps(negative, changes)}\n"
@@ -90,21 +105,48 @@ def input_sources(differentials_lsb, common_mode=0.6):
             "Rinp inp_source vinp 200\nRinn inn_source vinn 200\n")
 
 
-def mode_sources(vddd, scans=(), test_from=None):
+def request_cycles(gaps, demand=()):
+    """Clock cycles, by the edge that starts them, in which the sequencer holds request high.
+
+    A frame is requested in the cycle whose falling edge starts it. Request stays high through a
+    frame not in demand, as in free-running, and is a one-cycle pulse ahead of a frame in demand.
+    It is low from the last frame's cycle 11 on, so the channel parks after the last frame.
+    """
+    high = set()
+    for frame in range(len(gaps)):
+        start = start_edge(frame, gaps)
+        first = 0 if frame == 0 and frame not in demand else start - 1
+        high.update(range(first, start if frame in demand else start + FRAME - 1))
+    return sorted(high)
+
+
+def request_source(vddd, gaps, demand=(), delay=1e-9):
+    """Request changes delay after the rising clock edge, as the sequencer's other inputs."""
+    high = set(request_cycles(gaps, demand))
+    points = [(0.0, vddd if 0 in high else 0.0)]
+    for edge in range(1, start_edge(len(gaps), gaps) + 2):
+        level = vddd if edge in high else 0.0
+        if level != points[-1][1]:
+            change = edge_time(edge) + delay
+            points += [(change, points[-1][1]), (change + 100e-12, level)]
+    return f"Vrequest request_source 0 {pwl(points)}\nRrequest request_source request 50\n"
+
+
+def mode_sources(vddd, gaps, demand=(), scans=(), test_from=None):
     """scans: (frame, code) pairs shifted MSB first at the edges of cycles 3 to 10 of that frame."""
     enable, data = [(0.0, 0.0)], [(0.0, 0.0)]
     for frame, code in scans:
-        rise, fall = cycle_time(frame, 2.5), cycle_time(frame, 10.5)
+        rise, fall = cycle_time(frame, 2.5, gaps), cycle_time(frame, 10.5, gaps)
         enable += [(rise, 0.0), (rise + 100e-12, vddd), (fall, vddd), (fall + 100e-12, 0.0)]
         for index in range(8):
             bit = (code >> (7 - index)) & 1
-            change = cycle_time(frame, 2.5 + index)
+            change = cycle_time(frame, 2.5 + index, gaps)
             data += [(change, data[-1][1]), (change + 100e-12, vddd * bit)]
     test = [(0.0, 0.0)]
     if test_from is not None:
-        change = cycle_time(test_from - 1, 11.5)
+        change = cycle_time(test_from, -0.5, gaps)
         test += [(change, 0.0), (change + 100e-12, vddd)]
-    return (f"Vrequest request_source 0 {vddd}\nRrequest request_source request 50\n"
+    return (request_source(vddd, gaps, demand) +
             f"Vtest test_source 0 {pwl(test)}\nRtest test_source test_mode 50\n"
             f"Vscan_en scan_en_source 0 {pwl(enable)}\nRscan_en scan_en_source scan_en 50\n"
             f"Vscan_in scan_in_source 0 {pwl(data)}\nRscan_in scan_in_source scan_in 50\n")
@@ -137,13 +179,13 @@ def channel_text(folder, corner):
     return text.replace(blocks[0], card)
 
 
-def simulate(folder, stimulus, frames, vddd, shift_at):
-    """One run of the channel over its frames, DC and test mode alike.
+def simulate(folder, stimulus, gaps, vddd, shift_at):
+    """One run of the channel over its frames, DC, on-demand and test mode alike.
 
     The run stops at shift_at, once the DC codes are out. Their offset, found by this script from the
     waveforms so far, sets the input shift of the test frames, and the run resumes.
     """
-    stop = cycle_time(frames, 1)
+    stop = cycle_time(len(gaps), 1, gaps)
     (folder / "wica_channel.spice").write_text(channel_text(folder, os.environ.get("SIGNOFF_CORNER")))
     script = folder / "channel_dc.py"
     script.unlink(missing_ok=True)
@@ -169,7 +211,7 @@ def simulate(folder, stimulus, frames, vddd, shift_at):
     waves = measure.read_waves(folder / "channel.txt")
     if waves["time"][-1] < stop * (1 - 1e-6):
         raise measure.MeasureError(f"the channel run ended at {waves['time'][-1] * 1e9:.1f} ns, not at {stop * 1e9:.1f} ns")
-    check_alignment(waves, frames, vddd)
+    check_alignment(waves, gaps, vddd)
     return waves, applied_shift(text)
 
 
@@ -198,16 +240,54 @@ def check_shift(applied, offset_lsb):
                                    f"{shift_volts(offset_lsb):.9g} V")
 
 
-def check_alignment(waves, frames, vddd):
-    """Every stimulus is timed from the first frame after reset, so the frames must start where expected.
+def check_alignment(waves, gaps, vddd):
+    """Every stimulus is timed from the request pattern, so each frame must track and sample where
+    its request put it, and the channel must convert exactly once a request.
 
-    The switch opens at the falling clock edge half a cycle before cycle 3.
+    The switch closes at the falling edge that reads the request and opens at the falling edge
+    half a cycle before cycle 3. dout_valid is high in cycle 11.
     """
-    holds = measure.crossings(waves["time"], measure.column(waves, "v(xdut.sample)"), vddd / 2, False)
-    expected = [cycle_time(frame, 2.5) for frame in range(frames)]
-    if len(holds) < frames or any(abs(hold - want) > 2e-9 for hold, want in zip(holds, expected)):
-        raise measure.MeasureError(f"sampling ends at {[f'{t * 1e9:.1f}' for t in holds[:3]]} ns, "
-                                   f"expected {[f'{t * 1e9:.1f}' for t in expected[:3]]} ns")
+    time = measure.column(waves, "time")
+    sample, valid = measure.column(waves, "v(xdut.sample)"), measure.column(waves, "v(dout_valid)")
+    frames = range(len(gaps))
+    events = [("sampling starts", measure.crossings(time, sample, vddd / 2, True), -0.5, 2e-9),
+              ("sampling ends", measure.crossings(time, sample, vddd / 2, False), 2.5, 2e-9),
+              ("dout_valid rises", measure.crossings(time, valid, vddd / 2, True), 11.25, PERIOD / 4)]
+    for name, found, cycle, tolerance in events:
+        expected = [cycle_time(frame, cycle, gaps) for frame in frames]
+        if len(found) != len(expected) or any(abs(got - want) > tolerance for got, want in zip(found, expected)):
+            wrong = [index for index, (got, want) in enumerate(zip(found, expected)) if abs(got - want) > tolerance]
+            first = wrong[0] if wrong else min(len(found), len(expected))
+            shown = lambda times: [f"{t * 1e9:.1f}" for t in times[first:first + 3]]
+            raise measure.MeasureError(f"{name} {len(found)} times, {len(expected)} requested; from frame {first} "
+                                       f"at {shown(found)} ns, expected {shown(expected)} ns")
+
+
+def firings_per_frame(waves, gaps, vddd):
+    """Comparator firings within cycles 3 to 10 of each frame, where the margin measure finds them.
+
+    A firing outside every frame, in a parked cycle, fails.
+    """
+    time = measure.column(waves, "time")
+    fires = measure.crossings(time, measure.column(waves, "v(xdut.comp_clk)"), vddd / 2, True)
+    counts = [0] * len(gaps)
+    for fire in fires:
+        inside = [frame for frame in range(len(gaps))
+                  if cycle_time(frame, 2.5, gaps) < fire < cycle_time(frame, 11, gaps)]
+        if not inside:
+            raise measure.MeasureError(f"the comparator fired at {fire * 1e9:.2f} ns, outside every frame")
+        counts[inside[0]] += 1
+    return counts
+
+
+def check_firings(counts, plan):
+    """Eight firings in every converting frame and one in every test frame."""
+    first_test = len(plan.gaps) - len(plan.expected)
+    wanted = [BITS] * first_test + [1] * len(plan.expected)
+    wrong = [f"frame {frame}: {got}" for frame, (got, want) in enumerate(zip(counts, wanted)) if got != want]
+    if len(counts) != len(wanted) or wrong:
+        raise measure.MeasureError(f"comparator firings per frame off the plan ({len(counts)} frames, "
+                                   f"{len(wanted)} planned): {', '.join(wrong[:4])}")
 
 
 def model_difference(folder, inputs, codes, common_mode):
@@ -235,23 +315,50 @@ def static_figures(inputs, codes):
             "gain_error_pct": (gain / ideal_gain - 1) * 100}
 
 
-def run_plan(codes, count=DC_COUNT):
-    """Differential inputs in LSB before the shift, scans and expected decisions of one run.
+def demand_inputs(count):
+    """Inputs of the on-demand frames, taken alternately from the low and high ends of
+    dc_inputs(count), so that every frame steps across most of the range."""
+    inputs = dc_inputs(count)
+    return [inputs[index // 2] if index % 2 == 0 else inputs[-1 - index // 2] for index in range(count)]
 
-    Frames 0 to count-1 convert the DC inputs. The first code is shifted in during the last DC frame,
-    which reads scan_en only at its cycle 0, and test mode starts with the next frame, so that every
-    frame of the run is judged. Frames count+2i and count+2i+1 test code i below and above its
-    transition, and the next code is shifted in during the second of them.
+
+def run_plan(codes, count=DC_COUNT, demand_gaps=()):
+    """Differential inputs in LSB before the shift, scans, expected decisions, the parked cycles
+    ahead of each frame and the frames in demand, of one run.
+
+    Frames 0 to count-1 convert the DC inputs with request held high. Then each on-demand frame
+    follows its gap of parked cycles. The first code is shifted in during the frame before the
+    first test frame, which reads scan_en only at its cycle 0, and test mode starts with the next
+    frame, so that every frame of the run is judged. Test frames t+2i and t+2i+1 test code i below
+    and above its transition, and the next code is shifted in during the second of them.
     """
     if not codes:
         raise measure.MeasureError("a run needs at least one test code")
-    inputs, scans, expected = dc_inputs(count), [(count - 1, codes[0])], []
+    demand = list(range(count, count + len(demand_gaps)))
+    first_test = count + len(demand)
+    inputs, scans, expected = dc_inputs(count), [(first_test - 1, codes[0])], []
+    if demand:
+        inputs += demand_inputs(len(demand))
     for index, code in enumerate(codes):
         inputs += [code - 128 - 1, code - 128 + 1]
         expected += [0, 1]
         if index + 1 < len(codes):
-            scans.append((count + 2 * index + 1, codes[index + 1]))
-    return inputs, scans, expected
+            scans.append((first_test + 2 * index + 1, codes[index + 1]))
+    gaps = [0] * count + list(demand_gaps) + [0] * len(expected)
+    return Plan(inputs, scans, expected, gaps, demand)
+
+
+def request_code_error(inputs, codes, line_inputs, line_codes):
+    """Largest distance of the on-demand codes from the line fitted to the run's DC codes.
+
+    The sixteen DC frames run free and span full scale, so their line is the channel's transfer
+    in the same run. A frame that converts differently after a park moves away from it, judged on
+    the footing of dc_code_error.
+    """
+    if not len(codes) or len(codes) != len(inputs):
+        raise measure.MeasureError(f"{len(codes)} on-demand codes for {len(inputs)} inputs")
+    gain, intercept, _ = measure.fit_line(line_inputs, line_codes)
+    return float(np.max(np.abs(np.asarray(codes, float) - (gain * np.asarray(inputs, float) + intercept))))
 
 
 def wrong_decisions(results, codes, expected):
@@ -337,13 +444,16 @@ def main():
     codes = [code for _, members in sets for code in members]
     print("test-mode sets: " + ", ".join(f"{figure[:-7]} {' '.join(map(str, members))}" for figure, members in sets))
 
-    # ONE RUN: DC FRAMES, THEN EACH CODE BELOW AND ABOVE ITS SHIFTED TRANSITION
-    inputs, scans, expected = run_plan(codes)
-    stimulus = input_sources(inputs, arguments.common_mode) + mode_sources(vddd, scans, test_from=DC_COUNT)
-    waves, shift = simulate(folder, stimulus, len(inputs), vddd, cycle_time(DC_COUNT, 1))
+    # ONE RUN: DC FRAMES, ON-DEMAND FRAMES, THEN EACH CODE BELOW AND ABOVE ITS SHIFTED TRANSITION
+    # The mismatch samples keep their frames, so on-demand frames are in the run without mismatch.
+    plan = run_plan(codes, demand_gaps=[] if sampled else DEMAND_GAPS)
+    inputs, gaps, first_test = plan.inputs, plan.gaps, DC_COUNT + len(plan.demand)
+    stimulus = (input_sources(inputs, arguments.common_mode, gaps)
+                + mode_sources(vddd, gaps, plan.demand, plan.scans, test_from=first_test))
+    waves, shift = simulate(folder, stimulus, gaps, vddd, cycle_time(first_test, 1, gaps))
     results, _ = channel_codes(waves, vddd)
-    if len(results) < len(inputs):
-        raise measure.MeasureError(f"{len(results)} conversions, {len(inputs)} needed")
+    if len(results) != len(inputs):
+        raise measure.MeasureError(f"{len(results)} conversions, {len(inputs)} requested")
 
     # DC FIGURES
     dc_codes = results[:DC_COUNT]
@@ -356,11 +466,27 @@ def main():
     if not sampled:
         figures["model_diff_lsb"] = model_difference(folder, inputs[:DC_COUNT], dc_codes, arguments.common_mode)
 
+    # ON-DEMAND FIGURES
+    if plan.demand:
+        demand_codes = [results[frame] for frame in plan.demand]
+        print("gaps (cycles): " + " ".join(str(gaps[frame]) for frame in plan.demand))
+        print("on-demand inputs (LSB): " + " ".join(f"{inputs[frame]:.5g}" for frame in plan.demand))
+        print("on-demand codes: " + " ".join(map(str, demand_codes)))
+        figures["request_code_error_lsb"] = request_code_error([inputs[frame] for frame in plan.demand],
+                                                               demand_codes, inputs[:DC_COUNT], dc_codes)
+
     # TEST-MODE FIGURES
-    wrong = wrong_decisions(results[DC_COUNT:], codes, expected)
+    wrong = wrong_decisions(results[first_test:], codes, plan.expected)
     for figure, members in sets:
         figures[figure] = errors_within(wrong, members)
-    figures["decision_margin_ns"] = margin_ns(waves, vdda, vddd)
+
+    # DECISION MARGIN OVER EVERY FIRING OF EVERY FRAME
+    counts = firings_per_frame(waves, gaps, vddd)
+    check_firings(counts, plan)
+    margins = margins_ns(waves, vdda, vddd)
+    if len(margins) != sum(counts):
+        raise measure.MeasureError(f"{len(margins)} decision margins for {sum(counts)} comparator firings")
+    figures["decision_margin_ns"] = min(margins)
     measure.print_figures(figures)
 
 

@@ -16,10 +16,14 @@ def channel_codes(waves, vddd):
     return measure.codes_from_bus(waves, BITS, "v(dout_valid)", vddd / 2)
 
 
-def margin_ns(waves, vdda, vddd):
+def margins_ns(waves, vdda, vddd):
     margins = measure.decision_margins(waves, "v(xdut.clk_in)", "v(xdut.comp_clk)", "v(xdut.xcomp.sa_p)",
                                        "v(xdut.xcomp.sa_n)", "v(xdut.decision_in)", vdda, vddd / 2)
-    return min(margins) * 1e9
+    return [margin * 1e9 for margin in margins]
+
+
+def margin_ns(waves, vdda, vddd):
+    return min(margins_ns(waves, vdda, vddd))
 
 
 def d7_delay_ps(waves, vddd):

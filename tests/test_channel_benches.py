@@ -65,12 +65,13 @@ def test_common_mode_option():
 
 
 def test_run_plan_judges_every_frame():
-    inputs, scans, expected = channel_dc.run_plan([128, 64, 255])
+    inputs, scans, expected, gaps, demand = channel_dc.run_plan([128, 64, 255])
     count = channel_dc.DC_COUNT
     assert inputs[:count] == channel_dc.dc_inputs(count)
     assert inputs[count:] == [-1, 1, -65, -63, 126, 128]
     assert expected == [0, 1] * 3
     assert scans == [(count - 1, 128), (count + 1, 64), (count + 3, 255)]
+    assert gaps == [0] * (count + 6) and demand == []
     with pytest.raises(MeasureError):
         channel_dc.run_plan([])
 
@@ -141,23 +142,156 @@ def test_steps_hold_each_level_from_its_time():
     assert np.interp(2.5e-6, times, levels) == pytest.approx(0.3)
 
 
-def sample_waves(shift=0.0, frames=3):
-    time = np.arange(0, channel_dc.cycle_time(frames, 0), 50e-12)
-    sample = np.zeros_like(time)
-    for frame in range(frames):
-        track = (time >= channel_dc.cycle_time(frame, -0.5) + shift) & (time < channel_dc.cycle_time(frame, 2.5) + shift)
-        sample[track] = 1.2
-    return {"time": time, "v(xdut.sample)": sample}
+# ON-DEMAND FRAMES
+
+def test_gap_plan_spans_back_to_back_to_twenty_cycles():
+    gaps = channel_dc.DEMAND_GAPS
+    assert len(gaps) == 8 and min(gaps) == 0 and max(gaps) == 20
+    assert all(isinstance(gap, int) for gap in gaps)
+    assert len(set(gaps) - {0, 20}) >= 4 and 1 in gaps
 
 
-def test_alignment_accepts_the_expected_frames_and_refuses_a_shift():
-    channel_dc.check_alignment(sample_waves(), 3, 1.2)
+def test_frames_start_after_their_gaps():
+    gaps = [0, 0, 20, 0, 1]
+    assert [channel_dc.start_edge(frame, gaps) for frame in range(6)] == [8, 20, 52, 64, 77, 89]
+    assert channel_dc.cycle_time(2, 2.5, gaps) == pytest.approx(2e-9 + 54.5 * channel_dc.PERIOD)
+    assert channel_dc.cycle_time(2, 0, gaps) - channel_dc.cycle_time(1, 0, gaps) == pytest.approx(32 * channel_dc.PERIOD)
+    assert channel_dc.cycle_time(3, 1) == pytest.approx(2e-9 + 45 * channel_dc.PERIOD)
+    for wrong in ([0, -1], [0, 1.5]):
+        with pytest.raises(MeasureError):
+            channel_dc.start_edge(1, wrong)
+
+
+def test_run_plan_puts_the_demand_frames_between_dc_and_test_frames():
+    count = channel_dc.DC_COUNT
+    plan = channel_dc.run_plan([128, 64], demand_gaps=[20, 0, 3])
+    assert plan.demand == [count, count + 1, count + 2]
+    assert plan.gaps == [0] * count + [20, 0, 3] + [0] * 4
+    assert plan.inputs[:count] == channel_dc.dc_inputs(count)
+    assert plan.inputs[count:count + 3] == channel_dc.demand_inputs(3)
+    assert plan.inputs[count + 3:] == [-1, 1, -65, -63]
+    assert plan.scans == [(count + 2, 128), (count + 4, 64)]
+    assert channel_dc.demand_inputs(4) == pytest.approx([channel_dc.dc_inputs(4)[index] for index in (0, 3, 1, 2)])
+
+
+def levels_at(text, instants):
+    numbers = [float(word) for word in text.split("pwl(")[1].split(")")[0].split()]
+    return np.interp(instants, numbers[0::2], numbers[1::2])
+
+
+def test_request_is_high_at_exactly_the_reads_that_start_frames():
+    gaps, demand = [0, 0, 3, 0, 1, 0], [2, 3, 4]
+    text = channel_dc.request_source(1.2, gaps, demand)
+    starts = [channel_dc.start_edge(frame, gaps) for frame in range(6)]
+    busy = {edge for start in starts for edge in range(start, start + 11)}
+    parked = [edge for edge in range(starts[0] - 1, starts[-1] + 14) if edge not in busy]
+    levels = levels_at(text, [channel_dc.edge_time(edge + 0.5) for edge in parked])
+    assert [edge for edge, level in zip(parked, levels) if level > 0.6] == [start - 1 for start in starts]
+    assert len(parked) == 6 + 4 + 3
+
+    # pulses one cycle long, 1 ns after the rising edge; held high through the held frames
+    assert channel_dc.request_cycles(gaps, demand) == list(range(31)) + [34, 46, 59] + list(range(71, 83))
+    assert levels_at(text, channel_dc.edge_time(34) + 0.9e-9) < 0.1
+    assert levels_at(text, channel_dc.edge_time(34) + 1.2e-9) > 1.1
+    assert levels_at(text, channel_dc.edge_time(35) + 0.9e-9) > 1.1
+    assert levels_at(text, channel_dc.edge_time(35) + 1.2e-9) < 0.1
+    assert np.all(levels_at(text, [channel_dc.edge_time(edge + 0.5) for edge in range(8, 31)]) > 1.1)
+
+
+def test_request_falls_after_the_last_frame():
+    gaps = [0, 0]
+    text = channel_dc.request_source(1.2, gaps)
+    assert levels_at(text, channel_dc.cycle_time(1, 10.5)) > 1.1
+    assert levels_at(text, [channel_dc.cycle_time(1, 11.5), channel_dc.cycle_time(1, 12.5)]) == pytest.approx([0, 0])
+
+
+def frame_waves(gaps, shift=0.0, extra=None, skip=None, fires=8):
+    """sample, dout_valid and comp_clk of an ideal channel that follows the request pattern."""
+    time = np.arange(0, channel_dc.cycle_time(len(gaps), 1, gaps), 50e-12)
+    sample, valid, clock = np.zeros_like(time), np.zeros_like(time), np.zeros_like(time)
+    starts = [channel_dc.cycle_time(frame, 0, gaps) + shift for frame in range(len(gaps)) if frame != skip]
+    if extra is not None:
+        starts.append(extra)
+    for start in starts:
+        sample[(time >= start - channel_dc.PERIOD / 2) & (time < start + 2.5 * channel_dc.PERIOD)] = 1.2
+        valid[(time >= start + 11.1 * channel_dc.PERIOD) & (time < start + 12.1 * channel_dc.PERIOD)] = 1.2
+        for bit in range(fires):
+            rise = start + (3.1 + bit) * channel_dc.PERIOD
+            clock[(time >= rise) & (time < rise + channel_dc.PERIOD / 4)] = 1.2
+    return {"time": time, "v(xdut.sample)": sample, "v(dout_valid)": valid, "v(xdut.comp_clk)": clock}
+
+
+def test_alignment_accepts_the_request_pattern_and_refuses_a_shift():
+    gaps = [0, 0, 20, 0, 1]
+    channel_dc.check_alignment(frame_waves(gaps), gaps, 1.2)
+    channel_dc.check_alignment(frame_waves([0, 0, 0]), [0, 0, 0], 1.2)
+    for shift in (channel_dc.PERIOD, -channel_dc.PERIOD, channel_dc.PERIOD / 2):
+        with pytest.raises(MeasureError):
+            channel_dc.check_alignment(frame_waves(gaps, shift=shift), gaps, 1.2)
+    for wrong in ([0, 0, 19, 0, 1], [0, 0, 21, 0, 1], [0, 0, 20, 0, 0], [0, 0, 20, 1, 1]):
+        with pytest.raises(MeasureError):
+            channel_dc.check_alignment(frame_waves(wrong), gaps, 1.2)
+
+
+def test_alignment_refuses_a_conversion_while_parked_or_a_missing_one():
+    gaps = [0, 0, 20, 0, 1]
     with pytest.raises(MeasureError):
-        channel_dc.check_alignment(sample_waves(shift=channel_dc.PERIOD), 3, 1.2)
+        channel_dc.check_alignment(frame_waves(gaps, extra=channel_dc.cycle_time(1, 16, gaps)), gaps, 1.2)
     with pytest.raises(MeasureError):
-        channel_dc.check_alignment(sample_waves(shift=channel_dc.PERIOD / 2), 3, 1.2)
+        channel_dc.check_alignment(frame_waves(gaps, skip=4), gaps, 1.2)
     with pytest.raises(MeasureError):
-        channel_dc.check_alignment({"time": np.arange(3.0)}, 3, 1.2)
+        channel_dc.check_alignment({"time": np.arange(3.0)}, gaps, 1.2)
+    waves = frame_waves(gaps)
+    del waves["v(dout_valid)"]
+    with pytest.raises(MeasureError):
+        channel_dc.check_alignment(waves, gaps, 1.2)
+
+
+def test_firings_are_counted_per_frame_and_never_while_parked():
+    gaps = [0, 20, 0, 1]
+    assert channel_dc.firings_per_frame(frame_waves(gaps), gaps, 1.2) == [8, 8, 8, 8]
+    assert channel_dc.firings_per_frame(frame_waves(gaps, fires=1), gaps, 1.2) == [1, 1, 1, 1]
+    with pytest.raises(MeasureError):
+        channel_dc.firings_per_frame(frame_waves(gaps, extra=channel_dc.cycle_time(0, 14, gaps)), gaps, 1.2)
+    with pytest.raises(MeasureError):
+        channel_dc.firings_per_frame(frame_waves(gaps), [0, 19, 0, 1], 1.2)
+
+
+def test_firings_must_follow_the_plan():
+    plan = channel_dc.run_plan([192], count=2, demand_gaps=[20, 0])
+    channel_dc.check_firings([8, 8, 8, 8, 1, 1], plan)
+    for wrong in ([8, 8, 8, 7, 1, 1], [8, 8, 8, 8, 1, 2], [8, 8, 8, 8, 1], [8, 8, 8, 8, 8, 1, 1]):
+        with pytest.raises(MeasureError):
+            channel_dc.check_firings(wrong, plan)
+
+
+def test_request_code_error_against_the_dc_line():
+    line_inputs = np.array(channel_dc.dc_inputs(16))
+    line_codes = np.floor(line_inputs) + 128
+    inputs = np.array(channel_dc.demand_inputs(8))
+    ideal = channel_dc.request_code_error(inputs, np.floor(inputs) + 128, line_inputs, line_codes)
+    assert 0.2 < ideal < 0.55
+    for index in (0, 7):
+        codes = np.floor(inputs) + 128
+        codes[index] += 2
+        assert channel_dc.request_code_error(inputs, codes, line_inputs, line_codes) == pytest.approx(
+            2 + (np.floor(inputs[index]) + 128) - (inputs[index] + 127.5), abs=0.1)
+    doubled = np.clip(np.floor(2 * inputs) + 128, 0, 255)
+    assert channel_dc.request_code_error(inputs, doubled, line_inputs, line_codes) > 10
+    late = np.floor(inputs + 1) + 128
+    assert channel_dc.request_code_error(inputs, late, line_inputs, line_codes) > 1
+    for codes, wanted in (([], inputs), (np.floor(inputs)[:7] + 128, inputs)):
+        with pytest.raises(MeasureError):
+            channel_dc.request_code_error(wanted, codes, line_inputs, line_codes)
+    with pytest.raises(MeasureError):
+        channel_dc.request_code_error(inputs, np.floor(inputs) + 128, line_inputs[:2], line_codes[:2])
+
+
+def test_request_code_error_row():
+    rows = {row["name"]: row for row in tomllib.loads((channel_dc.ROOT / "signoff/wica.toml").read_text())["spec"]}
+    row = rows["request_code_error"]
+    assert row["figure"] == "channel_dc.request_code_error_lsb" and row["max"] == 1 and row["unit"] == "LSB"
+    assert sorted(row["corners"]) == ["ff_cold", "ss_cold", "ss_hot", "tt"] and "samples" not in row
 
 
 def test_ripple_needs_sixteen_conversions(monkeypatch):
