@@ -255,12 +255,16 @@ def check_alignment(waves, gaps, vddd):
               ("dout_valid rises", measure.crossings(time, valid, vddd / 2, True), 11.25, PERIOD / 4)]
     for name, found, cycle, tolerance in events:
         expected = [cycle_time(frame, cycle, gaps) for frame in frames]
-        if len(found) != len(expected) or any(abs(got - want) > tolerance for got, want in zip(found, expected)):
-            wrong = [index for index, (got, want) in enumerate(zip(found, expected)) if abs(got - want) > tolerance]
+        wrong = [index for index, (got, want) in enumerate(zip(found, expected)) if abs(got - want) > tolerance]
+        if len(found) != len(expected) or wrong:
             first = wrong[0] if wrong else min(len(found), len(expected))
-            shown = lambda times: [f"{t * 1e9:.1f}" for t in times[first:first + 3]]
             raise measure.MeasureError(f"{name} {len(found)} times, {len(expected)} requested; from frame {first} "
-                                       f"at {shown(found)} ns, expected {shown(expected)} ns")
+                                       f"at {nanoseconds(found[first:first + 3])}, "
+                                       f"expected {nanoseconds(expected[first:first + 3])}")
+
+
+def nanoseconds(times):
+    return " ".join(f"{time * 1e9:.1f}" for time in times) + " ns"
 
 
 def firings_per_frame(waves, gaps, vddd):
