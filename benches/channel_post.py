@@ -1,15 +1,22 @@
 """Figures of a channel bench, read from the waveforms that its deck wrote in the run folder."""
 
 import argparse
+import math
 import os
 import sys
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 BITS = [f"v(dout{bit})" for bit in range(7, -1, -1)]
 SINE_FRAMES, SINE_CYCLES = 32, 15
+PERIOD = 1 / 120e6
+FRAME = 12
+RATES = {24: "5msps", 120: "1msps"}   # request period in cycles
+SUPPLIES = [("i(vvdda)", "SIGNOFF_VDD"), ("i(vvref)", "SIGNOFF_VREF"), ("i(vvddd)", "SIGNOFF_VDDD")]
 
 
 def channel_codes(waves, vddd):
@@ -46,14 +53,97 @@ def ripple(waves, vdda, vddd, count=16):
     return {"spread_lsb": measure.spread(codes[:count]), "decision_margin_ns": margin_ns(waves, vdda, vddd)}
 
 
+def request_periods(waves, vddd):
+    """Whole request periods as start, stop and length in cycles, and every request's rise."""
+    rises = measure.crossings(measure.column(waves, "time"), measure.column(waves, "v(request)"), vddd / 2, True)
+    if rises.size < 2:
+        raise measure.MeasureError(f"{rises.size} requests, no whole request period")
+    periods = []
+    for start, stop in zip(rises[:-1], rises[1:]):
+        cycles = round((stop - start) / PERIOD)
+        if abs(stop - start - cycles * PERIOD) > PERIOD / 4 or cycles not in RATES:
+            raise measure.MeasureError(f"request period of {(stop - start) * 1e9:.2f} ns is none of {sorted(RATES)} cycles")
+        periods.append((start, stop, cycles))
+    return periods, rises
+
+
+def check_frames(rises, valid_rises, end):
+    """Exactly one dout_valid pulse twelve cycles after each request, and none elsewhere."""
+    expected = rises + FRAME * PERIOD
+    expected = expected[expected < end - PERIOD / 2]
+    unmatched = list(valid_rises)
+    for instant in expected:
+        near = [rise for rise in unmatched if abs(rise - instant) < PERIOD / 2]
+        if len(near) != 1:
+            raise measure.MeasureError(f"{len(near)} conversions where the request at {(instant - FRAME * PERIOD) * 1e9:.1f} ns asked for one")
+        unmatched.remove(near[0])
+    if unmatched:
+        raise measure.MeasureError(f"conversions nobody asked for at {', '.join(f'{rise * 1e9:.1f}' for rise in unmatched)} ns")
+    return expected.size
+
+
+def average_power_uw(waves, supplies, start, stop):
+    time = measure.column(waves, "time")
+    window = (time >= start) & (time <= stop)
+    inside = np.concatenate(([start], time[window], [stop]))
+    total = np.zeros_like(inside)
+    for current, volts in supplies:
+        total -= volts * np.interp(inside, time, measure.column(waves, current))
+    return float(np.trapezoid(total, inside) / (stop - start)) * 1e6
+
+
+def rate(waves, vddd, supplies, tolerance=1):
+    """Power over the request periods of each rate after its first, and the codes of a DC input.
+
+    supplies pairs each supply current with its voltage, vref's being the DAC's full scale.
+    """
+    periods, rises = request_periods(waves, vddd)
+    time = measure.column(waves, "time")
+    codes, _ = channel_codes(waves, vddd)
+    valid_rises = measure.crossings(time, measure.column(waves, "v(dout_valid)"), vddd / 2, True)
+    count = check_frames(rises, valid_rises, time[-1])
+    if len(codes) != count:
+        raise measure.MeasureError(f"{len(codes)} codes of {count} conversions")
+
+    differential = measure.column(waves, "v(inp_source)") - measure.column(waves, "v(inn_source)")
+    if np.ptp(differential) > 1e-6:
+        raise measure.MeasureError("the input is not DC")
+    vref = dict(supplies)["i(vvref)"]
+    expected = 128 + math.floor(differential[0] / (2 * vref / 256))
+    print("codes: " + " ".join(map(str, codes)) + f" (input in code {expected})")
+    wrong = [code for code in codes if abs(code - expected) > tolerance]
+    if wrong:
+        raise measure.MeasureError(f"codes {wrong} of a DC input in code {expected}")
+
+    # The first period after reset drew a quarter less than the next, so each rate's first is left out.
+    figures = {}
+    for cycles, name in RATES.items():
+        measured = [(start, stop) for start, stop, length in periods if length == cycles][1:]
+        if not measured:
+            raise measure.MeasureError(f"no request period of {cycles} cycles after the first")
+        power = [average_power_uw(waves, supplies, start, stop) * (stop - start) for start, stop in measured]
+        figures[f"power_{name}_uw"] = sum(power) / sum(stop - start for start, stop in measured)
+    return figures
+
+
+def supply_volts(environment):
+    try:
+        return [(current, float(environment[name])) for current, name in SUPPLIES]
+    except (KeyError, ValueError) as error:
+        raise measure.MeasureError(f"no supply voltage {error}") from None
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["sine", "ripple"])
+    parser.add_argument("bench", choices=["sine", "ripple", "rate"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     arguments = parser.parse_args()
     vdda, vddd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"])
     waves = measure.read_waves(Path(arguments.folder) / "waves.txt")
-    figures = {"sine": sine, "ripple": ripple}[arguments.bench](waves, vdda, vddd)
+    if arguments.bench == "rate":
+        figures = rate(waves, vddd, supply_volts(os.environ))
+    else:
+        figures = {"sine": sine, "ripple": ripple}[arguments.bench](waves, vdda, vddd)
     measure.print_figures(figures)
 
 
