@@ -123,6 +123,12 @@ def rate(waves, vddd, supplies, tolerance=1):
             raise measure.MeasureError(f"no request period of {cycles} cycles after the first")
         power = [average_power_uw(waves, supplies, start, stop) * (stop - start) for start, stop in measured]
         figures[f"power_{name}_uw"] = sum(power) / sum(stop - start for start, stop in measured)
+
+    # parked from the cycle after dout_valid to the next request
+    slowest = max(RATES)
+    parked = [(start + (FRAME + 1) * PERIOD, stop) for start, stop, length in periods if length == slowest][1:]
+    figures["parked_uw"] = sum(average_power_uw(waves, supplies, start, stop) * (stop - start) for start, stop in parked) / sum(
+        stop - start for start, stop in parked)
     return figures
 
 

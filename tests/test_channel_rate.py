@@ -60,6 +60,17 @@ def test_power_of_known_periods_in_either_order(edges):
     figures = channel_post.rate(rate_waves(edges), VDDD, SUPPLIES)
     assert figures["power_5msps_uw"] == pytest.approx(STATIC_UW + 1000 * 1.2 * 12 / 24, rel=1e-3)
     assert figures["power_1msps_uw"] == pytest.approx(STATIC_UW + 1000 * 1.2 * 12 / 120, rel=1e-3)
+    assert figures["parked_uw"] == pytest.approx(STATIC_UW, rel=1e-3)
+
+
+def test_parked_power_leaves_out_the_frame():
+    waves = rate_waves(FAST_FIRST)
+    request = 2e-9 + 175 * PERIOD + 1e-9
+    time = waves["time"]
+    waves["i(vvddd)"][(time >= request + 5 * PERIOD) & (time < request + 10 * PERIOD)] -= 1e-3
+    waves["i(vvddd)"][(time >= request + 20 * PERIOD) & (time < request + 30 * PERIOD)] -= 1e-3
+    figures = channel_post.rate(waves, VDDD, SUPPLIES)
+    assert figures["parked_uw"] == pytest.approx(STATIC_UW + 1000 * 1.2 * 10 / 107, rel=1e-3)
 
 
 def test_first_period_of_each_rate_is_left_out():
