@@ -1,7 +1,7 @@
 # WICA datasheet
 
 WICA is an 8-bit, 10 MS/s differential charge-redistribution SAR ADC on IHP SG13G2 with the 1.2 V sg13_lv devices.
-It is the readout channel of a linear image sensor and sits beside the pixel sequencer's logic.
+It is the readout channel of a linear image sensor and sits beside the pixel sequencer's logic, which asks for each frame on the request input.
 Two bootstrapped switches, whose boosted NMOS sit in isolated p-wells that follow the input in track, sample the inputs onto two binary cap_cmim arrays of 128 units a side, a StrongARM comparator with an SR latch decides, and a synchronous controller on sg13g2_stdcell runs the conversion.
 The first decision needs no switching, the MSB step switches one side only, and every later bit steps up one side, so both top plates stay within the input range.
 A test mode lets a production tester check the capacitor weights with a few dozen frames instead of a linearity ramp.
@@ -9,7 +9,7 @@ A test mode lets a production tester check the capacitor weights with a few doze
 | parameter | value |
 |---|---|
 | resolution | 8 bit, offset binary |
-| conversion rate | 10 MS/s, twelve cycles of a 120 MHz clock |
+| conversion rate | up to 10 MS/s, one frame of twelve 120 MHz cycles for each request |
 | input range | 1.8 V peak-to-peak differential (each input 0.6 V +- 0.45 V), 1 LSB = 7.03 mV |
 | input common mode | 0.6 V +- 50 mV |
 | reference | 0.9 V on vref, the DAC high level |
@@ -25,8 +25,9 @@ A test mode lets a production tester check the capacitor weights with a few doze
 | vref | in | 0.9 V reference, the DAC high level |
 | clk | in | 120 MHz bit clock |
 | rst_n | in | asynchronous reset, active low; hold it low for at least four cycles |
+| request | in | asks for a frame, read at the falling clock edge of the parked cycle (cycle 11); held high, the channel converts at 10 MS/s |
 | test_mode | in | selects test mode, read at cycle 0 of a frame |
-| scan_en | in | shifts the scan register at every rising edge while high; read at the falling edge before cycle 0 |
+| scan_en | in | shifts the scan register at every rising edge while high; read with request, which it overrides |
 | scan_in | in | scan data, MSB first |
 | scan_out | out | last bit of the scan register |
 | dout[7:0] | out | code, offset binary (128 for vinp - vinn just above zero) |
@@ -37,7 +38,8 @@ A test mode lets a production tester check the capacitor weights with a few doze
 ## Frame timing
 
 A conversion takes twelve cycles of the 120 MHz clock: three of tracking, one decision without switching, seven decisions with switching, and one in which dout loads and the DAC returns to its tracking state.
-The sampling switches close at the falling clock edge in the last cycle of the frame before and open at the falling edge in cycle 2, half a cycle before the comparator fires for D7 at the start of cycle 3.
+The sampling switches close at the falling clock edge in cycle 11, at which request is read, and open at the falling edge in cycle 2, half a cycle before the comparator fires for D7 at the start of cycle 3.
+The diagram shows request held high, so cycle 11 is also the last cycle of the frame before.
 D7 needs no DAC step, so its comparator clock stays high for the whole of cycle 3.
 Every later decision is made in the low half of its cycle, and the DAC step that it sets starts at the next rising edge.
 
@@ -61,6 +63,59 @@ dout                                                                            
 | 11 | dout loads with dout_valid, and the DAC returns to its tracking state |
 
 Cycle 0 of the first frame after reset starts at the third rising clock edge after rst_n is released, because the reset is synchronised by two flip-flops.
+
+## Conversion on request
+
+In normal operation the pixel sequencer holds request high, and the channel converts every twelve cycles at 10 MS/s as in the frame diagram above.
+Every row of the results is judged in that state.
+
+To convert one pixel at a time, the sequencer raises request for one clock cycle.
+The controller reads request at the falling clock edge of the parked cycle (cycle 11), where it also reads scan_en.
+A high request starts a frame there. sample rises at that edge, cycle 0 follows at the next rising edge, and the switches open at the falling edge in cycle 2, 2.5 cycles (20.83 ns) after the edge that read the request.
+The frame then runs as above, dout_valid is high in the cycle after cycle 10, and the controller returns to cycle 11, where it reads request again.
+With request low at that edge the channel stays parked in hold as in reset: sample is low, the DAC sits in its tracking state and the comparator clock is low.
+The sampling instant is therefore fixed relative to the request, and a frame may follow the one before after any whole number of parked cycles.
+Like scan_en, request must change 0.3 to 2.0 ns after the rising clock edge at the controller, the budget that the controller's timing constraints give the sequencer's inputs.
+
+```
+cycle      11    11    0     1     2     3     4           10    11    11
+clk        |‾‾|__|‾‾|__|‾‾|__|‾‾|__|‾‾|__|‾‾|__|‾‾|__  ... |‾‾|__|‾‾|__|‾‾|__
+request    ______|‾‾‾‾‾|_____________________________  ... __________________
+sample     _________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|______________  ... __________________
+comp_clk   ______________________________|‾‾‾‾‾|__|‾‾  ... |__|‾‾|___________
+dout_valid __________________________________________  ... ______|‾‾‾‾‾|_____
+```
+
+rst_n overrides every other input at once.
+scan_en high at the falling edge of the parked cycle parks the channel whatever request is, so a scan never starts a frame.
+test_mode starts nothing. It is read at cycle 0 of a frame that request started.
+
+| rst_n | scan_en at the falling edge of cycle 11 | request at that edge | channel |
+|---|---|---|---|
+| low | any | any | reset, parked in hold |
+| high | high | any | parked in hold, and the scan register shifts at every rising edge |
+| high | low | low | parked in hold |
+| high | low | high | a frame starts, in test mode if test_mode is high at cycle 0 |
+
+### Power on request
+
+The channel's power falls with the rate of requests, since a parked channel has no frame to switch.
+The analog part (vdda, vref and vddd, which feeds the kit buffers between the controller and the analog blocks) comes from the transistor benches, channel_sine at 10 MS/s and channel_rate with a request every second frame (5 MS/s) and every tenth frame (1 MS/s). channel_rate converts a DC input on request and averages over whole request periods, leaving out the first period of each rate.
+The controller's part comes from the flow bench, with the activity of the routed netlist converting at the same rates and with request held low.
+
+| rate | analog, transistors | controller, routed | channel |
+|---|---|---|---|
+| 10 MS/s (request held high) | 41.7 uW (1) | 212.9 uW (1) | 254.6 uW (1) |
+| 5 MS/s | 20.5 uW (2) | FIGURE: flow.power_5msps_uw, final sign-off run | FIGURE: sum, final sign-off run |
+| 1 MS/s | 7.07 uW (2) | FIGURE: power_controller_1msps, final sign-off run | FIGURE: sum, final sign-off run (goal at most 50 uW) |
+| parked (request low) | 3.71 uW (2) | FIGURE: ctrl_idle_power, final sign-off run | FIGURE: sum, final sign-off run |
+
+(1) Clean-clone sign-off run of commit a74ff38 (rows power_analog, power_controller and channel_power_uw), with the controller as it was before the request input. Analog extracted, controller routed.
+(2) `signoff sim signoff/wica.toml channel_rate --corner tt` on the routed controller of commit a8d8a30 (figures power_5msps_uw, power_1msps_uw and parked_uw). The DAC, the switches and the comparator are extracted, the decoupling cells, the top-plate route and the kit buffers schematic. The four conversions came at the requested frames with code 86 for an input in the middle of code 86.
+
+The parked figure of channel_rate is its average over the parked cycles of the measured 1 MS/s period, from the cycle after dout_valid to the next request.
+
+FIGURE: doc/power_rate.png, `python3 doc/plot_power.py build/signoff/wica/report.json build/signoff/wica/spec/values.csv` on the final sign-off run
 
 ## Results
 
@@ -86,6 +141,12 @@ Rows marked logic come from the controller's RTL in Icarus, and rows marked rout
 | power_analog | vdda, vref and vddd at 10 MS/s | at most 300 uW | 41.7 uW | tt | extracted |
 | power_controller | routed controller with the activity of a converting run | at most 300 uW | 212.9 uW | typical | routed |
 | channel_power_uw | power_analog plus power_controller | at most 300 uW | 254.6 uW | typical | extracted and routed |
+| power_analog_5msps | vdda, vref and vddd, a request every second frame (stretch) | at most 300 uW | 20.5 uW, from run (2) of the power table | tt | extracted |
+| power_analog_1msps | the same, a request every tenth frame (stretch) | at most 50 uW | 7.07 uW, from run (2) of the power table | tt | extracted |
+| power_controller_1msps | routed controller, a request every tenth frame | FIGURE: limit of power_controller_1msps, final configuration | FIGURE: final sign-off run | typical | routed |
+| ctrl_idle_power | routed controller parked, request held low | FIGURE: limit of ctrl_idle_power, final configuration | FIGURE: final sign-off run | typical | routed |
+| channel power at 1 MS/s (goal) | power_analog_1msps plus power_controller_1msps | at most 50 uW | FIGURE: final sign-off run | typical | extracted and routed |
+| request_code_error | 8 DC inputs converted on request after 0 to 20 parked cycles, against the line of the same run's 16 free-running DC codes | at most 1 LSB | FIGURE: final sign-off run | every corner | extracted |
 | decision_margin_sine, _dc, _dc_mismatch, _ripple | decision at the controller's port to the edge that captures it | at least 0.41 ns | 1.240 ns | ss_cold, sine bench | extracted |
 | d7_clock_delay | switch open to D7 comparator clock | at least 300 ps | 4353 ps | ff_cold | extracted |
 | comparator_decision_066 | 3.5 mV at 0.66 V common mode | at most 1.5 ns | 1.445 ns | ss_cold | extracted |
@@ -134,7 +195,7 @@ The routed controller (`make controller_picture`, which runs the stock OpenROAD 
 ## Reset and scan
 
 Reset parks the channel in hold: the sampling switches are open, the DAC sits in its tracking state and the comparator is in reset, so the bootstrap capacitors charge before the first track.
-While scan_en is high at the falling clock edge in the parked cycle, the channel parks in the same way and dout_valid stays low. Tracking starts at the first falling edge of a parked cycle with scan_en low, and cycle 0 follows at the next rising edge.
+While scan_en is high at the falling clock edge in the parked cycle, the channel parks in the same way and dout_valid stays low, whatever request is. Tracking starts at the first falling edge of a parked cycle with scan_en low and request high, and cycle 0 follows at the next rising edge.
 A scan may therefore last as long as the tester needs.
 
 ## Test mode
