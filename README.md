@@ -8,6 +8,7 @@ The switches open at a falling clock edge, half a cycle before the comparator fi
 The DAC side, the comparator and the sampling switch are each drawn by a gdstk script of their own (the DAC and the comparator's input pair common-centroid, the switch's boosted NMOS in isolated p-wells), signed off alone, and simulated extracted in every bench that holds them.
 Only the controller's sequence counter, sample and its clock gates see every clock edge, and every other register group sits behind an sg13g2_lgcp_1 gate. The controller is routed by the stock OpenROAD flow, and the channel benches run its routed netlist in d_cosim with the delays of their corner.
 A Python model, whose parameters the block decks simulate at each corner and mismatch seed, gives the linearity figures that a transistor run is too short for.
+The pixel sequencer asks for each frame on the request input. Held high, request gives 10 MS/s, and without a request the channel stays parked in hold, so its power falls with the pixel rate.
 A test mode lets a tester check the capacitor weights by scanning in a code and reading the comparator's raw decision.
 
 ```
@@ -17,7 +18,7 @@ A test mode lets a tester check the capacitor weights by scanning in a code and 
                         │             │                                             │
  vinn ─[wica_bootstrap]─┴─ top_n ─[wica_cdac N: 128 units, 14 drivers]              │
           ▲ sample                    ▲ ctl_p[13:0], ctl_n[13:0] (kit buffers)       ▼
-          └──────────────────── wica_ctrl (sg13g2_stdcell) ◄── clk, rst_n, test_mode, scan_en, scan_in
+          └──────────────────── wica_ctrl (sg13g2_stdcell) ◄── clk, rst_n, request, test_mode, scan_en, scan_in
                                       └──► dout[7:0], dout_valid, scan_out
 ```
 
@@ -44,6 +45,12 @@ The rows marked logic come from the controller's RTL in Icarus, and the rows mar
 | power_analog (stretch): vdda, vref and vddd at 10 MS/s | at most 300 uW | 41.7 uW | tt | extracted | met |
 | power_controller (stretch): routed controller on a converting run | at most 300 uW | 212.9 uW | typical | routed | met |
 | goal channel_power_uw: power_analog plus power_controller | at most 300 uW | 254.6 uW | tt | extracted and routed | met |
+| power_analog_5msps (own, stretch): vdda, vref and vddd, a request every second frame | at most 300 uW | 20.5 uW (channel_rate run below) | tt | extracted | met |
+| power_analog_1msps (own, stretch): the same, a request every tenth frame | at most 50 uW | 7.07 uW (channel_rate run below) | tt | extracted | met |
+| power_controller_1msps: routed controller, a request every tenth frame | FIGURE: limit of the row, final configuration | FIGURE: final sign-off run | typical | routed | not yet run |
+| ctrl_idle_power: routed controller parked, request held low | FIGURE: limit of the row, final configuration | FIGURE: final sign-off run | typical | routed | not yet run |
+| goal, channel power at 1 MS/s: power_analog_1msps plus power_controller_1msps | at most 50 uW | FIGURE: final sign-off run | tt | extracted and routed | not yet run |
+| request_code_error (own): 8 DC inputs converted on request after 0 to 20 parked cycles, against the line of the same run's free-running DC codes | at most 1 LSB | FIGURE: final sign-off run | every corner | extracted | not yet run |
 | ctrl_setup_slack: slow and fast corners, 5 % derate | at least 0 ns | 0.089 ns | slow | routed | met |
 | ctrl_hold_slack: the same | at least 0 ns | 0.066 ns | fast | routed | met |
 | ctrl_drc, ctrl_antenna | at most 0 | 0, 0 | | routed | met |
@@ -89,6 +96,8 @@ The model's ramp overdrives each end by 8 LSB, since the extracted comparator's 
 The corner crossings (`make crossings`, outside CI) are recorded in doc/crossings.md.
 The controller's two findings of the last review (CR14 and CR15) are open on the pending list and come with the controller's next change.
 
+The two channel_rate rows come from `signoff sim signoff/wica.toml channel_rate --corner tt` on the routed controller of commit a8d8a30, with the blocks extracted as above. The bench converts a DC input on request, two frames at 5 MS/s and two at 1 MS/s, checks that every conversion came at its requested frame with the input's code (86 in each), and averages the power over the request periods after the first of each rate. The same run drew 3.71 uW in the parked cycles of the 1 MS/s period.
+
 The whole list of open items, with their reasons, is in signoff/pending, and CI prints it.
 
 ![wica_cdac layout](doc/wica_cdac_layout.png)
@@ -124,6 +133,10 @@ Render the three drawn blocks into doc/ (needs KLayout's Python module):
 Extract small MIM arrays on one Metal5 plate and print their top plates' capacitance to the substrate, the extraction's share of the DAC's top-plate wiring (outside CI, seconds):
 
     make mim_extraction
+
+Plot the channel power at typical against conversion rate from a sign-off run's results into doc/power_rate.png (needs matplotlib):
+
+    python3 doc/plot_power.py build/signoff/wica/report.json build/signoff/wica/spec/values.csv
 
 Choose the production test codes on the model's switching sequence and print what they can't see:
 
@@ -167,7 +180,9 @@ Every figure is with the extracted DAC, switches and comparator.
 | channel_dc, one mismatch seed (one simulation: 16 DC inputs, then the 8 single-bit codes in test mode, and at tt the 6 added codes) | 8.4 and 8.4 | 6.6 and 6.7 |
 | channel_dc, the run without mismatch (16 DC inputs and the 7 mirror codes in one simulation, with the model's three block decks) | 6.5 | 6.6 |
 | channel_ripple | 4.0 | 4.2 |
+| channel_rate (2.47 us: reset, two request periods at 5 MS/s and two at 1 MS/s), at tt only | 3.2 | |
 
+The channel_rate figure is the user time of `signoff sim signoff/wica.toml channel_rate --corner tt` alone (3 min 13 s with its post script), not of the clean-clone run.
 Over the four corners the channel benches took 130 CPU minutes, the block benches and the model about 22 and the planted faults about 8.
 The build before the sign-off runs the flow once for the routed views (about 2 CPU minutes), and the flow bench runs it again.
 The whole clean-clone run took 28 min 24 s of wall time and 180 CPU minutes (user 10688 s and system 126 s, from `/usr/bin/time -v`), within the 30 minutes that CI aims at.
