@@ -62,7 +62,8 @@ def request_periods(waves, vddd):
     for start, stop in zip(rises[:-1], rises[1:]):
         cycles = round((stop - start) / PERIOD)
         if abs(stop - start - cycles * PERIOD) > PERIOD / 4 or cycles not in RATES:
-            raise measure.MeasureError(f"request period of {(stop - start) * 1e9:.2f} ns is none of {sorted(RATES)} cycles")
+            raise measure.MeasureError(f"request period of {(stop - start) * 1e9:.2f} ns "
+                                       f"is none of {sorted(RATES)} cycles")
         periods.append((start, stop, cycles))
     return periods, rises
 
@@ -75,21 +76,27 @@ def check_frames(rises, valid_rises, end):
     for instant in expected:
         near = [rise for rise in unmatched if abs(rise - instant) < PERIOD / 2]
         if len(near) != 1:
-            raise measure.MeasureError(f"{len(near)} conversions where the request at {(instant - FRAME * PERIOD) * 1e9:.1f} ns asked for one")
+            request_ns = (instant - FRAME * PERIOD) * 1e9
+            raise measure.MeasureError(f"{len(near)} conversions where the request at {request_ns:.1f} ns asked for one")
         unmatched.remove(near[0])
     if unmatched:
-        raise measure.MeasureError(f"conversions nobody asked for at {', '.join(f'{rise * 1e9:.1f}' for rise in unmatched)} ns")
+        instants = ", ".join(f"{rise * 1e9:.1f}" for rise in unmatched)
+        raise measure.MeasureError(f"conversions nobody asked for at {instants} ns")
     return expected.size
 
 
-def average_power_uw(waves, supplies, start, stop):
+def average_power_uw(waves, supplies, windows):
+    """Power drawn from the supplies, averaged over the time of all windows together."""
     time = measure.column(waves, "time")
-    window = (time >= start) & (time <= stop)
-    inside = np.concatenate(([start], time[window], [stop]))
-    total = np.zeros_like(inside)
-    for current, volts in supplies:
-        total -= volts * np.interp(inside, time, measure.column(waves, current))
-    return float(np.trapezoid(total, inside) / (stop - start)) * 1e6
+    energy = duration = 0.0
+    for start, stop in windows:
+        inside = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+        drawn = np.zeros_like(inside)
+        for current, volts in supplies:
+            drawn -= volts * np.interp(inside, time, measure.column(waves, current))
+        energy += float(np.trapezoid(drawn, inside))
+        duration += stop - start
+    return energy / duration * 1e6
 
 
 def rate(waves, vddd, supplies, tolerance=1):
@@ -121,14 +128,11 @@ def rate(waves, vddd, supplies, tolerance=1):
         measured = [(start, stop) for start, stop, length in periods if length == cycles][1:]
         if not measured:
             raise measure.MeasureError(f"no request period of {cycles} cycles after the first")
-        power = [average_power_uw(waves, supplies, start, stop) * (stop - start) for start, stop in measured]
-        figures[f"power_{name}_uw"] = sum(power) / sum(stop - start for start, stop in measured)
+        figures[f"power_{name}_uw"] = average_power_uw(waves, supplies, measured)
 
     # parked from the cycle after dout_valid to the next request
-    slowest = max(RATES)
-    parked = [(start + (FRAME + 1) * PERIOD, stop) for start, stop, length in periods if length == slowest][1:]
-    figures["parked_uw"] = sum(average_power_uw(waves, supplies, start, stop) * (stop - start) for start, stop in parked) / sum(
-        stop - start for start, stop in parked)
+    parked = [(start + (FRAME + 1) * PERIOD, stop) for start, stop, length in periods if length == max(RATES)][1:]
+    figures["parked_uw"] = average_power_uw(waves, supplies, parked)
     return figures
 
 

@@ -99,10 +99,11 @@ def draw(found, out, run):
     axes.plot(RATES, controller, "s-", color="C0", label="controller, routed")
     axes.plot(RATES, analog, "^-", color="C2", label="analog, transistors")
     axes.axhline(found["idle"], color="0.5", linestyle="--", linewidth=0.8, label="controller parked")
-    axes.plot(list(GOALS), list(GOALS.values()), "v", color="0.3", markersize=6, linestyle="none", label="goal of the channel")
+    axes.plot(list(GOALS), list(GOALS.values()), "v", color="0.3", linestyle="none", label="goal of the channel")
     for rate, value in zip(RATES, total):
         axes.annotate(f"{value:.1f}", (rate, value), textcoords="offset points", xytext=(-6, 5), ha="right", fontsize=8)
-    axes.set(xlabel="conversion rate (MS/s)", ylabel="power at tt (uW)", xlim=(0, 10.5), ylim=(0, max(*total, *GOALS.values()) * 1.15))
+    top = max(*total, *GOALS.values()) * 1.15
+    axes.set(xlabel="conversion rate (MS/s)", ylabel="power at tt (uW)", xlim=(0, 10.5), ylim=(0, top))
     axes.legend(fontsize=8, loc="upper left")
     axes.set_title("WICA channel power against conversion rate" + (f"\n{run}" if run else ""), fontsize=9)
     figure.tight_layout()

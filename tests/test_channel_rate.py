@@ -17,7 +17,8 @@ LSB = 2 * 0.9 / 256
 def rate_waves(edges, code=86, first_frame_ma=2.0, frame_ma=1.0, shift_cycles=0, extra_cycle=None, missing=None):
     """A run with a request pulse over each given clock edge and a frame of twelve cycles after each.
 
-    Each frame adds frame_ma to the vdda current from 3 ns after its request (first_frame_ma in the first frame of each rate);
+    Each frame adds frame_ma to the vdda current from 3 ns after its request (first_frame_ma in the
+    first frame of each rate);
     vdda, vref and vddd draw 10, 5 and 20 uA at all times.
     """
     end = 2e-9 + (edges[-1] + 1) * PERIOD
