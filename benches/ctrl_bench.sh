@@ -32,6 +32,7 @@ reset_status=$?
 failures="$(grep -E '^failures = [0-9]+$' "$work/ctrl_bench.log" | tail -n 1 | cut -d' ' -f3)"
 scan_errors="$(grep -E '^scan_hold_errors = [0-9]+$' "$work/ctrl_bench.log" | tail -n 1 | cut -d' ' -f3)"
 unknowns="$(grep -E '^reset_unknowns = [0-9]+$' "$work/ctrl_reset.log" | tail -n 1 | cut -d' ' -f3)"
+reset_errors="$(grep -E '^reset_parked_errors = [0-9]+$' "$work/ctrl_reset.log" | tail -n 1 | cut -d' ' -f3)"
 
 grep -E '^FAIL' "$work/ctrl_bench.log" | head -n 20 >&2
 
@@ -39,11 +40,12 @@ if [[ $bench_status -ne 0 || -z "$failures" || -z "$scan_errors" ]] || ! grep -q
     echo "ctrl_bench did not run to its end (see $work/ctrl_bench.log)" >&2
     exit 1
 fi
-if [[ $reset_status -ne 0 || -z "$unknowns" ]] || ! grep -q '\$finish called' "$work/ctrl_reset.log"; then
+if [[ $reset_status -ne 0 || -z "$unknowns" || -z "$reset_errors" ]] || ! grep -q '\$finish called' "$work/ctrl_reset.log"; then
     echo "reset test did not run to its end (see $work/ctrl_reset.log)" >&2
     exit 1
 fi
 
-echo "failures = $failures"
+# A reset case that leaves the channel unparked counts as a failure of the bench.
+echo "failures = $((failures + reset_errors))"
 echo "scan_hold_errors = $scan_errors"
 echo "reset_unknowns = $unknowns"

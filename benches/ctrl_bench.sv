@@ -222,6 +222,63 @@ module ctrl_bench;
         end
     end
 
+    // A request held low parks the channel as reset does: once request has been low for a whole frame
+    // (12 edges), sample, comp_clk and dout_valid stay low and the DAC stays in its tracking state.
+    int request_low_edges = 0;
+    int parked_checks = 0;
+
+    always @(posedge clk) begin
+        request_low_edges = (rst_n && !request) ? request_low_edges + 1 : 0;
+        #(check_delay);
+        if (reset_seen && request_low_edges > 12) begin
+            parked_checks++;
+            if (sample !== 1'b0 || comp_clk !== 1'b0 || dout_valid !== 1'b0 || ctl_p !== TRACK || ctl_n !== TRACK)
+                fail($sformatf("not parked after %0d edges of request low: sample %b comp_clk %b dout_valid %b",
+                               request_low_edges, sample, comp_clk, dout_valid));
+        end
+    end
+
+    // CHARGED TRACK
+    // Every result must come from a whole track (sample high for three cycles from the falling edge
+    // of the parked cycle) that followed a hold at least as long as the free-running one (nine
+    // cycles), or a hold that held a reset of at least four cycles, the datasheet's shortest. The
+    // bootstrap capacitor is charged only in the hold. This check does not use the reference model.
+    localparam real EDGE_TOLERANCE = 0.2;
+
+    realtime hold_start = 0.0, track_start = 0.0, reset_start = 0.0;
+    realtime reset_in_hold = 0.0;
+    realtime last_hold = 0.0, last_track = 0.0;
+    logic    hold_charged = 1'b0;
+    logic    track_charged = 1'b0;
+    int      tracks_checked = 0;
+
+    always @(negedge rst_n) reset_start = $realtime;
+    always @(posedge rst_n) if ($realtime - reset_start > reset_in_hold) reset_in_hold = $realtime - reset_start;
+
+    always @(posedge sample) begin
+        track_start = $realtime;
+        last_hold = $realtime - hold_start;
+        hold_charged = $realtime - hold_start >= 9 * PERIOD - EDGE_TOLERANCE
+                       || reset_in_hold >= 4 * PERIOD - EDGE_TOLERANCE;
+        if (clk !== 1'b0) fail("sample rose in the high phase of the clock");
+    end
+
+    always @(negedge sample) begin
+        last_track = $realtime - track_start;
+        track_charged = hold_charged && last_track >= 3 * PERIOD - EDGE_TOLERANCE
+                        && last_track <= 3 * PERIOD + EDGE_TOLERANCE;
+        hold_start = $realtime;
+        reset_in_hold = 0.0;
+    end
+
+    always @(posedge dout_valid) if (reset_seen) begin
+        tracks_checked++;
+        if (!track_charged || sample !== 1'b0)
+            fail($sformatf("result without a whole track after a charging hold (track %.2f ns, hold %.2f ns)",
+                           last_track, last_hold));
+        track_charged = 1'b0;
+    end
+
     // STIMULUS
     task automatic edges(input int count);
         repeat (count) @(posedge clk);
@@ -276,15 +333,41 @@ module ctrl_bench;
 
     initial if ($value$plusargs("sdf=%s", sdf_file)) $sdf_annotate(sdf_file, dut);
 
+    // The channel is parked first; then the sequencer asks for a frame once every request_period cycles
+    // (12 holds request high, 0 never asks), and the window is a whole number of those periods.
+    int request_period = 12;
+    int power_frames = 128;
+    int idle_cycles = 3000;
+
     task automatic power_workload();
-        wait_frame_start();
+        int done;
+        void'($value$plusargs("request_period=%d", request_period));
+        void'($value$plusargs("power_frames=%d", power_frames));
+        void'($value$plusargs("idle_cycles=%d", idle_cycles));
+        if (request_period != 0 && request_period < 12) $fatal(1, "request_period %0d is shorter than a frame", request_period);
+        edges(24);
         $dumpfile(vcd_file);
         $dumpvars(0, dut);
-        for (int n = 0; n < 128; n++) begin
-            level = 114.0 * $sin(2.0 * 3.14159265358979 * 15.0 * n / 32.0) + 0.37;
-            convert(level, result);
-            conversions++;
-            if (result !== ideal_code(level)) fail($sformatf("code %0d at %.4f LSB, expected %0d", result, level, ideal_code(level)));
+        if (request_period == 0) begin
+            edges(idle_cycles);
+            if (parked_checks < idle_cycles) fail($sformatf("only %0d parked edges checked", parked_checks));
+            $display("power cycles = %0d", idle_cycles);
+        end else begin
+            for (int n = 0; n < power_frames; n++) begin
+                level = 114.0 * $sin(2.0 * 3.14159265358979 * 15.0 * n / 32.0) + 0.37;
+                vin = level;
+                done = frames_done;
+                request = 1'b1;
+                edges(1);
+                if (request_period > 12) request = 1'b0;
+                edges(11);
+                conversions++;
+                if (frames_done != done + 1 || dout_valid !== 1'b1) fail("requested frame gave no result");
+                else if (dout !== ideal_code(level)) fail($sformatf("code %0d at %.4f LSB, expected %0d", dout, level, ideal_code(level)));
+                edges(request_period - 12);
+            end
+            if (tracks_checked != conversions) fail($sformatf("%0d tracks checked for %0d frames", tracks_checked, conversions));
+            $display("power cycles = %0d", power_frames * request_period);
         end
         $display("power frames = %0d", conversions);
         $display("failures = %0d", failures);
@@ -298,7 +381,10 @@ module ctrl_bench;
         reset_seen = 1'b1;
         reset_channel();
 
-        if ($value$plusargs("vcd=%s", vcd_file)) power_workload();
+        if ($value$plusargs("vcd=%s", vcd_file)) begin
+            request = 1'b0;
+            power_workload();
+        end
 
         // Sweep over full scale
         for (real v = -130.0 + 1.0 / 32; v < 130.0; v += 1.0 / 16) begin
@@ -332,23 +418,41 @@ module ctrl_bench;
             end
         end
 
-        // Mode, scan and reset pulses in every cycle of a frame
-        for (int which = 0; which < 3; which++)
+        // Mode, scan, reset and request changes in every cycle of a frame. A reset lasts the
+        // datasheet's four cycles. The last two kinds hold request low and raise it for one cycle.
+        for (int which = 0; which < 9; which++)
             for (int cycle = 0; cycle < 12; cycle++) begin
-                test_mode = which != 0;
+                logic    base_test, base_request;
+                realtime reset_at;
+                base_test = which != 0 && which != 5;
+                base_request = which < 7;
+                test_mode = base_test;
                 load_scan(8'd104);
                 wait_frame_start();
                 vin = 37.3 - 11.0 * cycle;
+                request = base_request;
                 edges(cycle);
                 case (which)
                     0: test_mode = 1'b1;
                     1: begin scan_en = 1'b1; scan_in = cycle[0]; end
-                    2: rst_n = 1'b0;
+                    2: begin rst_n = 1'b0; reset_at = $realtime; end
+                    3: request = 1'b0;
+                    4: begin request = 1'b0; scan_en = 1'b1; scan_in = cycle[0]; end
+                    5: begin request = 1'b0; test_mode = 1'b1; end
+                    6: begin request = 1'b0; rst_n = 1'b0; reset_at = $realtime; end
+                    7: request = 1'b1;
+                    8: begin request = 1'b1; scan_en = 1'b1; scan_in = cycle[0]; end
                 endcase
                 edges(1);
-                test_mode = which != 0;
+                test_mode = base_test;
                 scan_en = 1'b0;
-                rst_n = 1'b1;
+                request = base_request;
+                if (!rst_n) begin
+                    #(reset_at + 4 * PERIOD - $realtime);
+                    rst_n = 1'b1;
+                end
+                edges(14);
+                request = 1'b1;
                 edges(30);
                 toggle_frames++;
             end
@@ -367,22 +471,34 @@ module ctrl_bench;
         convert(12.6, result);
         if (result !== ideal_code(12.6)) fail("no clean conversion after a scan");
 
+        // Request held low parks the channel for thousands of cycles
+        wait_frame_start();
+        edges(5);
+        request = 1'b0;
+        edges(4000);
+        if (parked_checks < 3980) fail($sformatf("only %0d edges checked while parked", parked_checks));
+        request = 1'b1;
+        convert(-45.6, result);
+        if (result !== ideal_code(-45.6)) fail("no clean conversion after parking");
+
         // Reset in the middle of a frame, with the model and mode left behind
         rst_n = 1'b0;
         #(PERIOD * 0.3);
         if (sample !== 1'b0 || comp_clk !== 1'b0 || dout_valid !== 1'b0) fail("reset is not asynchronous");
-        edges(4);
+        edges(5);
         rst_n = 1'b1;
         convert(-3.3, result);
 
         if (conversions != 4160) fail($sformatf("sweep ran %0d conversions", conversions));
         if (test_decisions != 66) fail($sformatf("%0d test-mode frames ran", test_decisions));
-        if (toggle_frames != 36) fail("toggle sequence cut short");
+        if (toggle_frames != 108) fail("toggle sequence cut short");
+        if (tracks_checked < conversions + test_decisions) fail($sformatf("only %0d tracks checked", tracks_checked));
         if (output_checks < 1000) fail("output checks did not run");
         if (scan_hold_checks < 380) fail($sformatf("only %0d edges checked in a long scan", scan_hold_checks));
 
         $display("conversions = %0d, test frames = %0d, output checks = %0d", conversions, test_decisions, output_checks);
         $display("scan_hold_checks = %0d", scan_hold_checks);
+        $display("parked_checks = %0d, tracks_checked = %0d", parked_checks, tracks_checked);
         $display("scan_hold_errors = %0d", scan_hold_errors);
         $display("failures = %0d", failures);
         $finish;

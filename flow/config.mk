@@ -32,8 +32,9 @@ export FAST_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.05
 
 # CLOCK TREE
-# Only the free-running clock gets a tree. Each clock gate drives its few registers itself, so a
-# gated clock adds no buffers that toggle and no latency beyond the gate. The port budgets
+# Only the free-running clock gets a tree, and it has two sinks (the core gate and sample), so
+# post_cts.tcl keeps the tree's root buffer alone. Each clock gate drives its few sinks itself, so
+# a gated clock adds no buffers that toggle and no latency beyond the gate. The port budgets
 # follow the tree, so timing is repaired only after the SDC is read again with the tree built.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100

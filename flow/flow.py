@@ -14,6 +14,9 @@ CORNER_LIBS = {
     "typical": "sg13g2_stdcell_typ_1p20V_25C.lib",
 }
 POWER_FRAMES = 128
+IDLE_CYCLES = 3000
+# figure: cycles between requests, 12 for a request held high, 0 for none
+WORKLOADS = {"power_uw": 12, "power_5msps_uw": 24, "power_1msps_uw": 120, "idle_power_uw": 0}
 MIN_ANNOTATED = 0.9   # share of the netlist's pins that the VCD must annotate
 CHECK_PS = 2000       # bench checks after each edge, past the routed clock-to-output delay
 
@@ -77,13 +80,24 @@ def total_power_uw(text):
     return total * 1e6
 
 
-def simulation_failures(text, frames):
+def simulation_failures(text, frames, cycles):
     counts = re.findall(r"^failures = (\d+)$", text, re.M)
     if len(counts) != 1 or "$finish called" not in text:
         raise FlowError("the gate-level run did not reach its end")
-    if f"power frames = {frames}" not in text:
+    if not re.search(rf"^power frames = {frames}$", text, re.M):
         raise FlowError(f"the gate-level run did not convert {frames} frames")
+    if not re.search(rf"^power cycles = {cycles}$", text, re.M):
+        raise FlowError(f"the gate-level run did not cover {cycles} cycles")
     return int(counts[0])
+
+
+def workload(period):
+    """Plusargs of ctrl_bench's power workload, and the frames and cycles that its run must report."""
+    if period == 0:
+        return ["+request_period=0", f"+idle_cycles={IDLE_CYCLES}"], 0, IDLE_CYCLES
+    if period < 12:
+        raise FlowError(f"a request every {period} cycles is faster than a frame")
+    return [f"+request_period={period}", f"+power_frames={POWER_FRAMES}"], POWER_FRAMES, POWER_FRAMES * period
 
 
 def simulation_delays(sdf):
@@ -188,31 +202,37 @@ def main():
         (routed / f"wica_ctrl_{corner}.sdf").write_text(routed_sdf(sdf.read_text(), liberty.name))
     (routed / "wica_ctrl.v").write_text(routed_netlist((results / "6_final.v").read_text()))
 
-    # GATE-LEVEL ACTIVITY AT TYPICAL
-    gate_sdf, vcd = routed / "wica_ctrl_typical.sdf", work / "power.vcd"
+    # GATE-LEVEL ACTIVITY AND POWER AT TYPICAL, ONE WORKLOAD A RUN
+    gate_sdf = routed / "wica_ctrl_typical.sdf"
     models = kit / "verilog"
     run(["iverilog", "-g2012", "-gspecify", "-ginterconnect", "-o", str(work / "gates.vvp"),
          str(ROOT / "benches/ctrl_bench.sv"), str(routed / "wica_ctrl.v"),
          str(models / "sg13g2_stdcell.v"), str(models / "sg13g2_udp.v")], work / "gates_build.log")
-    text = run(["vvp", "-n", str(work / "gates.vvp"), f"+sdf={gate_sdf}", f"+vcd={vcd}", f"+check_ps={CHECK_PS}"],
-               work / "gates.log", cwd=work)
-    annotation_errors(text)
-    gate_failures = simulation_failures(text, POWER_FRAMES)
+    gate_failures = 0
+    shares = []
+    for figure, period in WORKLOADS.items():
+        name = figure.removesuffix("_uw")
+        vcd = work / f"{name}.vcd"
+        plusargs, frames, cycles = workload(period)
+        text = run(["vvp", "-n", str(work / "gates.vvp"), f"+sdf={gate_sdf}", f"+vcd={vcd}", f"+check_ps={CHECK_PS}",
+                    *plusargs], work / f"gates_{name}.log", cwd=work)
+        annotation_errors(text)
+        gate_failures += simulation_failures(text, frames, cycles)
 
-    # POWER
-    text = openroad("power.tcl", work / "power.log", wica_lib=libs["typical"], wica_results=results,
-                    wica_sdc=sdc, wica_vcd=vcd, wica_scope="ctrl_bench/dut")
-    share = annotated_share(text)
-    if share < MIN_ANNOTATED:
-        raise FlowError(f"the VCD annotates only {share:.0%} of the pins")
-    figures["power_uw"] = total_power_uw(text)
+        text = openroad("power.tcl", work / f"{name}.log", wica_lib=libs["typical"], wica_results=results,
+                        wica_sdc=sdc, wica_vcd=vcd, wica_scope="ctrl_bench/dut")
+        share = annotated_share(text)
+        if share < MIN_ANNOTATED:
+            raise FlowError(f"the VCD of {name} annotates only {share:.0%} of the pins")
+        shares.append(share)
+        figures[figure] = total_power_uw(text)
 
     for corner, (setup, hold) in slack.items():
         figures[f"setup_slack_{corner}_ns"] = setup
         figures[f"hold_slack_{corner}_ns"] = hold
     figures["setup_slack_ns"], figures["hold_slack_ns"] = worst_slacks(slack)
     figures["gate_failures"] = gate_failures
-    figures["activity_annotated_pct"] = round(100 * share, 1)
+    figures["activity_annotated_pct"] = round(100 * min(shares), 1)
     return figures
 
 

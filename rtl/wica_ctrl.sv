@@ -64,25 +64,27 @@ module wica_ctrl (
     logic       fire_d7;
 
     // CLOCK GATES
-    // Only counter bits 0 and 1, sample and the gates see every edge. Each group below a gate
-    // is clocked only in the cycles in which one of its registers can change.
-    logic       scan_clk, fire_clk, clk_b;
+    // Only sample and the core gate see the free clock. The core gate stops every other clock
+    // while the channel is parked, and the group, scan and fire gates below it each open only in
+    // the cycles in which one of their registers can change.
+    logic       core_clk, core_clk_b, scan_clk, fire_clk;
     logic [3:0] group_clk;
-    logic       fire_enable;
+    logic       core_enable, fire_enable;
     logic [3:0] group_enable;
 
-    assign clk_b = ~clk;
+    assign core_clk_b = ~core_clk;
 
-    sg13g2_lgcp_1 scan_gate (.GCLK(scan_clk), .CLK(clk), .GATE(scan_en));
-    sg13g2_lgcp_1 group_gate [3:0] (.GCLK(group_clk), .CLK(clk), .GATE(group_enable));
+    sg13g2_lgcp_1 core_gate (.GCLK(core_clk), .CLK(clk), .GATE(core_enable));
+    sg13g2_lgcp_1 scan_gate (.GCLK(scan_clk), .CLK(core_clk), .GATE(scan_en));
+    sg13g2_lgcp_1 group_gate [3:0] (.GCLK(group_clk), .CLK(core_clk), .GATE(group_enable));
 
     // The comparator clock of D6 to D0 is the low phase of clk, so its gate runs on the
-    // inverted clock and its latch takes the enable while clk is high.
-    sg13g2_lgcp_1 fire_gate (.GCLK(fire_clk), .CLK(clk_b), .GATE(fire_enable));
+    // inverted core clock and its latch takes the enable while clk is high.
+    sg13g2_lgcp_1 fire_gate (.GCLK(fire_clk), .CLK(core_clk_b), .GATE(fire_enable));
 
     // RESET SYNCHRONISER
-    // It sits behind the gate of group 0, which stays open until reset_sync is high; rst_n
-    // clears reset_sync and so reopens it.
+    // It sits behind the core gate and the gate of group 0, which both stay open until reset_sync
+    // is high; rst_n clears reset_sync and so reopens them.
     always_ff @(posedge group_clk[0] or negedge rst_n)
         if (!rst_n) {reset_sync, reset_meta} <= 2'b00;
         else        {reset_sync, reset_meta} <= {reset_meta, 1'b1};
@@ -130,10 +132,10 @@ module wica_ctrl (
             if (in_cycle[n]) next_cycle = gray(n + 1);
     end
 
-    // Bits 0 and 1 change in four cycles of twelve and see every edge. Bit 2 changes only after
+    // Bits 0 and 1 change in four cycles of twelve and see every edge of the core clock. Bit 2 changes only after
     // cycles 2 and 8, and bit 3 only after cycle 5 and at a frame's start, so they sit in the
     // groups of C2 and C1 and of C6 and C5, whose gates open in those cycles as well.
-    always_ff @(posedge clk or negedge reset_sync)
+    always_ff @(posedge core_clk or negedge reset_sync)
         if (!reset_sync) cycle[1:0] <= HOLD[1:0];
         else             cycle[1:0] <= next_cycle[1:0];
 
@@ -145,11 +147,18 @@ module wica_ctrl (
         if (!reset_sync) sample <= 1'b0;
         else             sample <= in_cycle[11] ? request && !scan_en : in_cycle[0] || in_cycle[1];
 
+    // PARKED STATE
+    // The core clock stops in the parked cycle once dout_valid has fallen, and runs again from the
+    // edge after sample rises, through reset and while scan_en is high.
+    assign core_enable = !reset_sync || !in_cycle[11] || sample || dout_valid || scan_en;
+
     // COMPARATOR CLOCK
     // D7 fires for the whole of cycle 3 from fire_d7, D6 to D0 in the low phase of their
     // cycle from fire_gate. fire_d7 changes only while fire_clk is low, so the OR cannot glitch.
+    // The fire gate's latch has no reset and is opaque while the core clock is low, so it keeps its
+    // power-up state through a reset with the clock stopped. reset_sync masks it.
     assign fire_enable = fire_cycle && !in_cycle[3];
-    assign comp_clk    = fire_d7 | fire_clk;
+    assign comp_clk    = fire_d7 | (fire_clk && reset_sync);
 
     // SCAN REGISTER
     always_ff @(posedge scan_clk or negedge reset_sync)

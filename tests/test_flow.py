@@ -43,6 +43,7 @@ Total                1.449480e-04 7.172682e-05 3.683545e-07 2.170433e-04 100.0%
 """
 
 GATES = """\
+power cycles = 1536
 power frames = 128
 failures = 2
 benches/ctrl_bench.sv:290: $finish called at 12958203 (1ps)
@@ -84,7 +85,44 @@ def test_power_in_microwatts():
 
 
 def test_gate_level_failures():
-    assert flow.simulation_failures(GATES, 128) == 2
+    assert flow.simulation_failures(GATES, 128, 1536) == 2
+
+
+IDLE = """\
+power cycles = 3000
+power frames = 0
+failures = 0
+benches/ctrl_bench.sv:374: $finish called at 25241519 (1ps)
+"""
+
+
+def test_idle_run_counts_cycles():
+    assert flow.simulation_failures(IDLE, 0, 3000) == 0
+    with pytest.raises(FlowError):
+        flow.simulation_failures(IDLE, 0, 30000)
+    with pytest.raises(FlowError):
+        flow.simulation_failures(IDLE.replace("3000", "300"), 0, 3000)
+
+
+@pytest.mark.parametrize("period, plusarg, frames, cycles", [
+    (12, "+request_period=12", 128, 1536),
+    (120, "+request_period=120", 128, 15360),
+    (24, "+request_period=24", 128, 3072),
+    (0, "+request_period=0", 0, 3000),
+])
+def test_workloads(period, plusarg, frames, cycles):
+    plusargs, expected_frames, expected_cycles = flow.workload(period)
+    assert plusarg in plusargs
+    assert (expected_frames, expected_cycles) == (frames, cycles)
+
+
+def test_workload_faster_than_a_frame_fails():
+    with pytest.raises(FlowError):
+        flow.workload(6)
+
+
+def test_workload_figures_name_their_rates():
+    assert flow.WORKLOADS == {"power_uw": 12, "power_5msps_uw": 24, "power_1msps_uw": 120, "idle_power_uw": 0}
 
 
 def test_simulation_delays_drop_only_header_and_port_wires():
@@ -139,8 +177,11 @@ def test_worst_slacks_negative_setup(slack):
     (flow.total_power_uw, POWER.replace("Total ", "Totals ")),
     (flow.total_power_uw, POWER.replace("2.170433e-04", "4.340866e-04")),
     (flow.total_power_uw, POWER.replace("1.449480e-04", "x.449480e-04")),
-    (lambda text: flow.simulation_failures(text, 128), GATES.replace("$finish", "time-out")),
-    (lambda text: flow.simulation_failures(text, 128), GATES.replace("128", "12")),
+    (lambda text: flow.simulation_failures(text, 128, 1536), GATES.replace("$finish", "time-out")),
+    (lambda text: flow.simulation_failures(text, 128, 1536), GATES.replace("128", "12")),
+    (lambda text: flow.simulation_failures(text, 128, 1536), GATES.replace("1536", "1535")),
+    (lambda text: flow.simulation_failures(text, 128, 1536), GATES.replace("power cycles = 1536\n", "")),
+    (lambda text: flow.simulation_failures(text, 128, 1536), GATES.replace("failures = 2\n", "failures = 2\nfailures = 0\n")),
     (flow.simulation_delays, "(DELAYFILE\n (VOLTAGE 1.2::1.2)\n)\n"),
     (flow.annotation_errors, "SDF ERROR: x.sdf:12: Could not find intermodpath!\n"),
     (lambda text: flow.routed_sdf(text, "x.lib"), "(DELAYFILE\n (DATE \"today\")\n)\n"),
