@@ -280,16 +280,23 @@ channel_dc at 0.55 V input common mode on the present design.
        fire_d7, so the D7 clock path is 1.19 ns at the slow corner against the 1.0 ns that the D7 input
        budget assumes.
      - low
-     - Open. It is mended with the controller's next change (the on-demand conversion mode), by a
-       constraint from the clock port with the latency counted.
-     - Open (signoff/pending, review_cr14); rows ctrl_setup_slack and ctrl_hold_slack once the constraint is in.
+     - comp_clk is bounded from the clock port through the tree and the gates, 1.7 ns after a rising edge
+       (D7, through fire_d7) and 1.3 ns after a falling edge (D6 to D0, through the fire gate), and its
+       earliest rise after a rising edge is at least 0.4 ns. The decision's budgets count from the clock
+       port as well: 7.7 ns after a rising edge for D7 (1.7 ns plus 6 ns of comparator at 0.55 V common
+       mode), 3.1 ns after a falling edge for D6 to D0, and no change before 0.4 ns. With the core gate
+       of the on-demand mode, comp_clk of D7 rises 1.44 ns and falls 1.50 ns after the clock port's edge
+       at the slow corner with the derate, and rises at the earliest 0.52 ns after it at the fast corner.
+     - Rows ctrl_setup_slack and ctrl_hold_slack (0.003 ns and 0.066 ns, `python3 flow/flow.py`).
    * - CR15
      - A reset with the clock stopped low leaves comp_clk unknown, because the fire gate's latch has no reset
        and is opaque while clk is low.
      - low
-     - Open. It is mended with the controller's next change, by forcing comp_clk low from the reset.
-     - Open (signoff/pending, review_cr15); ctrl_reset with reset in both clock phases and from power-up
-       with the clock stopped, row ctrl_reset_unknowns.
+     - reset_sync masks the fire gate's output, so comp_clk is low throughout reset in either clock phase.
+       The reset test runs three controllers from unknown registers: reset asserted in the clock's high
+       phase, in its low phase, and from power-up with the clock stopped low for 40 ns. The RTL before
+       the mask read reset_unknowns = 1 on that test.
+     - ctrl_reset with those cases, row ctrl_reset_unknowns (0); planted fault ctrl_reset_comp_clk.
    * - CR16
      - first_boost_v, the only start from an empty bootstrap capacitor, was printed but judged by no row.
      - low

@@ -15,6 +15,7 @@ export NUM_CORES = 2
 # delay cells for buffers when it sizes up, and no path here needs a delay cell.
 export DONT_USE_CELLS = sg13g2_buf_8 sg13g2_buf_16 sg13g2_inv_8 sg13g2_inv_16 \
     sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1
+export PRE_FLOORPLAN_TCL = $(WICA_FLOW)/pre_floorplan.tcl
 
 # FLOORPLAN AND PLACEMENT
 # The channel puts a kit buffer on every controller output, and its inputs come from the

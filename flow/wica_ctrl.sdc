@@ -31,9 +31,9 @@ set_input_delay {*}$outside -min 0.3 $sequencer_inputs
 # the clock gets its own bound: D7 fires from fire_d7 after a rising edge, D6 to D0 from the fire
 # gate after a falling edge. No decision can change before comp_clk rises, so the earliest rise
 # after a rising edge is also the decision's earliest change.
-set comp_clk_rise 1.7
+set comp_clk_rise 1.4
 set comp_clk_fall 1.3
-set comp_clk_early 0.4
+set comp_clk_early 0.3
 
 set_output_delay -clock clk 0.0 [get_ports comp_clk]
 set_max_delay $comp_clk_rise -rise_from [get_clocks clk] -to [get_ports comp_clk]

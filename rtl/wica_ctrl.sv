@@ -65,8 +65,8 @@ module wica_ctrl (
 
     // CLOCK GATES
     // Only sample and the core gate see the free clock. The core gate stops every other clock
-    // while the channel is parked, and the group, scan and fire gates below it each open only in
-    // the cycles in which one of their registers can change.
+    // while the channel is parked, and the group and fire gates below it, and the scan gate below
+    // group 0, each open only in the cycles in which one of their registers can change.
     logic       core_clk, core_clk_b, scan_clk, fire_clk;
     logic [3:0] group_clk;
     logic       core_enable, fire_enable;
@@ -75,7 +75,7 @@ module wica_ctrl (
     assign core_clk_b = ~core_clk;
 
     sg13g2_lgcp_1 core_gate (.GCLK(core_clk), .CLK(clk), .GATE(core_enable));
-    sg13g2_lgcp_1 scan_gate (.GCLK(scan_clk), .CLK(core_clk), .GATE(scan_en));
+    sg13g2_lgcp_1 scan_gate (.GCLK(scan_clk), .CLK(group_clk[0]), .GATE(scan_en));
     sg13g2_lgcp_1 group_gate [3:0] (.GCLK(group_clk), .CLK(core_clk), .GATE(group_enable));
 
     // The comparator clock of D6 to D0 is the low phase of clk, so its gate runs on the
@@ -190,14 +190,16 @@ module wica_ctrl (
     assign next_test    = start ? test_mode && scan != '0 : test;
     assign next_verdict = test && fire_cycle ? decision : verdict;
 
-    // Group 0: the reset synchroniser, D7, D0, dout_valid and fire_d7, clocked in cycles 2, 3
-    // and 10, after a result, until reset_sync is high, and when a scan code is loaded.
+    // Group 0: the reset synchroniser, D7, D0 and dout_valid, clocked in cycles 2, 3 and 10,
+    // after a result, until reset_sync is high, when a scan code is loaded, and while scan_en is
+    // high for the scan gate below it.
     // Groups 1 to 3: the decisions of C6 and C5, C4 and C3, C2 and C1, clocked in their own
     // two cycles and in cycle 10, with counter bit 3 (group 1), the mode and the verdict (group 2,
     // test mode only) and counter bit 2 (group 3).
     // Every register below a gate takes its next value whenever it is clocked, so a gate that
     // opens more often than needed costs power, never function.
-    assign group_enable[0] = !reset_sync || in_cycle[2] || in_cycle[3] || in_cycle[10] || dout_valid || load_code;
+    assign group_enable[0] = !reset_sync || in_cycle[2] || in_cycle[3] || in_cycle[10] || dout_valid || load_code
+                             || scan_en;
     assign group_enable[1] = in_cycle[4] || in_cycle[5] || in_cycle[10] || start;
     assign group_enable[2] = in_cycle[6] || in_cycle[7] || in_cycle[10] || load_code
                              || (start && test) || (test && fire_cycle);
@@ -208,13 +210,17 @@ module wica_ctrl (
             {code[7], code[0]}   <= 2'b00;
             {up_p7, up_n7}       <= 2'b00;
             dout_valid           <= 1'b0;
-            fire_d7              <= 1'b0;
         end else begin
             {code[7], code[0]}   <= {next_code[7], next_code[0]};
             {up_p7, up_n7}       <= {next_known[7] && !next_code[7], next_known[7] && next_code[7]};
             dout_valid           <= in_cycle[10];
-            fire_d7              <= in_cycle[2] && fire_bit[7];
         end
+
+    // fire_d7 sees every edge of the core clock, because a group gate in front of it would delay
+    // the D7 comparator clock by a gate and take that time from the comparator.
+    always_ff @(posedge core_clk or negedge reset_sync)
+        if (!reset_sync) fire_d7 <= 1'b0;
+        else             fire_d7 <= in_cycle[2] && fire_bit[7];
 
     for (genvar g = 1; g < 4; g++) begin : pairs
         always_ff @(posedge group_clk[g] or negedge reset_sync)

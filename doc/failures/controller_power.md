@@ -1,6 +1,6 @@
 # Routed controller power above 150 µW
 
-The controller is meant to draw at most 150 µW at typical, so that the channel stays well inside its 300 µW limit. Every figure below is the flow bench's power_uw: the routed layout of wica_ctrl (6_final, stock OpenROAD flow on ihp-sg13g2), the kit's typical Liberty (1.20 V, 25 C), the routed SPEF, and the activity of the routed netlist simulated in Icarus with its SDF delays while ctrl_bench converts 128 frames of a -1 dBFS sine at 15/32 of the sample rate. Each was made with `python3 flow/flow.py` (work folder build/flow) on the design state named in the row. The routed netlist passed its own bench (gate_failures = 0) in every row.
+The controller is meant to draw at most 150 µW at typical when it converts without a break, so that the channel stays well inside its 300 µW limit. Every figure below is the flow bench's power_uw: the routed layout of wica_ctrl (6_final, stock OpenROAD flow on ihp-sg13g2), the kit's typical Liberty (1.20 V, 25 C), the routed SPEF, and the activity of the routed netlist simulated in Icarus with its SDF delays while ctrl_bench converts 128 frames of a -1 dBFS sine at 15/32 of the sample rate, with request held high. Each was made with `python3 flow/flow.py` (work folder build/flow) on the design state named in the row. The routed netlist passed its own bench (gate_failures = 0) in every row.
 
 | design state | power µW | sequential | combinational | clock tree |
 |---|---|---|---|---|
@@ -10,16 +10,32 @@ The controller is meant to draw at most 150 µW at typical, so that the channel 
 | counter in a Gray code, which synthesis recoded as 12 one-hot registers | 275 | | | |
 | Gray code kept (fsm_encoding none), no delay cells | 221 | | | |
 | no port buffers, reset synchroniser in group 0, three-bit state decodes | 217 | | | |
-| counter bits 2 and 3, the mode and the verdict behind the group gates (present design) | 212.9 | 91.4 | 65.2 | 56.2 |
+| counter bits 2 and 3, the mode and the verdict behind the group gates | 212.9 | 91.4 | 65.2 | 56.2 |
 | counter bit 1 in group 1 as well, 8 sinks on the free clock | 215.0 | | | |
+| request input (commit a8d8a30) | 210.6 | | | |
+| core gate under the free clock for the parked state, fire gate on the inverted core clock, comp_clk masked by reset, tree of a root and two leaf buffers | 220.2 | 91.1 | 69.5 | 59.7 |
+| leaf buffers removed after the tree step, one sg13g2_buf_2 on the free clock (present design, commit d37867d) | 212.4 | 90.9 | 68.5 | 53.0 |
 
-The last row was reverted, because the clock-tree step still built a root and two leaf buffers for 8 sinks.
+The row with counter bit 1 in group 1 was reverted, because the clock-tree step still built a root and two leaf buffers for 8 sinks.
+
+## On-demand conversion
+
+Since commit a8d8a30 the sequencer starts each frame with request, read at the falling edge of the parked cycle. The core gate (sg13g2_lgcp_1) shuts once the channel is parked with dout_valid low, so only sample, the core gate and the tree's one buffer see the free clock. The counter, the four group gates, the scan gate and the fire gate sit below it. The flow bench runs the routed netlist on four workloads of ctrl_bench, each with its own activity file: request held high, a request every 24 cycles (5 MS/s), every 120 cycles (1 MS/s), and request low for 3000 cycles after reset. The three converting runs count 128 frames each.
+
+| workload | figure | power µW | sequential | combinational | clock tree |
+|---|---|---|---|---|---|
+| 10 MS/s, request held high | power_uw | 212.4 | 90.9 | 68.5 | 53.0 |
+| 5 MS/s | power_5msps_uw | 115.1 | 48.8 | 34.3 | 32.0 |
+| 1 MS/s | power_1msps_uw | 34.0 | 14.8 | 6.9 | 12.4 |
+| parked, clock running | idle_power_uw | 13.8 | 6.4 | 0.03 | 7.4 |
+
+All four figures are from `python3 flow/flow.py` on commit d37867d, routed layout, typical Liberty. The parked power is the sample register, the core gate's clock pin, the tree buffer and the inverter that clocks sample, and the rest of the controller adds about 20 µW per MS/s.
 
 ## Causes
 
 - The first gated controller spent 126 µW in six clock buffers that the timing repair had sized up to sg13g2_buf_16. Repair saw comp_clk, which is made from the clock through a gate, as data behind the tree root and sped it up by sizing the root. The tree also carried 3 latency-balancing buffers and 9 dummy loads, and a gated clock of 5 sinks got 2 buffers of its own.
 - Repair sized up logic buffers to delay cells (sg13g2_dlygate4sd3_1, 31 µW in one run), although no path needed delay.
-- A flip-flop that sees every edge reads about 7.5 µW in this report, and a clock gate about 4 µW, both about twice the figure from the Liberty clock-pin energy alone. The fixed part of the present design is therefore about 90 µW: counter bits 0 and 1, sample, 6 gates and 3 tree buffers.
+- A flip-flop that sees every edge reads about 7.5 µW in this report, and a clock gate about 4 µW, both about twice the figure from the Liberty clock-pin energy alone. The fixed part of the design before the core gate was therefore about 90 µW: counter bits 0 and 1, sample, 6 gates and 3 tree buffers.
 - The counter bits fan out to every cycle decode, so the fanout repair put buffers on nets that toggle in most cycles (39 sg13g2_buf_1, 16 µW).
 
 ## Fixes kept
@@ -27,11 +43,12 @@ The last row was reverted, because the clock-tree step still built a root and tw
 - The DAC states are no longer registers. Eight code bits, six step flags and the two D7 step flags hold the decisions, and the controls are one gate from them. The registers of a capacitor pair change in three cycles of twelve.
 - The clock-tree step builds a tree on the free clock only (`-clk_nets clk`), with no dummy loads and no insertion delay, and each gate drives its at most 8 registers itself. The tree's nets and buffers are dont_touch during repair.
 - sg13g2_buf_8, sg13g2_buf_16, sg13g2_inv_8, sg13g2_inv_16 and the delay cells are not used.
-- The sequence counter runs in a Gray code, and only bits 0 and 1 see every edge.
+- The sequence counter runs in a Gray code, and only bits 0 and 1 see every edge of the core clock.
+- The core gate stops every clock below it while the channel is parked, and after the tree step flow/post_cts.tcl removes the leaf buffers that the tool builds even for the free clock's two sinks, so one sg13g2_buf_2 is left.
 
 ## Still open
 
-The present controller reads 212.9 µW routed (sequential 91.4, combinational 65.2, clock tree 56.2), against the 150 µW aim. With power_analog at 34.4 µW the channel reads about 247 µW, inside the 300 µW limit. The next levers are a tree of a single buffer (the tool builds two levels for 8 or 9 sinks), fewer gates on the free clock, and a decode of the counter with fewer loads on its bits.
+The present controller reads 212.4 µW routed when it converts without a break (sequential 90.9, combinational 68.5, clock tree 53.0), against the 150 µW aim. With power_analog at 34.4 µW the channel reads about 247 µW, inside the 300 µW limit. The core gate itself costs 13 µW in that mode, about what the two leaf buffers cost before, so the parked state came at no cost to the free-running figure but also brought no saving there. In the run before the leaf buffers were removed, the largest single loads were the core gate (13.1 µW), counter bits 0 and 1 (9.3 and 8.4 µW), sample (7.9 µW), the four group gates (5.2 to 6.9 µW each) and the fire gate with its inverter (4.2 and 3.7 µW). The next levers are a decode of the counter with fewer loads on its bits and fewer gates below the core gate.
 
 ## Timing of the decoded controls
 
