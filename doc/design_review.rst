@@ -280,14 +280,15 @@ channel_dc at 0.55 V input common mode on the present design.
        fire_d7, so the D7 clock path is 1.19 ns at the slow corner against the 1.0 ns that the D7 input
        budget assumes.
      - low
-     - comp_clk is bounded from the clock port through the tree and the gates, 1.7 ns after a rising edge
+     - comp_clk is bounded from the clock port through the tree and the gates, 1.4 ns after a rising edge
        (D7, through fire_d7) and 1.3 ns after a falling edge (D6 to D0, through the fire gate), and its
-       earliest rise after a rising edge is at least 0.4 ns. The decision's budgets count from the clock
-       port as well: 7.7 ns after a rising edge for D7 (1.7 ns plus 6 ns of comparator at 0.55 V common
-       mode), 3.1 ns after a falling edge for D6 to D0, and no change before 0.4 ns. With the core gate
-       of the on-demand mode, comp_clk of D7 rises 1.44 ns and falls 1.50 ns after the clock port's edge
-       at the slow corner with the derate, and rises at the earliest 0.52 ns after it at the fast corner.
-     - Rows ctrl_setup_slack and ctrl_hold_slack (0.003 ns and 0.066 ns, `python3 flow/flow.py`).
+       earliest rise after a rising edge is at least 0.3 ns. The decision's budgets count from the clock
+       port as well: 7.4 ns after a rising edge for D7 (1.4 ns plus 6 ns of comparator at 0.55 V common
+       mode), 3.1 ns after a falling edge for D6 to D0, and no change before 0.3 ns. fire_d7 now sees every
+       edge of the core clock, so comp_clk of D7 rises 1.06 ns and falls 1.11 ns after the clock port's
+       edge at the slow corner with the derate, and rises at the earliest 0.38 ns after it at the fast corner.
+     - Rows ctrl_setup_slack and ctrl_hold_slack (0.090 ns and 0.031 ns, `python3 flow/flow.py` on commit
+       592a0b4); the decision margin bars, raised to the 0.637 ns capture need of that layout.
    * - CR15
      - A reset with the clock stopped low leaves comp_clk unknown, because the fire gate's latch has no reset
        and is opaque while clk is low.

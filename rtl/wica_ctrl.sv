@@ -132,9 +132,9 @@ module wica_ctrl (
             if (in_cycle[n]) next_cycle = gray(n + 1);
     end
 
-    // Bits 0 and 1 change in four cycles of twelve and see every edge of the core clock. Bit 2 changes only after
-    // cycles 2 and 8, and bit 3 only after cycle 5 and at a frame's start, so they sit in the
-    // groups of C2 and C1 and of C6 and C5, whose gates open in those cycles as well.
+    // Bits 0 and 1 change in four cycles of twelve and see every edge of the core clock. Bit 2
+    // changes only after cycles 2 and 8, and bit 3 only after cycle 5 and at a frame's start, so
+    // they sit in the groups of C2 and C1 and of C6 and C5, whose gates open in those cycles as well.
     always_ff @(posedge core_clk or negedge reset_sync)
         if (!reset_sync) cycle[1:0] <= HOLD[1:0];
         else             cycle[1:0] <= next_cycle[1:0];

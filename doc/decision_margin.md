@@ -1,7 +1,7 @@
 # Decision margin
 
 Every channel bench measures, for each comparator firing, the time from the decision reaching the controller to the clock edge that captures it, and prints the worst as decision_margin_ns.
-Rows on channel_sine, channel_ripple and channel_dc (without mismatch and on both mismatch seeds) hold it to at least 0.41 ns at every corner.
+Rows on channel_sine, channel_ripple and channel_dc (without mismatch and on both mismatch seeds) hold it to at least 0.64 ns at every corner.
 
 ## Where it is measured
 
@@ -21,11 +21,12 @@ The decision must reach the port by the routed controller's data path from the d
 
 | endpoint | data path | clock latency | setup | needed before the edge |
 |---|---|---|---|---|
-| up_n7 | 0.889 ns | 0.627 ns | 0.143 ns | 0.405 ns |
-| up_p7 | 0.854 ns | 0.627 ns | 0.159 ns | 0.386 ns |
-| code[0] | 0.852 ns | 0.627 ns | 0.145 ns | 0.370 ns |
-| code[2] | 0.736 ns | 0.560 ns | 0.175 ns | 0.351 ns |
+| up_n7 | 1.245 ns | 0.778 ns | 0.170 ns | 0.637 ns |
+| up_p7 | 1.184 ns | 0.778 ns | 0.172 ns | 0.578 ns |
+| code[1] | 1.054 ns | 0.730 ns | 0.179 ns | 0.503 ns |
+| code[7] | 1.085 ns | 0.777 ns | 0.180 ns | 0.488 ns |
 
-The bar is 0.405 ns rounded up to 0.41 ns.
+These paths are from the routed views of commit 592a0b4. The bar is 0.637 ns rounded up to 0.64 ns.
+It was 0.42 ns before the on-demand mode. The decision port now has hold buffers, because its earliest change after a rising edge is bounded at 0.3 ns from the clock port (the earliest rise of comp_clk), ahead of the capturing registers' clock behind the core gate and a group gate.
 The SDC's 0.2 ns of setup uncertainty is not added, because the benches' clock has no jitter.
 A unit test reruns the script and fails if any margin bar in signoff/wica.toml falls below the worst path, so a slower routed controller can't pass on the old bar.

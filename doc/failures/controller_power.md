@@ -14,22 +14,23 @@ The controller is meant to draw at most 150 µW at typical when it converts with
 | counter bit 1 in group 1 as well, 8 sinks on the free clock | 215.0 | | | |
 | request input (commit a8d8a30) | 210.6 | | | |
 | core gate under the free clock for the parked state, fire gate on the inverted core clock, comp_clk masked by reset, tree of a root and two leaf buffers | 220.2 | 91.1 | 69.5 | 59.7 |
-| leaf buffers removed after the tree step, one sg13g2_buf_2 on the free clock (present design, commit d37867d) | 212.4 | 90.9 | 68.5 | 53.0 |
+| leaf buffers removed after the tree step, one sg13g2_buf_2 on the free clock (commit d37867d) | 212.4 | 90.9 | 68.5 | 53.0 |
+| fire_d7 on the core clock for the D7 timing, scan gate below group 0 (present design, commit 592a0b4) | 212.7 | 95.1 | 67.1 | 50.4 |
 
 The row with counter bit 1 in group 1 was reverted, because the clock-tree step still built a root and two leaf buffers for 8 sinks.
 
 ## On-demand conversion
 
-Since commit a8d8a30 the sequencer starts each frame with request, read at the falling edge of the parked cycle. The core gate (sg13g2_lgcp_1) shuts once the channel is parked with dout_valid low, so only sample, the core gate and the tree's one buffer see the free clock. The counter, the four group gates, the scan gate and the fire gate sit below it. The flow bench runs the routed netlist on four workloads of ctrl_bench, each with its own activity file: request held high, a request every 24 cycles (5 MS/s), every 120 cycles (1 MS/s), and request low for 3000 cycles after reset. The three converting runs count 128 frames each.
+Since commit a8d8a30 the sequencer starts each frame with request, read at the falling edge of the parked cycle. The core gate (sg13g2_lgcp_1) shuts once the channel is parked with dout_valid low, so only sample, the core gate and the tree's one buffer see the free clock. Counter bits 0 and 1, fire_d7, the four group gates and the fire gate sit below it, and the scan gate below group 0. The flow bench runs the routed netlist on four workloads of ctrl_bench, each with its own activity file: request held high, a request every 24 cycles (5 MS/s), every 120 cycles (1 MS/s), and request low for 3000 cycles after reset. The three converting runs count 128 frames each.
 
 | workload | figure | power µW | sequential | combinational | clock tree |
 |---|---|---|---|---|---|
-| 10 MS/s, request held high | power_uw | 212.4 | 90.9 | 68.5 | 53.0 |
-| 5 MS/s | power_5msps_uw | 115.1 | 48.8 | 34.3 | 32.0 |
-| 1 MS/s | power_1msps_uw | 34.0 | 14.8 | 6.9 | 12.4 |
-| parked, clock running | idle_power_uw | 13.8 | 6.4 | 0.03 | 7.4 |
+| 10 MS/s, request held high | power_uw | 212.7 | 95.1 | 67.1 | 50.4 |
+| 5 MS/s | power_5msps_uw | 115.3 | 51.1 | 33.6 | 30.6 |
+| 1 MS/s | power_1msps_uw | 34.2 | 15.2 | 6.7 | 12.2 |
+| parked, clock running | idle_power_uw | 13.9 | 6.4 | 0.03 | 7.5 |
 
-All four figures are from `python3 flow/flow.py` on commit d37867d, routed layout, typical Liberty. The parked power is the sample register, the core gate's clock pin, the tree buffer and the inverter that clocks sample, and the rest of the controller adds about 20 µW per MS/s.
+All four figures are from `python3 flow/flow.py` on commit 592a0b4, routed layout, typical Liberty. The parked power is the sample register, the core gate's clock pin, the tree buffer and the inverter that clocks sample. Each MS/s adds about 20 µW.
 
 ## Causes
 
@@ -43,12 +44,12 @@ All four figures are from `python3 flow/flow.py` on commit d37867d, routed layou
 - The DAC states are no longer registers. Eight code bits, six step flags and the two D7 step flags hold the decisions, and the controls are one gate from them. The registers of a capacitor pair change in three cycles of twelve.
 - The clock-tree step builds a tree on the free clock only (`-clk_nets clk`), with no dummy loads and no insertion delay, and each gate drives its at most 8 registers itself. The tree's nets and buffers are dont_touch during repair.
 - sg13g2_buf_8, sg13g2_buf_16, sg13g2_inv_8, sg13g2_inv_16 and the delay cells are not used.
-- The sequence counter runs in a Gray code, and only bits 0 and 1 see every edge of the core clock.
+- The sequence counter runs in a Gray code, and only bits 0 and 1 and fire_d7 see every edge of the core clock.
 - The core gate stops every clock below it while the channel is parked, and after the tree step flow/post_cts.tcl removes the leaf buffers that the tool builds even for the free clock's two sinks, so one sg13g2_buf_2 is left.
 
 ## Still open
 
-The present controller reads 212.4 µW routed when it converts without a break (sequential 90.9, combinational 68.5, clock tree 53.0), against the 150 µW aim. With power_analog at 34.4 µW the channel reads about 247 µW, inside the 300 µW limit. The core gate itself costs 13 µW in that mode, about what the two leaf buffers cost before, so the parked state came at no cost to the free-running figure but also brought no saving there. In the run before the leaf buffers were removed, the largest single loads were the core gate (13.1 µW), counter bits 0 and 1 (9.3 and 8.4 µW), sample (7.9 µW), the four group gates (5.2 to 6.9 µW each) and the fire gate with its inverter (4.2 and 3.7 µW). The next levers are a decode of the counter with fewer loads on its bits and fewer gates below the core gate.
+The present controller reads 212.7 µW routed when it converts without a break (sequential 95.1, combinational 67.1, clock tree 50.4), against the 150 µW aim. With power_analog at 34.4 µW the channel reads about 247 µW, inside the 300 µW limit. The core gate itself costs 12.9 µW in that mode, about what the two leaf buffers cost before, so the parked state brought no saving when free-running. The largest single loads are the core gate (12.9 µW), counter bits 0 and 1 (9.2 and 8.4 µW), sample (7.8 µW), fire_d7 (7.1 µW), the four group gates (4.9 to 6.8 µW each), the tree buffer (4.3 µW) and the fire gate with its inverter (4.0 and 3.7 µW). The next levers are a decode of the counter with fewer loads on its bits and fewer gates below the core gate.
 
 ## Timing of the decoded controls
 
