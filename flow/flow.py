@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -170,6 +171,10 @@ def main():
     sdc = FLOW / "wica_ctrl.sdc"
 
     # ROUTED LAYOUT
+    # The stock flow's make tracks the RTL and the SDC but not config.mk or the hook scripts, so it
+    # would keep a layout that a settings change left stale. Every run starts from an empty folder.
+    for stale in ("objects", "logs", "reports", "results"):
+        shutil.rmtree(work / stale, ignore_errors=True)
     run(["make", "-C", flow_home, f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={work}"], work / "make.log")
     results = work / "results/ihp-sg13g2" / DESIGN / "base"
     logs = work / "logs/ihp-sg13g2" / DESIGN / "base"
