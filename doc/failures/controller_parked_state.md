@@ -1,6 +1,6 @@
 # Parked controller: comp_clk budget, clock tree and reset
 
-The on-demand mode stops every clock of the controller while it is parked, except the free clock into sample and the core gate (sg13g2_lgcp_1). The counter, fire_d7, the four group gates and the fire gate now sit below the core gate, and the scan gate below group 0. Four things failed on the way. Every figure here is from `python3 flow/flow.py` (routed layout, work folder build/flow) or from `bash benches/ctrl_bench.sh`, on the design state named.
+The on-demand mode stops every clock of the controller while it is parked, except the free clock into sample and the core gate (sg13g2_lgcp_1). The counter, fire_d7, the four group gates and the fire gate now sit below the core gate, and the scan gate below group 0. Five things failed on the way. Every figure here is from `python3 flow/flow.py` (routed layout, work folder build/flow) or from `bash benches/ctrl_bench.sh`, on the design state named.
 
 ## comp_clk bounded from the clock port
 
@@ -48,3 +48,7 @@ The reset test now runs three controllers from unknown registers, with reset ass
 ## Resets of the bench shorter than four cycles
 
 The new check that every result comes from a whole track after a charging hold failed twice on the first run of ctrl_bench, with holds of 50.17 ns. The bench's own resets were shorter than the datasheet's four cycles: 3.76 cycles when a pulse started 4 ns after an edge (edges(0) still waits its 2 ns), and 3.7 cycles in the reset in the middle of a frame. The channel then samples 2.5 cycles after the release, so the hold before the next track fell below both the free-running hold (nine cycles) and a four-cycle reset. Each reset in the bench now lasts at least four cycles, and the check passes on both the present RTL and that of commit a8d8a30.
+
+## Stale layout after a settings change
+
+The first run with flow/pre_floorplan.tcl gave the same netlist as before, sg13g2_buf_8 included. The stock flow's make decides from the RTL and the SDC alone whether a step must run again, so a change to config.mk or to a hook script left the old layout in build/flow, and `make routed` copied it into rtl/routed as if it were new. The flow bench now empties its work folder's objects, logs, reports and results before it starts, and a rerun on commit 9251c8e gave routed views equal to the committed ones.
