@@ -30,7 +30,7 @@ Since commit a8d8a30 the sequencer starts each frame with request, read at the f
 | 1 MS/s | power_1msps_uw | 34.2 | 15.2 | 6.7 | 12.2 |
 | parked, clock running | idle_power_uw | 13.9 | 6.4 | 0.03 | 7.5 |
 
-All four figures are from `python3 flow/flow.py` on commit 592a0b4, routed layout, typical Liberty. The parked power is the sample register, the core gate's clock pin, the tree buffer and the inverter that clocks sample. Each MS/s adds about 20 µW.
+All four figures are from `python3 flow/flow.py` on commit 592a0b4, routed layout, typical Liberty. When parked, the sample register draws 6.4 µW, the tree buffer 4.3 µW, the core gate 1.9 µW and the inverter that clocks sample 1.0 µW, and nothing else toggles. Each MS/s adds about 20 µW.
 
 ## Causes
 
