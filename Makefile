@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all rtl spice gds rules picture test signoff check sine crossings mim_extraction clean
+.PHONY: all rtl spice gds rules picture test signoff blocks check sine crossings mim_extraction clean
 
 all: rtl spice gds routed_views
 
@@ -26,10 +26,18 @@ build/gds/%.gds: layout/%.py layout/wica_cdac.py
 test: all
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
-	$(SIGNOFF) run signoff/wica_cdac.toml -j 2
-	$(SIGNOFF) run signoff/wica_bootstrap.toml -j 2
-	$(SIGNOFF) run signoff/wica_comparator.toml -j 2
+# BLOCK SIGN-OFFS
+# The three blocks need only their drawings and netlists, so they are signed off two cores each
+# while the flow writes the controller's routed views on two more.
+BLOCK_SIGNOFFS := $(DRAWN:%=signoff_%)
+
+blocks: gds spice
+	$(MAKE) --no-print-directory -j 4 --output-sync=target routed_views $(BLOCK_SIGNOFFS)
+
+signoff_%:
+	$(SIGNOFF) run signoff/$*.toml -j 2
+
+signoff: blocks all
 	$(SIGNOFF) run signoff/wica.toml
 
 picture: gds
@@ -39,7 +47,7 @@ rules: gds
 	$(foreach cell,$(DRAWN),$(PYTHON) layout/rules.py build/gds/$(cell).gds &&) true
 	$(PYTHON) layout/wells.py build/gds/wica_bootstrap.gds
 
-check: test rules signoff
+check: blocks test rules signoff
 
 sine: all
 	$(SIGNOFF) sim signoff/wica.toml channel_sine --corner $(CORNER)
