@@ -144,9 +144,10 @@ def worst_slacks(slack):
 
 # STEPS
 def run(command, log, env=None, cwd=None):
+    """env adds variables to the caller's, and a value of None removes one."""
+    merged = {key: value for key, value in {**os.environ, **(env or {})}.items() if value is not None}
     with open(log, "w") as stream:
-        status = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT,
-                                env={**os.environ, **(env or {})}, cwd=cwd).returncode
+        status = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT, env=merged, cwd=cwd).returncode
     if status != 0:
         raise FlowError(f"{command[0]} failed with status {status}, see {log}")
     return Path(log).read_text(errors="replace")
@@ -175,7 +176,10 @@ def main():
     # would keep a layout that a settings change left stale. Every run starts from an empty folder.
     for stale in ("objects", "logs", "reports", "results"):
         shutil.rmtree(work / stale, ignore_errors=True)
-    run(["make", "-C", flow_home, f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={work}"], work / "make.log")
+    # The stock flow's steps race under a parallel make, so it never joins the job server of a make
+    # that called this script.
+    run(["make", "-C", flow_home, f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={work}"], work / "make.log",
+        env={"MAKEFLAGS": None, "MFLAGS": None})
     results = work / "results/ihp-sg13g2" / DESIGN / "base"
     logs = work / "logs/ihp-sg13g2" / DESIGN / "base"
     for name in ("6_final.odb", "6_final.v", "6_final.spef", "6_final.gds"):

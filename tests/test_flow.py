@@ -192,3 +192,11 @@ def test_worst_slacks_negative_setup(slack):
 def test_missing_or_garbled_input_fails(reader, text):
     with pytest.raises(FlowError):
         reader(text)
+
+
+def test_run_removes_a_variable_given_as_none(tmp_path, monkeypatch):
+    monkeypatch.setenv("MAKEFLAGS", "-j4 --jobserver-auth=fifo:/tmp/none")
+    monkeypatch.setenv("WICA_KEPT", "kept")
+    text = flow.run(["sh", "-c", 'echo "${MAKEFLAGS-removed} ${WICA_KEPT-removed}"'], tmp_path / "log",
+                    env={"MAKEFLAGS": None})
+    assert text.split() == ["removed", "kept"]

@@ -6,7 +6,7 @@ The first decision needs no switching, the MSB step switches one side only, and 
 A StrongARM comparator with an SR latch decides, inverters on vref drive the bottom plates, and a synchronous controller on sg13g2_stdcell runs one conversion every twelve cycles of the 120 MHz clock.
 The switches open at a falling clock edge, half a cycle before the comparator fires for the first decision.
 The DAC side, the comparator and the sampling switch are each drawn by a gdstk script of their own (the DAC and the comparator's input pair common-centroid, the switch's boosted NMOS in isolated p-wells), signed off alone, and simulated extracted in every bench that holds them.
-Only the controller's sequence counter, sample and its clock gates see every clock edge, and every other register group sits behind an sg13g2_lgcp_1 gate. The controller is routed by the stock OpenROAD flow, and the channel benches run its routed netlist in d_cosim with the delays of their corner.
+Only the register that reads the request (sample) and one clock gate see the free clock. That core gate stops the counter and every register group while the channel is parked, and each group sits behind an sg13g2_lgcp_1 gate of its own below it. The controller is routed by the stock OpenROAD flow, and the channel benches run its routed netlist in d_cosim with the delays of their corner.
 A Python model, whose parameters the block decks simulate at each corner and mismatch seed, gives the linearity figures that a transistor run is too short for.
 The pixel sequencer asks for each frame on the request input. Held high, request gives 10 MS/s, and without a request the channel stays parked in hold, so its power falls with the pixel rate.
 A test mode lets a tester check the capacitor weights by scanning in a code and reading the comparator's raw decision.
@@ -94,7 +94,6 @@ The sine bench also printed an SFDR of 51.3 dB at tt (53.3 ss_cold, 55.2 ss_hot,
 agreement reads 1 LSB at tt and ff_cold: at tt two of the 16 model codes lie one code from the transistors' (87 and 168 against 86 and 169). The nearest DC input lies 1/32 LSB (0.2 mV) from a transition.
 The model's ramp overdrives each end by 8 LSB, since the extracted comparator's offset reaches -18.7 mV in one mismatch sample (design failure note on the model ramp).
 The corner crossings (`make crossings`, outside CI) are recorded in doc/crossings.md.
-The controller's two findings of the last review (CR14 and CR15) are open on the pending list and come with the controller's next change.
 
 The two channel_rate rows come from `signoff sim signoff/wica.toml channel_rate --corner tt` on the routed controller of commit a8d8a30, with the blocks extracted as above. The bench converts a DC input on request, two frames at 5 MS/s and two at 1 MS/s, checks that every conversion came at its requested frame with the input's code (86 in each), and averages the power over the request periods after the first of each rate. The same run drew 3.71 uW in the parked cycles of the 1 MS/s period.
 

@@ -188,7 +188,7 @@ The plot rebuilds both records from that run's deck logs and checks them against
 | ss_hot | 48.42 | 0.376 |
 | ff_cold | 48.32 | 0.333 |
 
-The routed controller (`make controller_picture`, which runs the stock OpenROAD flow and renders its 6_final.gds) holds 35 registers and 6 sg13g2_lgcp_1 clock gates. Only counter bits 0 and 1, sample and the gates see every clock edge, and the clock tree on the free clock has three sg13g2_buf_2.
+The routed controller (`make controller_picture`, which runs the stock OpenROAD flow and renders its 6_final.gds) holds 35 registers and 7 sg13g2_lgcp_1 clock gates. Only sample, which reads the request, and the core gate see the free clock, through a tree of one sg13g2_buf_2. The core gate stops the counter, the four group gates and the fire gate while the channel is parked, and the scan gate sits below group 0.
 
 ![routed controller](wica_ctrl_layout.png)
 
