@@ -1,4 +1,4 @@
-"""channel_dc: DC codes, codes converted on request after parked gaps, then test-mode decisions around transitions shifted by the offset just found."""
+"""channel_dc: DC codes, then test-mode decisions around transitions shifted by the offset just found, and beside them codes converted on request after parked gaps."""
 
 import argparse
 import collections
@@ -179,40 +179,75 @@ def channel_text(folder, corner):
     return text.replace(blocks[0], card)
 
 
-def simulate(folder, stimulus, gaps, vddd, shift_at):
-    """One run of the channel over its frames, DC, on-demand and test mode alike.
+def deck_text(stimulus, stop, waves, shift_at=None, vddd=None):
+    """A channel deck over its frames. With shift_at, the run stops there, once the DC codes are out.
+    Their offset, found by this script from the waveforms so far, sets the input shift of the test
+    frames, and the run resumes."""
+    vectors = " ".join(SAVED)
+    control = f"save {vectors}\nset wr_singlescale\nset wr_vecnames\n"
+    if shift_at is None:
+        control += f"tran 100p {stop:.9g}\n"
+    else:
+        control += (f"stop when time = {shift_at:.9g}\ntran 100p {stop:.9g}\n"
+                    f"wrdata dc.txt {vectors}\n"
+                    f"set shift = `python3 channel_dc.py shift --waves dc.txt --vddd {vddd}`\n"
+                    "echo applied shift $shift\nalter vshift_p dc = $shift\nalter vshift_n dc = $shift\nresume\n")
+    return (f"channel\n.include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
+            f".include wica_channel.spice\n.include {ROOT}/benches/channel_rig.spice\n{stimulus}\n"
+            f".control\n{control}wrdata {waves} {vectors}\n.endc\n.end\n")
 
-    The run stops at shift_at, once the DC codes are out. Their offset, found by this script from the
-    waveforms so far, sets the input shift of the test frames, and the run resumes.
-    """
+
+def start_run(folder, name, text):
+    (folder / f"{name}.sp").write_text(text)
+    stream = open(folder / f"{name}.log", "w")
+    process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    return name, process, stream
+
+
+def finish_run(folder, run, gaps, vddd):
+    name, process, stream = run
+    status = process.wait()
+    stream.close()
+    log = folder / f"{name}.log"
+    text = log.read_text(errors="replace")
+    if status or "Error" in text or "Timestep too small" in text:
+        raise measure.MeasureError(f"ngspice failed in the {name} run; see {log}")
+    waves = measure.read_waves(folder / f"{name}.txt")
     stop = cycle_time(len(gaps), 1, gaps)
+    if waves["time"][-1] < stop * (1 - 1e-6):
+        raise measure.MeasureError(f"the {name} run ended at {waves['time'][-1] * 1e9:.1f} ns, not at {stop * 1e9:.1f} ns")
+    check_alignment(waves, gaps, vddd)
+    return waves, text
+
+
+def simulate(folder, stimulus, gaps, vddd, shift_at, demand=None):
+    """The channel run over its DC and test frames, and beside it, when demand gives its stimulus and
+    gaps, a second simulation of the frames converted on request.
+
+    The frames on request sit in a simulation of their own, because the run without mismatch, which
+    holds them, starts late in a sign-off and is its longest. Both simulations run at once.
+    """
     (folder / "wica_channel.spice").write_text(channel_text(folder, os.environ.get("SIGNOFF_CORNER")))
     script = folder / "channel_dc.py"
     script.unlink(missing_ok=True)
     script.symlink_to(Path(__file__).resolve())
-    vectors = " ".join(SAVED)
-    deck = folder / "channel.sp"
-    deck.write_text(
-        f"channel\n.include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
-        f".include wica_channel.spice\n.include {ROOT}/benches/channel_rig.spice\n{stimulus}\n"
-        ".control\n"
-        f"save {vectors}\nset wr_singlescale\nset wr_vecnames\n"
-        f"stop when time = {shift_at:.9g}\ntran 100p {stop:.9g}\n"
-        f"wrdata dc.txt {vectors}\n"
-        f"set shift = `python3 channel_dc.py shift --waves dc.txt --vddd {vddd}`\n"
-        "echo applied shift $shift\nalter vshift_p dc = $shift\nalter vshift_n dc = $shift\nresume\n"
-        f"wrdata channel.txt {vectors}\n.endc\n.end\n")
-    log = folder / "channel.log"
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if done.returncode or "Error" in text or "Timestep too small" in text:
-        raise measure.MeasureError(f"ngspice failed in the channel run; see {log}")
-    waves = measure.read_waves(folder / "channel.txt")
-    if waves["time"][-1] < stop * (1 - 1e-6):
-        raise measure.MeasureError(f"the channel run ended at {waves['time'][-1] * 1e9:.1f} ns, not at {stop * 1e9:.1f} ns")
-    check_alignment(waves, gaps, vddd)
-    return waves, applied_shift(text)
+    runs = []
+    try:
+        if demand is not None:
+            demand_stimulus, demand_gaps = demand
+            runs.append(start_run(folder, "demand",
+                                  deck_text(demand_stimulus, cycle_time(len(demand_gaps), 1, demand_gaps), "demand.txt")))
+        runs.insert(0, start_run(folder, "channel",
+                                 deck_text(stimulus, cycle_time(len(gaps), 1, gaps), "channel.txt", shift_at, vddd)))
+        waves, text = finish_run(folder, runs[0], gaps, vddd)
+        demand_waves = finish_run(folder, runs[1], demand_gaps, vddd)[0] if demand is not None else None
+    finally:
+        for _, process, stream in runs:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+            stream.close()
+    return waves, applied_shift(text), demand_waves
 
 
 def applied_shift(log_text):
@@ -299,7 +334,7 @@ def model_difference(folder, inputs, codes, common_mode):
 
     The model's noise is left out because the transistors are silent in a transient.
     """
-    model, _ = parameters.simulate(folder)
+    model, _ = parameters.simulate(folder, jobs=len(parameters.RUNS))
     quiet = converter.Parameters(**{**vars(model), "comparator_noise": 0.0, "sampled_noise": 0.0})
     held = converter.sample(np.asarray(inputs) * quiet.lsb, quiet)
     predicted = converter.convert(held, quiet, common_mode)
@@ -350,6 +385,18 @@ def run_plan(codes, count=DC_COUNT, demand_gaps=()):
             scans.append((first_test + 2 * index + 1, codes[index + 1]))
     gaps = [0] * count + list(demand_gaps) + [0] * len(expected)
     return Plan(inputs, scans, expected, gaps, demand)
+
+
+def demand_plan(gaps=DEMAND_GAPS):
+    """Inputs, gaps and frames on request of the simulation beside the run without mismatch.
+
+    Its first frame runs free from reset, so that the first park follows a free-running frame as
+    it does when the sequencer drops request, and each later frame follows its gap on request.
+    """
+    gaps = [0] + list(gaps)
+    # The inputs of an odd count would hold zero, a code transition, so an even count is drawn.
+    inputs = demand_inputs(len(gaps) + len(gaps) % 2)[:len(gaps)]
+    return Plan(inputs, [], [], gaps, list(range(1, len(gaps))))
 
 
 def request_code_error(inputs, codes, line_inputs, line_codes):
@@ -448,13 +495,17 @@ def main():
     codes = [code for _, members in sets for code in members]
     print("test-mode sets: " + ", ".join(f"{figure[:-7]} {' '.join(map(str, members))}" for figure, members in sets))
 
-    # ONE RUN: DC FRAMES, ON-DEMAND FRAMES, THEN EACH CODE BELOW AND ABOVE ITS SHIFTED TRANSITION
-    # The mismatch samples keep their frames, so on-demand frames are in the run without mismatch.
-    plan = run_plan(codes, demand_gaps=[] if sampled else DEMAND_GAPS)
-    inputs, gaps, first_test = plan.inputs, plan.gaps, DC_COUNT + len(plan.demand)
+    # ONE RUN: DC FRAMES, THEN EACH CODE BELOW AND ABOVE ITS SHIFTED TRANSITION
+    # The run without mismatch also converts DC inputs on request, in a simulation beside it.
+    plan = run_plan(codes)
+    inputs, gaps, first_test = plan.inputs, plan.gaps, DC_COUNT
     stimulus = (input_sources(inputs, arguments.common_mode, gaps)
                 + mode_sources(vddd, gaps, plan.demand, plan.scans, test_from=first_test))
-    waves, shift = simulate(folder, stimulus, gaps, vddd, cycle_time(first_test, 1, gaps))
+    demand = None if sampled else demand_plan()
+    demand_stimulus = None if demand is None else (
+        input_sources(demand.inputs, arguments.common_mode, demand.gaps) + mode_sources(vddd, demand.gaps, demand.demand),
+        demand.gaps)
+    waves, shift, demand_waves = simulate(folder, stimulus, gaps, vddd, cycle_time(first_test, 1, gaps), demand_stimulus)
     results, _ = channel_codes(waves, vddd)
     if len(results) != len(inputs):
         raise measure.MeasureError(f"{len(results)} conversions, {len(inputs)} requested")
@@ -471,13 +522,15 @@ def main():
         figures["model_diff_lsb"] = model_difference(folder, inputs[:DC_COUNT], dc_codes, arguments.common_mode)
 
     # ON-DEMAND FIGURES
-    if plan.demand:
-        demand_codes = [results[frame] for frame in plan.demand]
-        print("gaps (cycles): " + " ".join(str(gaps[frame]) for frame in plan.demand))
-        print("on-demand inputs (LSB): " + " ".join(f"{inputs[frame]:.5g}" for frame in plan.demand))
+    # Every frame of the simulation on request is judged, the free-running first one too.
+    if demand is not None:
+        demand_codes, _ = channel_codes(demand_waves, vddd)
+        if len(demand_codes) != len(demand.inputs):
+            raise measure.MeasureError(f"{len(demand_codes)} conversions on request, {len(demand.inputs)} requested")
+        print("gaps (cycles): " + " ".join(map(str, demand.gaps)))
+        print("on-demand inputs (LSB): " + " ".join(f"{value:.5g}" for value in demand.inputs))
         print("on-demand codes: " + " ".join(map(str, demand_codes)))
-        figures["request_code_error_lsb"] = request_code_error([inputs[frame] for frame in plan.demand],
-                                                               demand_codes, inputs[:DC_COUNT], dc_codes)
+        figures["request_code_error_lsb"] = request_code_error(demand.inputs, demand_codes, inputs[:DC_COUNT], dc_codes)
 
     # TEST-MODE FIGURES
     wrong = wrong_decisions(results[first_test:], codes, plan.expected)
@@ -485,11 +538,16 @@ def main():
         figures[figure] = errors_within(wrong, members)
 
     # DECISION MARGIN OVER EVERY FIRING OF EVERY FRAME
-    counts = firings_per_frame(waves, gaps, vddd)
-    check_firings(counts, plan)
-    margins = margins_ns(waves, vdda, vddd)
-    if len(margins) != sum(counts):
-        raise measure.MeasureError(f"{len(margins)} decision margins for {sum(counts)} comparator firings")
+    margins = []
+    for run_waves, schedule in ((waves, plan), (demand_waves, demand)):
+        if run_waves is None:
+            continue
+        counts = firings_per_frame(run_waves, schedule.gaps, vddd)
+        check_firings(counts, schedule)
+        found = margins_ns(run_waves, vdda, vddd)
+        if len(found) != sum(counts):
+            raise measure.MeasureError(f"{len(found)} decision margins for {sum(counts)} comparator firings")
+        margins += list(found)
     figures["decision_margin_ns"] = min(margins)
     measure.print_figures(figures)
 

@@ -97,49 +97,68 @@ Xload_n outn_buffered outn vddd 0 sg13g2_buf_1
 * vref. Each run puts one more half at vref, from C6a down to C0a, so a half's weight is the step
 * from the run before. The first run, every half at vss, holds what reaches the plates from vref
 * through the drivers and wiring.
-op
+* Every AC run solves its operating point afresh, so the sweep is split in two parts that run as two
+* processes: ngspice -D upper_halves for controls 13 to 7, -D lower_halves for the rest and the
+* plates. Both together (-D upper_halves -D lower_halves) give the whole deck in one process.
 alter vvref acmag = 1
-ac lin 1 1meg 1meg
-let share_p = real(v(top_p))
-let share_n = real(v(top_n))
-echo "vref_share_p_14 = $&share_p"
-echo "vref_share_n_14 = $&share_n"
-setplot const
-foreach control 13 12 11 10 9 8 7 6 5 4 3 2 1
-  alter vc$control dc = 0
+if $?upper_halves
+  op
   ac lin 1 1meg 1meg
   let share_p = real(v(top_p))
   let share_n = real(v(top_n))
-  echo "vref_share_p_$control = $&share_p"
-  echo "vref_share_n_$control = $&share_n"
+  echo "vref_share_p_14 = $&share_p"
+  echo "vref_share_n_14 = $&share_n"
   setplot const
+  foreach control 13 12 11 10 9 8 7
+    alter vc$control dc = 0
+    ac lin 1 1meg 1meg
+    let share_p = real(v(top_p))
+    let share_n = real(v(top_n))
+    echo "vref_share_p_$control = $&share_p"
+    echo "vref_share_n_$control = $&share_n"
+    setplot const
+  end
 end
-alter vvref acmag = 0
+if $?lower_halves
+  foreach control 13 12 11 10 9 8 7
+    alter vc$control dc = 0
+  end
+  foreach control 6 5 4 3 2 1
+    alter vc$control dc = 0
+    ac lin 1 1meg 1meg
+    let share_p = real(v(top_p))
+    let share_n = real(v(top_n))
+    echo "vref_share_p_$control = $&share_p"
+    echo "vref_share_n_$control = $&share_n"
+    setplot const
+  end
+  alter vvref acmag = 0
 
-* TOP-PLATE CAPACITANCE
-* From the plate's impedance to a 1 A AC current.
-alter itest_p acmag = 1
-alter itest_n acmag = 1
-ac lin 1 1meg 1meg
-let cap_p = 1 / (2 * pi * 1e6 * abs(v(top_p)))
-let cap_n = 1 / (2 * pi * 1e6 * abs(v(top_n)))
-echo "top_cap_p = $&cap_p"
-echo "top_cap_n = $&cap_n"
-alter itest_p acmag = 0
-alter itest_n acmag = 0
-setplot const
+  * TOP-PLATE CAPACITANCE
+  * From the plate's impedance to a 1 A AC current, with every half at vref.
+  alter itest_p acmag = 1
+  alter itest_n acmag = 1
+  ac lin 1 1meg 1meg
+  let cap_p = 1 / (2 * pi * 1e6 * abs(v(top_p)))
+  let cap_n = 1 / (2 * pi * 1e6 * abs(v(top_n)))
+  echo "top_cap_p = $&cap_p"
+  echo "top_cap_n = $&cap_n"
+  alter itest_p acmag = 0
+  alter itest_n acmag = 0
+  setplot const
 
-* SUPPLY COUPLING
-* Differential top-plate voltage per volt on vdda and on vddd.
-alter vvdda acmag = 1
-ac lin 1 1meg 1meg
-let coupling = real(v(top_p) - v(top_n))
-echo "coupling_vdda = $&coupling"
-alter vvdda acmag = 0
-setplot const
-alter vvddd acmag = 1
-ac lin 1 1meg 1meg
-let coupling = real(v(top_p) - v(top_n))
-echo "coupling_vddd = $&coupling"
+  * SUPPLY COUPLING
+  * Differential top-plate voltage per volt on vdda and on vddd.
+  alter vvdda acmag = 1
+  ac lin 1 1meg 1meg
+  let coupling = real(v(top_p) - v(top_n))
+  echo "coupling_vdda = $&coupling"
+  alter vvdda acmag = 0
+  setplot const
+  alter vvddd acmag = 1
+  ac lin 1 1meg 1meg
+  let coupling = real(v(top_p) - v(top_n))
+  echo "coupling_vddd = $&coupling"
+end
 .endc
 .end

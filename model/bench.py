@@ -17,7 +17,7 @@ def main(argv=None):
     parser.add_argument("--common-mode", type=float, default=0.6, help="input common mode in V")
     arguments = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    model, table = parameters.simulate(folder)
+    model, table = parameters.simulate(folder, jobs=len(parameters.RUNS))
     print("parameters (model, from the block decks; comparator noise is a .noise estimate):")
     print("  half weights P: " + " ".join(f"{value:.4f}" for value in model.weights_p))
     print("  half weights N: " + " ".join(f"{value:.4f}" for value in model.weights_n))

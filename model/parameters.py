@@ -13,6 +13,8 @@ from .converter import HALVES, Parameters
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ("model_dac", "model_comparator", "model_bootstrap")
+# ngspice processes of a run: deck and the variable that selects its part, if any
+RUNS = (("model_dac", "upper_halves"), ("model_dac", "lower_halves"), ("model_comparator", None), ("model_bootstrap", None))
 BOLTZMANN = 1.380649e-23
 
 # The sine of the bootstrap deck
@@ -33,12 +35,15 @@ def deck_text(name, header, netlist):
     return f"{body[0]}\n.include {header}\n.include {netlist}\n{body[1]}"
 
 
-def run_deck(name, folder, header, netlist):
-    deck = folder / f"{name}.sp"
+def run_deck(name, folder, header, netlist, part=None):
+    """One ngspice process on a deck; part, when given, is defined as a variable for the deck's control block."""
+    stem = name if part is None else f"{name}_{part}"
+    deck = folder / f"{stem}.sp"
     deck.write_text(deck_text(name, header, netlist))
-    log = folder / f"{name}.log"
+    log = folder / f"{stem}.log"
+    command = ["ngspice", "-b"] + ([] if part is None else ["-D", part]) + [deck.name]
     with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+        done = subprocess.run(command, cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     if done.returncode or re.search(r"^\s*Error|[Ee]rror:|Timestep too small|simulation\(s\) aborted", text, re.M):
         raise ParameterError(f"ngspice failed in {name}; see {log}")
@@ -145,7 +150,10 @@ def simulate(folder, environment=None, jobs=1):
         raise ParameterError(f"the run's environment lacks {error}") from None
     folder = Path(folder)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        texts = dict(zip(DECKS, pool.map(lambda name: run_deck(name, folder, header, netlist), DECKS)))
+        outputs = list(pool.map(lambda run: run_deck(run[0], folder, header, netlist, run[1]), RUNS))
+    texts = dict.fromkeys(DECKS, "")
+    for (name, _), text in zip(RUNS, outputs):
+        texts[name] += text
     return build(texts, temperature, vref)
 
 

@@ -385,3 +385,27 @@ def test_margin_bars_cover_the_routed_capture_path():
     bars = {row["name"]: row["min"] for row in rows if row["figure"].endswith(".decision_margin_ns")}
     assert set(bars) == {"decision_margin_sine", "decision_margin_ripple", "decision_margin_dc", "decision_margin_dc_mismatch"}
     assert all(bar >= need for bar in bars.values())
+
+
+def test_demand_run_starts_free_then_follows_every_gap():
+    plan = channel_dc.demand_plan([20, 0, 5])
+    assert plan.gaps == [0, 20, 0, 5] and plan.demand == [1, 2, 3]
+    assert plan.inputs == channel_dc.demand_inputs(4) and plan.scans == [] and plan.expected == []
+    channel_dc.check_firings([8, 8, 8, 8], plan)
+    with pytest.raises(MeasureError):
+        channel_dc.check_firings([8, 8, 8, 1], plan)
+    full = channel_dc.demand_plan()
+    assert full.gaps[1:] == channel_dc.DEMAND_GAPS and len(full.inputs) == len(full.gaps)
+    assert len(full.inputs) % 2 == 1 and min(abs(value) for value in full.inputs) > 1
+    assert channel_dc.demand_plan([3, 4]).inputs == channel_dc.demand_inputs(4)[:3]
+
+
+def test_decks_stop_for_the_shift_only_when_asked(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    plain = channel_dc.deck_text("* stimulus", 1e-6, "demand.txt")
+    assert "stop when" not in plain and "resume" not in plain and "wrdata demand.txt" in plain
+    assert "tran 100p 1e-06\n" in plain
+    shifted = channel_dc.deck_text("* stimulus", 2e-6, "channel.txt", shift_at=5e-7, vddd=1.2)
+    assert "stop when time = 5e-07\ntran 100p 2e-06\n" in shifted
+    assert shifted.index("alter vshift_p") < shifted.index("resume") < shifted.index("wrdata channel.txt")

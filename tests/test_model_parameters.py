@@ -126,6 +126,28 @@ def test_a_deck_that_ngspice_refuses_fails(tmp_path, monkeypatch):
         parameters.run_deck("broken", tmp_path, tmp_path / "header.sp", tmp_path / "cells.sp")
 
 
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+def test_a_part_of_a_deck_runs_alone(tmp_path, monkeypatch):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "parts.sp").write_text(
+        "parts\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nif $?first\n  echo \"first_ran = 1\"\nend\n"
+        "if $?second\n  echo \"second_ran = 2\"\nend\n.endc\n.end\n")
+    (tmp_path / "header.sp").write_text("* header\n")
+    (tmp_path / "cells.sp").write_text("* cells\n")
+    monkeypatch.setattr(parameters, "ROOT", tmp_path)
+    text = parameters.run_deck("parts", tmp_path, tmp_path / "header.sp", tmp_path / "cells.sp", "second")
+    assert "second_ran = 2" in text and "first_ran" not in text
+    assert (tmp_path / "parts_second.log").is_file()
+    both = parameters.run_deck("parts", tmp_path, tmp_path / "header.sp", tmp_path / "cells.sp")
+    assert "first_ran" not in both and "second_ran" not in both
+
+
+def test_the_dac_deck_is_split_into_two_parts():
+    parts = [part for name, part in parameters.RUNS if name == "model_dac"]
+    assert sorted(parts) == ["lower_halves", "upper_halves"]
+    assert {name for name, _ in parameters.RUNS} == set(parameters.DECKS)
+
+
 # RECORDS
 
 def test_ideal_converter_figures():
