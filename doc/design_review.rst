@@ -250,8 +250,9 @@ channel_dc at 0.55 V input common mode on the present design.
      - medium
      - channel_dc is one simulation in which every frame is judged (no loading frame). The margin is taken
        at the controller's ports, and a decision that leaves the decision input unchanged counts the
-       slowest move to the port of its run. Every margin bar is 0.41 ns, the slowest capture path from the
-       decision port at the slow corner with the 5 % derate (the note on the decision margin).
+       slowest move to the port of its run. Every margin bar is the slowest capture path from the
+       decision port at the slow corner with the 5 % derate, 0.41 ns then and 0.64 ns for the controller
+       with the request input (the note on the decision margin).
      - Rows decision_margin_sine, decision_margin_ripple, decision_margin_dc and decision_margin_dc_mismatch
        at every corner; a unit test that fails if a bar falls below benches/capture.py's path; the corner
        crossings at 0.55 V and 0.65 V at ss_cold and ss_hot.
@@ -312,5 +313,8 @@ channel_dc at 0.55 V input common mode on the present design.
        sets the test inputs' shift from their offset and resumes: 5.7 % fewer time points with the same
        codes. A longer time step is still open (the design failure note on the channel run time). With the
        extracted comparator and switches in every bench, the clean-clone run of commit a74ff38 took
-       28 min 24 s and 180 CPU minutes on 8 cores.
+       28 min 24 s and 180 CPU minutes on 8 cores. With the conversion on request the frames on request
+       run as a simulation beside channel_dc's run without mismatch, and the model's decks, the DAC
+       deck's sweep in two parts, run at once, which brought the clean-clone run of commit 380e23a to
+       29 min 43 s and 205 CPU minutes (the design failure note on the channel run time).
      - The README's CPU table; CI wall time on a clean clone.

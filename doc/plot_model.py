@@ -31,7 +31,7 @@ def load(folder):
     vref = re.search(r"^\.param vref=(\S+)", header, re.M)
     if not temperature or not vref:
         raise parameters.ParameterError(f"{folder}/header.spice names no temperature or vref")
-    texts = {deck: (folder / f"{deck}.log").read_text(errors="replace") for deck in parameters.DECKS}
+    texts = parameters.read_logs(folder)
     model, _ = parameters.build(texts, float(temperature.group(1)) + 273.15, float(vref.group(1)))
     printed = dict(re.findall(r"^(\w+) = (\S+)$", (folder / "command.log").read_text(), re.M))
     return model, printed

@@ -4,6 +4,7 @@
 import argparse
 import csv
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -27,7 +28,11 @@ class ResultError(Exception):
 
 
 def read_values(path):
-    """Rows of a values.csv, each with its values by where; rows and figures of a report.json."""
+    """Rows of a values.csv, each with its values by where; rows and figures of a report.json; or,
+    for BENCH=LOG, the figures that one bench run printed as 'name = value' (flow=.../flow/tt/command.log)."""
+    bench, _, named = str(path).rpartition("=")
+    if bench:
+        return {}, bench_figures(bench, Path(named))
     path = Path(path)
     try:
         text = path.read_text()
@@ -55,6 +60,20 @@ def read_values(path):
         except (IndexError, ValueError):
             raise ResultError(f"{path}: can't read the line {','.join(line)}") from None
     return rows, figures
+
+
+def bench_figures(bench, path):
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ResultError(f"can't read {path}: {error}") from None
+    found = re.findall(r"^(\w+) = (\S+)\s*$", text, re.M)
+    if not found:
+        raise ResultError(f"{path} holds no figure of {bench}")
+    try:
+        return {f"{bench}.{name}": float(value) for name, value in found}
+    except ValueError as error:
+        raise ResultError(f"{path}: {error}") from None
 
 
 def typical(values, row):
@@ -112,7 +131,7 @@ def draw(found, out, run):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("results", nargs="+", help="report.json or spec/values.csv of a sign-off run")
+    parser.add_argument("results", nargs="+", help="report.json or spec/values.csv of a sign-off run, or BENCH=LOG of one bench run")
     parser.add_argument("--run", default="", help="name of the run, printed under the title")
     parser.add_argument("--out", default="doc/power_rate.png")
     arguments = parser.parse_args()

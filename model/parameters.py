@@ -35,9 +35,21 @@ def deck_text(name, header, netlist):
     return f"{body[0]}\n.include {header}\n.include {netlist}\n{body[1]}"
 
 
+def log_stem(name, part=None):
+    return name if part is None else f"{name}_{part}"
+
+
+def read_logs(folder):
+    """The deck logs of a run, the parts of a deck joined."""
+    texts = dict.fromkeys(DECKS, "")
+    for name, part in RUNS:
+        texts[name] += (Path(folder) / f"{log_stem(name, part)}.log").read_text(errors="replace")
+    return texts
+
+
 def run_deck(name, folder, header, netlist, part=None):
     """One ngspice process on a deck; part, when given, is defined as a variable for the deck's control block."""
-    stem = name if part is None else f"{name}_{part}"
+    stem = log_stem(name, part)
     deck = folder / f"{stem}.sp"
     deck.write_text(deck_text(name, header, netlist))
     log = folder / f"{stem}.log"

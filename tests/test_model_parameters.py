@@ -175,3 +175,14 @@ def test_ripple_reaches_decisions_through_the_coupling():
     assert disturbance.shape == (2, 8)
     assert disturbance[0] == pytest.approx(np.zeros(8))                 # the square stays high over frame 0
     assert disturbance[1, -1] == pytest.approx(-0.01 * records.RIPPLE)  # and falls during frame 1
+
+
+def test_logs_of_a_run_join_the_parts_of_a_deck(tmp_path):
+    for name, part in parameters.RUNS:
+        (tmp_path / f"{parameters.log_stem(name, part)}.log").write_text(f"{name} {part}\n")
+    texts = parameters.read_logs(tmp_path)
+    assert texts["model_dac"] == "model_dac upper_halves\nmodel_dac lower_halves\n"
+    assert texts["model_comparator"] == "model_comparator None\n"
+    (tmp_path / "model_dac_lower_halves.log").unlink()
+    with pytest.raises(OSError):
+        parameters.read_logs(tmp_path)

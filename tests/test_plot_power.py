@@ -62,3 +62,17 @@ def test_conflicting_or_garbled_results_fail(tmp_path):
             plot_power.collect([VALUES, report])
     with pytest.raises(ResultError):
         plot_power.collect([tmp_path / "absent.csv"])
+
+
+def test_figures_of_one_bench_log(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("drc_violations = 0\npower_uw = 212.6776\npower_5msps_uw = 115.3297\nnot a figure\n")
+    rows, figures = plot_power.read_values(f"flow={log}")
+    assert rows == {} and figures["flow.power_5msps_uw"] == 115.3297 and figures["flow.power_uw"] == 212.6776
+    (tmp_path / "empty.log").write_text("flow: make failed\n")
+    for wrong in (f"flow={tmp_path / 'empty.log'}", f"flow={tmp_path / 'missing.log'}"):
+        with pytest.raises(ResultError):
+            plot_power.read_values(wrong)
+    (tmp_path / "garbled.log").write_text("power_uw = 21x\n")
+    with pytest.raises(ResultError):
+        plot_power.read_values(f"flow={tmp_path / 'garbled.log'}")

@@ -24,17 +24,17 @@ A test mode lets a tester check the capacitor weights by scanning in a code and 
 
 ## Results
 
-Every figure below was made by one run of `.ci/run` on a clean clone of commit a74ff38 with an empty HOME, which ran `signoff run` on signoff/wica_cdac.toml, wica_bootstrap.toml, wica_comparator.toml and wica.toml.
-wica_bootstrap and wica_comparator ended in SIGNOFF PASS, wica_cdac and wica in SIGNOFF OPEN with every failed item on the pending list, and the whole run took 28 min 24 s of wall time on 8 cores.
+Every figure below was made by one run of `.ci/run` on a clean clone of commit 380e23a with an empty HOME, which ran `signoff run` on signoff/wica_cdac.toml, wica_bootstrap.toml, wica_comparator.toml and wica.toml.
+wica_bootstrap and wica_comparator ended in SIGNOFF PASS, wica_cdac and wica in SIGNOFF OPEN with every failed item on the pending list, and the whole run took 29 min 43 s of wall time on 8 cores.
 In every transistor row (marked extracted) the DAC, the sampling switches and the comparator are their extracted layouts, the switches' well junctions are the kit's isolbox placed beside them, and the top-plate route between the blocks is an estimate of 2 fF a side (wica_top_route). The decoupling cells and the kit buffers are schematics with junction areas. The controller in those rows is its routed netlist on the kit's cell models in d_cosim, with the SDF of the corner's Liberty.
 The model rows come from the Python model, whose parameters the same run simulated from the same extracted blocks at each corner and mismatch sample.
 The rows marked logic come from the controller's RTL in Icarus, and the rows marked routed from the controller's routed layout.
 
 | Row | Limit | Figure (worst) | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| sndr_typical: SNDR, 32 conversions of a -1 dBFS sine near Nyquist | at least 44 dB | 48.64 dB | tt | extracted | met |
-| sndr: the same at every corner | at least 44 dB | 48.13 dB (48.64 tt, 48.61 ss_hot, 49.02 ff_cold) | ss_cold | extracted | met |
-| dc_code_error: 16 DC inputs after offset and gain are removed, 2 mismatch seeds | at most 1 LSB | 0.512 LSB | ss_hot seed 2 (0.428 to 0.512 over all) | extracted | met |
+| sndr_typical: SNDR, 32 conversions of a -1 dBFS sine near Nyquist | at least 44 dB | 50.36 dB | tt | extracted | met |
+| sndr: the same at every corner | at least 44 dB | 48.64 dB (50.36 tt, 49.02 ss_hot, 50.36 ff_cold) | ss_cold | extracted | met |
+| dc_code_error: 16 DC inputs after offset and gain are removed, 2 mismatch seeds | at most 1 LSB | 0.512 LSB | ss_hot seed 2 (0.425 to 0.512 over all) | extracted | met |
 | test_mode: wrong test-mode decisions, 2 mismatch seeds | at most 0 | 0 | every corner | extracted | met |
 | ripple_spread: 16 conversions under 20 mV square supply ripple | at most 1 LSB | 0 LSB | every corner | extracted | met |
 | model_sndr: model, -1 dBFS near Nyquist, 8 mismatch seeds | at least 44 dB | 48.32 dB | ff_cold seed 1 (48.41 tt, 48.54 ss_cold, 48.42 ss_hot) | model | met |
@@ -42,28 +42,28 @@ The rows marked logic come from the controller's RTL in Icarus, and the rows mar
 | model_missing_codes: the same ramp | at most 0 | 0 | every corner and seed | model | met |
 | agreement: model against transistor codes on the 16 DC inputs | at most 1 LSB | 1 LSB | tt and ff_cold (0 at ss_cold and ss_hot) | model and extracted | met |
 | model_sndr_3mhz (stretch): model near 3 MHz | at least 47 dB | 48.42 dB | tt seed 1 | model | met |
-| power_analog (stretch): vdda, vref and vddd at 10 MS/s | at most 300 uW | 41.7 uW | tt | extracted | met |
-| power_controller (stretch): routed controller on a converting run | at most 300 uW | 212.9 uW | typical | routed | met |
-| goal channel_power_uw: power_analog plus power_controller | at most 300 uW | 254.6 uW | tt | extracted and routed | met |
-| power_analog_5msps (own, stretch): vdda, vref and vddd, a request every second frame | at most 300 uW | 20.5 uW (channel_rate run below) | tt | extracted | met |
-| power_analog_1msps (own, stretch): the same, a request every tenth frame | at most 50 uW | 7.07 uW (channel_rate run below) | tt | extracted | met |
-| power_controller_1msps: routed controller, a request every tenth frame | FIGURE: limit of the row, final configuration | FIGURE: final sign-off run | typical | routed | not yet run |
-| ctrl_idle_power: routed controller parked, request held low | FIGURE: limit of the row, final configuration | FIGURE: final sign-off run | typical | routed | not yet run |
-| goal, channel power at 1 MS/s: power_analog_1msps plus power_controller_1msps | at most 50 uW | FIGURE: final sign-off run | tt | extracted and routed | not yet run |
-| request_code_error (own): 8 DC inputs converted on request after 0 to 20 parked cycles, against the line of the same run's free-running DC codes | at most 1 LSB | FIGURE: final sign-off run | every corner | extracted | not yet run |
-| ctrl_setup_slack: slow and fast corners, 5 % derate | at least 0 ns | 0.089 ns | slow | routed | met |
-| ctrl_hold_slack: the same | at least 0 ns | 0.066 ns | fast | routed | met |
+| power_analog (stretch): vdda, vref and vddd at 10 MS/s | at most 300 uW | 41.1 uW | tt | extracted | met |
+| power_controller (stretch): routed controller on a converting run | at most 300 uW | 212.7 uW | typical | routed | met |
+| goal channel_power_uw: power_analog plus power_controller | at most 300 uW | 253.8 uW | tt | extracted and routed | met |
+| power_analog_5msps (own, stretch): vdda, vref and vddd, a request every second frame | at most 300 uW | 20.5 uW | tt | extracted | met |
+| power_analog_1msps (own, stretch): the same, a request every tenth frame | at most 50 uW | 7.07 uW | tt | extracted | met |
+| power_controller_1msps (own, stretch): routed controller, a request every tenth frame | at most 50 uW | 34.2 uW | typical | routed | met |
+| ctrl_idle_power (own): routed controller parked with the clock running, request held low | at most 20 uW | 13.9 uW | typical | routed | met |
+| goal channel_power_1msps_uw (own): power_analog_1msps plus power_controller_1msps | at most 50 uW | 41.2 uW | tt | extracted and routed | met |
+| request_code_error (own): 9 DC inputs, a free-running frame from reset and 8 frames on request after 0 to 20 parked cycles, against the line of the same corner's 16 free-running DC codes | at most 1 LSB | 0.528 LSB | ss_cold and ss_hot (0.467 tt and ff_cold) | extracted | met |
+| ctrl_setup_slack: slow and fast corners, 5 % derate | at least 0 ns | 0.091 ns | slow | routed | met |
+| ctrl_hold_slack: the same | at least 0 ns | 0.031 ns | fast | routed | met |
 | ctrl_drc, ctrl_antenna | at most 0 | 0, 0 | | routed | met |
 | ctrl_failures, ctrl_reset_unknowns: controller bench and reset test | at most 0 | 0, 0 | | logic | met |
 | ctrl_routed_failures (own): the controller bench on the routed netlist | at most 0 | 0 | typical | routed | met |
 | ctrl_scan_hold (own): unparked edges in a 400-edge scan | at most 0 | 0 | | logic | met |
 | mirror_codes (own): wrong decisions at the seven mirror codes, no mismatch | at most 0 | 0 | every corner | extracted | met |
 | test_codes_errors (own): wrong decisions at the six added production codes, 2 mismatch seeds | at most 0 | 0 | tt | extracted | met |
-| decision_margin_sine (own): decision at the controller's port to its capture edge | at least 0.41 ns | 1.240 ns | ss_cold (2.392 tt, 1.593 ss_hot, 2.984 ff_cold) | extracted | met |
-| decision_margin_dc (own): the same, channel_dc without mismatch | at least 0.41 ns | 1.258 ns | ss_cold | extracted | met |
-| decision_margin_dc_mismatch (own): the same, 2 mismatch seeds | at least 0.41 ns | 1.256 ns | ss_cold seed 1 | extracted | met |
-| decision_margin_ripple (own): the same, ripple bench | at least 0.41 ns | 2.021 ns | ss_cold | extracted | met |
-| d7_clock_delay (own): switch open to D7 comparator clock | at least 300 ps | 4353 ps | ff_cold | extracted | met |
+| decision_margin_sine (own): decision at the controller's port to its capture edge | at least 0.64 ns | 1.297 ns | ss_cold (2.366 tt, 1.479 ss_hot, 2.925 ff_cold) | extracted | met |
+| decision_margin_dc (own): the same, channel_dc without mismatch and its frames on request | at least 0.64 ns | 1.016 ns | ss_cold | extracted | met |
+| decision_margin_dc_mismatch (own): the same, 2 mismatch seeds | at least 0.64 ns | 1.097 ns | ss_cold seed 2 | extracted | met |
+| decision_margin_ripple (own): the same, ripple bench | at least 0.64 ns | 1.793 ns | ss_cold | extracted | met |
+| d7_clock_delay (own): switch open to D7 comparator clock | at least 300 ps | 4355 ps | ff_cold | extracted | met |
 | comparator_decision_055 (own): decision time, 3.5 mV at 0.55 V | at most 6 ns | 3.88 ns | ss_cold | extracted | met |
 | comparator_decision_066 (own): the same at 0.66 V | at most 1.5 ns | 1.445 ns | ss_cold | extracted | met |
 | comparator_decision_0875 (own): the same at 0.875 V | at most 1.5 ns | 0.918 ns | ss_cold | extracted | met |
@@ -87,15 +87,20 @@ The comparator's input pair is common-centroid (ABBA with dummies), and its latc
 The drawing first moved comparator_decision_066 to 1.733 ns at ss_cold. The output latch now switches the falling output one gate after the first inverters, which brought it to 1.445 ns (design failure note on the drawn comparator's decision time).
 The switch's boosted NMOS sit in isolated p-wells drawn as NWell rings on vdda over nBuLay, which a check of our own (layout/wells.py) finds closed, tied and tapped, since DRC and LVS pass a ring gap, a floating ring and a missing tie.
 cdac_top_wiring misses its 4 fF. Extracted MIM arrays on one continuous Metal5 plate (`make mim_extraction`) show that only 27 to 34 aF a unit, about 3.5 to 4.4 fF of a side, is an artefact of the extraction, and the rest is fringe at the array's edge and through the plate gaps. The DAC's unit therefore grew to 3.8 um, so that the top plate's parasitic terminates the array in place of C0b, and the gain error is -0.181 % at worst.
-The three decision-margin bars are the routed controller's slowest capture path from the decision port at the slow corner with the 5 % derate, 0.405 ns (note on the decision margin).
+The decision-margin bars are the routed controller's slowest capture path from the decision port at the slow corner with the 5 % derate, 0.637 ns (note on the decision margin).
 The rebuilt check found the committed routed netlist and SDFs equal to those that the build wrote with the flow.
-The three planted faults were caught: bootstrap_switch_width (the switch's schematic and drawing narrowed) by bootstrap_on_resistance, cdac_half_order by model_dnl, and ctrl_gate_enable by ctrl_failures. The layout fault cdac_plate_gap was caught by the rule script in wica_cdac.toml.
-The sine bench also printed an SFDR of 51.3 dB at tt (53.3 ss_cold, 55.2 ss_hot, 52.5 ff_cold), which no row judges, and about 4 dB lower than with the schematic switch and comparator and the smaller units.
+The six planted faults were caught: bootstrap_switch_width (the switch's schematic and drawing narrowed) by bootstrap_on_resistance, cdac_half_order by model_dnl, ctrl_gate_enable, ctrl_request_ignored (request not read) and ctrl_parked_gate (the core gate left open while parked) by ctrl_failures, and ctrl_reset_comp_clk (comp_clk not masked in reset) by ctrl_reset_unknowns. The layout fault cdac_plate_gap was caught by the rule script in wica_cdac.toml.
+The sine bench also printed an SFDR of 51.3 dB at ss_cold (56.7 tt and ff_cold, 52.5 ss_hot), which no row judges. tt and ff_cold gave the same 32 codes.
 agreement reads 1 LSB at tt and ff_cold: at tt two of the 16 model codes lie one code from the transistors' (87 and 168 against 86 and 169). The nearest DC input lies 1/32 LSB (0.2 mV) from a transition.
 The model's ramp overdrives each end by 8 LSB, since the extracted comparator's offset reaches -18.7 mV in one mismatch sample (design failure note on the model ramp).
 The corner crossings (`make crossings`, outside CI) are recorded in doc/crossings.md.
 
-The two channel_rate rows come from `signoff sim signoff/wica.toml channel_rate --corner tt` on the routed controller of commit a8d8a30, with the blocks extracted as above. The bench converts a DC input on request, two frames at 5 MS/s and two at 1 MS/s, checks that every conversion came at its requested frame with the input's code (86 in each), and averages the power over the request periods after the first of each rate. The same run drew 3.71 uW in the parked cycles of the 1 MS/s period.
+The channel converts one frame for each request (datasheet, section "Conversion on request"), and every row above other than the ones on requests is judged with request held high.
+channel_rate converts a DC input on request, two frames at 5 MS/s and two at 1 MS/s at tt, checks that every conversion came at its requested frame with the input's code (86 in each), and averages the power over the request periods after the first of each rate. The same run drew 3.71 uW in the parked cycles of the 1 MS/s period.
+The flow bench takes the routed controller's power from the activity of its routed netlist on the same patterns: 212.7 uW free-running, 115.3 uW at 5 MS/s, 34.2 uW at 1 MS/s and 13.9 uW parked. The free-running figure stays above the 150 uW that the plan aims at (design failure note on the controller's power).
+The frames on request are a simulation of their own beside channel_dc's run without mismatch at each corner: reset, one free-running frame, then 8 frames after gaps of 20, 0, 1, 6, 0, 13, 2 and 4 parked cycles. Their codes (5 250 32 223 59 196 87 168 114 at every corner) lie within 0.53 LSB of the line of the same corner's 16 free-running DC codes, every frame sampled where its request put it, and no parked cycle fired the comparator.
+
+![channel power against conversion rate at typical](doc/power_rate.png)
 
 The whole list of open items, with their reasons, is in signoff/pending, and CI prints it.
 
@@ -135,7 +140,7 @@ Extract small MIM arrays on one Metal5 plate and print their top plates' capacit
 
 Plot the channel power at typical against conversion rate from a sign-off run's results into doc/power_rate.png (needs matplotlib):
 
-    python3 doc/plot_power.py build/signoff/wica/report.json build/signoff/wica/spec/values.csv
+    python3 doc/plot_power.py build/signoff/wica/spec/values.csv flow=build/signoff/wica/spec/flow/tt/command.log
 
 Choose the production test codes on the model's switching sequence and print what they can't see:
 
@@ -175,15 +180,14 @@ Every figure is with the extracted DAC, switches and comparator.
 
 | Bench (simulated time) | tt | ss_cold |
 |---|---|---|
-| channel_sine (3.32 us: 0.32 us of reset, 30 conversions and the last codes) | 7.5 | 8.0 |
-| channel_dc, one mismatch seed (one simulation: 16 DC inputs, then the 8 single-bit codes in test mode, and at tt the 6 added codes) | 8.4 and 8.4 | 6.6 and 6.7 |
-| channel_dc, the run without mismatch (16 DC inputs and the 7 mirror codes in one simulation, with the model's three block decks) | 6.5 | 6.6 |
-| channel_ripple | 4.0 | 4.2 |
-| channel_rate (2.47 us: reset, two request periods at 5 MS/s and two at 1 MS/s), at tt only | 3.2 | |
+| channel_sine (3.32 us: 0.32 us of reset, 30 conversions and the last codes) | 8.4 | 8.6 |
+| channel_dc, one mismatch seed (one simulation: 16 DC inputs, then the 8 single-bit codes in test mode, and at tt the 6 added codes) | 8.5 and 8.4 | 6.6 and 6.6 |
+| channel_dc, the run without mismatch (16 DC inputs and the 7 mirror codes in one simulation; beside it the simulation of the frames on request; then the model's block decks) | 6.5 + 2.9 | 6.8 + 3.0 |
+| channel_ripple | 4.3 | 4.6 |
+| channel_rate (2.47 us: reset, two request periods at 5 MS/s and two at 1 MS/s), at tt only | 3.4 | |
 
-The channel_rate figure is the user time of `signoff sim signoff/wica.toml channel_rate --corner tt` alone (3 min 13 s with its post script), not of the clean-clone run.
-Over the four corners the channel benches took 130 CPU minutes, the block benches and the model about 22 and the planted faults about 8.
-The build before the sign-off runs the flow once for the routed views (about 2 CPU minutes), and the flow bench runs it again.
-The whole clean-clone run took 28 min 24 s of wall time and 180 CPU minutes (user 10688 s and system 126 s, from `/usr/bin/time -v`), within the 30 minutes that CI aims at.
+Over the four corners the channel benches took 151 CPU minutes of the run's 205 (user 12158 s and system 132 s, from `/usr/bin/time -v`).
+The build before the sign-off runs the flow once for the routed views while the three blocks are signed off, and the flow bench runs it again.
+The sign-off of wica spent 23.5 minutes on its rows and 4.2 on its planted faults, and the whole clean-clone run took 29 min 43 s of wall time, within the 30 minutes that CI aims at by 17 s (design failure note on the channel run time).
 The run before the drawn comparator and switch, of commit bcd326b, took 26 min 45 s and 178 CPU minutes. The extracted blocks cost little CPU time, and channel_dc's single simulation saved about 5 % of its own (design failure note on the channel run time).
 Unchanged benches have taken up to 30 % more CPU time from one clean-clone run to the next on this machine.

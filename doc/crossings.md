@@ -58,3 +58,6 @@ Every row is met: code error at most 1 LSB, no wrong decision, and a margin of a
 The model's codes equal the transistors' in all four.
 On commit f883097 (schematic switch and comparator, 3.5 um units) the same runs gave code errors of 0.537 and 0.432 LSB and margins of 1.343 to 1.681 ns.
 An earlier form of the bench loaded the first scan code with a frame that converted exactly 0 LSB, and at 0.55 V and ss_cold the balanced comparator then took 6.8 ns to split; every frame is now judged and none sits on a transition.
+
+The crossings were not run again on the controller with the request input (commit 380e23a and after).
+Its channel_dc runs at 0.55 V and 0.65 V also convert the frames on request, and benches/crossings.toml now judges their code error (at most 1 LSB) and the margin against the new bar of 0.64 ns, the routed capture need of that controller; the figures above stand for the controller before it.

@@ -105,29 +105,31 @@ The controller's part comes from the flow bench, with the activity of the routed
 
 | rate | analog, transistors | controller, routed | channel |
 |---|---|---|---|
-| 10 MS/s (request held high) | 41.7 uW (1) | 212.9 uW (1) | 254.6 uW (1) |
-| 5 MS/s | 20.5 uW (2) | FIGURE: flow.power_5msps_uw, final sign-off run | FIGURE: sum, final sign-off run |
-| 1 MS/s | 7.07 uW (2) | FIGURE: power_controller_1msps, final sign-off run | FIGURE: sum, final sign-off run (goal at most 50 uW) |
-| parked (request low) | 3.71 uW (2) | FIGURE: ctrl_idle_power, final sign-off run | FIGURE: sum, final sign-off run |
+| 10 MS/s (request held high) | 41.1 uW | 212.7 uW | 253.8 uW (goal at most 300 uW) |
+| 5 MS/s | 20.5 uW | 115.3 uW | 135.8 uW |
+| 1 MS/s | 7.07 uW | 34.2 uW | 41.2 uW (goal at most 50 uW) |
+| parked (request low) | 3.71 uW | 13.9 uW | 17.6 uW |
 
-(1) Clean-clone sign-off run of commit a74ff38 (rows power_analog, power_controller and channel_power_uw), with the controller as it was before the request input. Analog extracted, controller routed.
-(2) `signoff sim signoff/wica.toml channel_rate --corner tt` on the routed controller of commit a8d8a30 (figures power_5msps_uw, power_1msps_uw and parked_uw). The DAC, the switches and the comparator are extracted, the decoupling cells, the top-plate route and the kit buffers schematic. The four conversions came at the requested frames with code 86 for an input in the middle of code 86.
+Every figure comes from the clean-clone sign-off run of commit 380e23a at tt: rows power_analog, power_analog_5msps, power_analog_1msps, power_controller, power_controller_1msps and ctrl_idle_power, the flow bench's power_5msps_uw and channel_rate's parked_uw. The analog part is simulated with the DAC, the switches and the comparator extracted and the decoupling cells, the top-plate route and the kit buffers as schematics; the controller part is the routed layout.
+In channel_rate the four conversions came at the requested frames with code 86 for an input in the middle of code 86.
+The parked analog figure is channel_rate's average over the parked cycles of the measured 1 MS/s period, from the cycle after dout_valid to the next request, and the parked controller figure is the flow bench's run of 3000 cycles with request low after reset.
+Per conversion the analog blocks take about 3.4 pJ and the controller about 20 pJ over their parked power, so the channel's power is close to a straight line in the rate.
 
-The parked figure of channel_rate is its average over the parked cycles of the measured 1 MS/s period, from the cycle after dout_valid to the next request.
+![channel power against conversion rate at typical](power_rate.png)
 
-FIGURE: doc/power_rate.png, `python3 doc/plot_power.py build/signoff/wica/report.json build/signoff/wica/spec/values.csv` on the final sign-off run
+The plot is drawn by `python3 doc/plot_power.py build/signoff/wica/spec/values.csv flow=build/signoff/wica/spec/flow/tt/command.log` from that run.
 
 ## Results
 
-The figures below come from one sign-off run of the whole channel on a clean clone of commit a74ff38 (`.ci/run`, which runs `signoff run` on signoff/wica_cdac.toml, wica_bootstrap.toml, wica_comparator.toml and wica.toml), unless a row names another run.
+The figures below come from one sign-off run of the whole channel on a clean clone of commit 380e23a (`.ci/run`, which runs `signoff run` on signoff/wica_cdac.toml, wica_bootstrap.toml, wica_comparator.toml and wica.toml), unless a row names another run.
 In every transistor row the DAC, the sampling switches and the comparator are their extracted layouts, the switches' well junctions are the kit's isolbox at the level above, the top-plate route between the blocks is an estimate of 2 fF a side, and the decoupling cells and the kit buffers are schematics with junction areas. The controller in those rows is the routed netlist on the kit's cell models, with the SDF of the slow Liberty at ss_cold and ss_hot, the fast one at ff_cold and the typical one at tt.
 Model rows come from the Python model, with parameters that the same run simulated from the same extracted blocks at each corner and mismatch seed.
 Rows marked logic come from the controller's RTL in Icarus, and rows marked routed from the controller's routed layout.
 
 | row | condition | limit | worst figure | where | source |
 |---|---|---|---|---|---|
-| sndr_typical | 32 conversions of a -1 dBFS sine at 4.6875 MHz | at least 44 dB | 48.64 dB | tt | extracted |
-| sndr | the same at every corner | at least 44 dB | 48.13 dB | ss_cold (48.64 tt, 48.61 ss_hot, 49.02 ff_cold) | extracted |
+| sndr_typical | 32 conversions of a -1 dBFS sine at 4.6875 MHz | at least 44 dB | 50.36 dB | tt | extracted |
+| sndr | the same at every corner | at least 44 dB | 48.64 dB | ss_cold (50.36 tt, 49.02 ss_hot, 50.36 ff_cold) | extracted |
 | dc_code_error | 16 DC inputs after offset and gain are removed, 2 mismatch seeds | at most 1 LSB | 0.512 LSB | ss_hot seed 2 | extracted |
 | test_mode | wrong decisions at the single-bit codes, 2 mismatch seeds | 0 | 0 | every corner | extracted |
 | mirror_codes | wrong decisions at the mirror codes, no mismatch | 0 | 0 | every corner | extracted |
@@ -138,17 +140,17 @@ Rows marked logic come from the controller's RTL in Icarus, and rows marked rout
 | model_missing_codes | the same ramp | 0 | 0 | every corner and seed | model |
 | model_sndr_3mhz | -1 dBFS sine near 3 MHz, 8 mismatch seeds (stretch) | at least 47 dB | 48.42 dB | tt seed 1 | model |
 | agreement | model against transistor codes on the 16 DC inputs | at most 1 LSB | 1 LSB | tt and ff_cold | model and extracted |
-| power_analog | vdda, vref and vddd at 10 MS/s | at most 300 uW | 41.7 uW | tt | extracted |
-| power_controller | routed controller with the activity of a converting run | at most 300 uW | 212.9 uW | typical | routed |
-| channel_power_uw | power_analog plus power_controller | at most 300 uW | 254.6 uW | typical | extracted and routed |
-| power_analog_5msps | vdda, vref and vddd, a request every second frame (stretch) | at most 300 uW | 20.5 uW, from run (2) of the power table | tt | extracted |
-| power_analog_1msps | the same, a request every tenth frame (stretch) | at most 50 uW | 7.07 uW, from run (2) of the power table | tt | extracted |
-| power_controller_1msps | routed controller, a request every tenth frame | FIGURE: limit of power_controller_1msps, final configuration | FIGURE: final sign-off run | typical | routed |
-| ctrl_idle_power | routed controller parked, request held low | FIGURE: limit of ctrl_idle_power, final configuration | FIGURE: final sign-off run | typical | routed |
-| channel power at 1 MS/s (goal) | power_analog_1msps plus power_controller_1msps | at most 50 uW | FIGURE: final sign-off run | typical | extracted and routed |
-| request_code_error | 8 DC inputs converted on request after 0 to 20 parked cycles, against the line of the same run's 16 free-running DC codes | at most 1 LSB | FIGURE: final sign-off run | every corner | extracted |
-| decision_margin_sine, _dc, _dc_mismatch, _ripple | decision at the controller's port to the edge that captures it | at least 0.41 ns | 1.240 ns | ss_cold, sine bench | extracted |
-| d7_clock_delay | switch open to D7 comparator clock | at least 300 ps | 4353 ps | ff_cold | extracted |
+| power_analog | vdda, vref and vddd at 10 MS/s | at most 300 uW | 41.1 uW | tt | extracted |
+| power_controller | routed controller with the activity of a converting run | at most 300 uW | 212.7 uW | typical | routed |
+| channel_power_uw | power_analog plus power_controller | at most 300 uW | 253.8 uW | typical | extracted and routed |
+| power_analog_5msps | vdda, vref and vddd, a request every second frame (stretch) | at most 300 uW | 20.5 uW | tt | extracted |
+| power_analog_1msps | the same, a request every tenth frame (stretch) | at most 50 uW | 7.07 uW | tt | extracted |
+| power_controller_1msps | routed controller, a request every tenth frame (stretch) | at most 50 uW | 34.2 uW | typical | routed |
+| ctrl_idle_power | routed controller parked with the clock running, request held low | at most 20 uW | 13.9 uW | typical | routed |
+| channel_power_1msps_uw (goal) | power_analog_1msps plus power_controller_1msps | at most 50 uW | 41.2 uW | typical | extracted and routed |
+| request_code_error | 9 DC inputs, a free-running frame from reset and 8 frames on request after 0 to 20 parked cycles, against the line of the same corner's 16 free-running DC codes | at most 1 LSB | 0.528 LSB | ss_cold and ss_hot | extracted |
+| decision_margin_sine, _dc, _dc_mismatch, _ripple | decision at the controller's port to the edge that captures it | at least 0.64 ns | 1.016 ns | ss_cold, channel_dc | extracted |
+| d7_clock_delay | switch open to D7 comparator clock | at least 300 ps | 4355 ps | ff_cold | extracted |
 | comparator_decision_066 | 3.5 mV at 0.66 V common mode | at most 1.5 ns | 1.445 ns | ss_cold | extracted |
 | comparator_offset_change | 0.55 V against 0.875 V common mode, 8 seeds | at most 2.1 mV | 3.625 mV, **missed** | ss_cold seed 6 and ss_hot | extracted |
 | comparator_noise | input-referred, an estimate from .noise | at most 0.6 mV rms | 0.548 mV rms | ss_hot | extracted |
@@ -158,20 +160,20 @@ Rows marked logic come from the controller's RTL in Icarus, and rows marked rout
 | bootstrap_sfdr | held signal, 4.6875 MHz, -1 dBFS | at least 60 dB | 68.1 dB | ff_cold | extracted |
 | bootstrap_stress, bootstrap_stress_bulk | largest voltage between any two terminals of the switch's devices | at most 1.45 V | 1.384 V, 1.381 V | ff_cold | extracted |
 | bootstrap_first_boost | first track after a four-cycle reset | at least 0.75 V | 0.949 V | ss_hot | extracted |
-| ctrl_setup_slack, ctrl_hold_slack | slow and fast corners, 5 % derate | at least 0 ns | 0.089 ns, 0.066 ns | slow, fast | routed |
+| ctrl_setup_slack, ctrl_hold_slack | slow and fast corners, 5 % derate | at least 0 ns | 0.091 ns, 0.031 ns | slow, fast | routed |
 | ctrl_drc, ctrl_antenna | detailed routing | 0 | 0, 0 | | routed |
 | ctrl_failures, ctrl_reset_unknowns | controller bench and reset test | 0 | 0, 0 | | logic |
 
-The sine bench also printed an SFDR of 51.3 dB at tt (53.3 ss_cold, 55.2 ss_hot, 52.5 ff_cold), which no row judges.
+The sine bench also printed an SFDR of 51.3 dB at ss_cold (56.7 tt and ff_cold, 52.5 ss_hot), which no row judges.
 agreement reads 1 LSB at tt and ff_cold: at tt the model's codes of two inputs lie one code from the transistors' (87 and 168 against 86 and 169). The nearest DC input lies 1/32 of an LSB (0.2 mV) from a transition, so a difference of that size between model and transistors moves a code.
 The comparator's offset moves by up to 3.625 mV between the common modes of D7 and of the later decisions, against the 2.1 mV that the offset budget allows. The model takes the offset at the common mode of each decision from the same mismatch draws, and its DNL stays within 0.38 LSB at every corner.
-The decision margin is taken at the controller's decision port, and its bar is the slowest routed capture path from that port at the slow corner with the 5 % derate (0.405 ns).
+The decision margin is taken at the controller's decision port, and its bar is the slowest routed capture path from that port at the slow corner with the 5 % derate (0.637 ns).
 
 ## Plots
 
 The transistor channel at tt converts a -1 dBFS sine near Nyquist (channel_sine in the sign-off run above, extracted DAC, switches and comparator, plotted by `python3 doc/plot_sine.py --wave RUN/channel_sine/tt/waves.txt`).
 The 32 codes are read in phase order, which folds them into one period of the input.
-The run gave an SNDR of 48.64 dB and an SFDR of 51.3 dB.
+The run gave an SNDR of 50.36 dB and an SFDR of 56.7 dB.
 
 ![channel_sine codes and spectrum at tt](sine_tt.png)
 
@@ -189,12 +191,14 @@ The plot rebuilds both records from that run's deck logs and checks them against
 | ff_cold | 48.32 | 0.333 |
 
 The routed controller (`make controller_picture`, which runs the stock OpenROAD flow and renders its 6_final.gds) holds 35 registers and 7 sg13g2_lgcp_1 clock gates. Only sample, which reads the request, and the core gate see the free clock, through a tree of one sg13g2_buf_2. The core gate stops the counter, the four group gates and the fire gate while the channel is parked, and the scan gate sits below group 0.
+The comparator clock is timed from the clock port through the tree and the gates: it must rise within 1.4 ns of a rising edge (D7) and within 1.3 ns of a falling edge (D6 to D0), and never before 0.3 ns. The decision's budgets count from the same port, 7.4 ns after a rising edge for D7 (6 ns of comparator at 0.55 V common mode) and 3.1 ns after a falling edge for D6 to D0. The routed layout meets them with 0.091 ns of setup slack at the slow corner and 0.031 ns of hold slack at the fast corner (the flow bench of the run above).
 
 ![routed controller](wica_ctrl_layout.png)
 
 ## Reset and scan
 
 Reset parks the channel in hold: the sampling switches are open, the DAC sits in its tracking state and the comparator is in reset, so the bootstrap capacitors charge before the first track.
+rst_n acts at once, in either clock phase and with the clock stopped, from power-up too: the reset synchroniser masks the comparator clock, so the comparator never evaluates during reset.
 While scan_en is high at the falling clock edge in the parked cycle, the channel parks in the same way and dout_valid stays low, whatever request is. Tracking starts at the first falling edge of a parked cycle with scan_en low and request high, and cycle 0 follows at the next rising edge.
 A scan may therefore last as long as the tester needs.
 

@@ -84,3 +84,21 @@ The saved vectors are those that the measurements read.
 
 With the DAC, the switches and the comparator all extracted, the clean-clone run of commit a74ff38 took 28 min 24 s of wall time and 180 CPU minutes, and the channel benches 130 CPU minutes over the four corners (`ps` samples, the README's CPU table).
 channel_sine took 7.5 and 8.0 CPU minutes at tt and ss_cold, as on the schematic blocks, so the extracted blocks' wiring capacitors cost little.
+
+## Conversion on request
+
+The first clean-clone run with the request input, of commit 492b076, took 37 min 20 s of wall time and 204 CPU minutes (user 11975 s, system 134 s), over the 30 minutes.
+
+- channel_dc's run without mismatch converted 8 DC inputs on request after parked gaps within its one simulation, which took it from about 6.5 to 9.5 CPU minutes at each corner. The sign-off starts its benches in the order of their rows, and these four runs, which agreement and mirror_codes ask for, started about 15 minutes into the rows, so they ended them.
+- channel_rate's rows came last in the configuration, so its 3.5 CPU-minute run started last and ran alone.
+- The planted faults took 9 min 40 s after the rows. A fault's run signs off its one row with one job, and cdac_half_order runs the model at 4 corners and 8 seeds, 32 runs of 13 to 28 s one after another. In each, the model's three block decks ran one after another, and the DAC deck alone took 15 to 19 s at tt (16 operating points, each by gmin stepping) against about 3 s at the other corners.
+
+Fix, with no change to a time step, a tolerance, a row, a corner or a seed:
+
+- The frames on request are a simulation of their own, started beside the run without mismatch: reset, one free-running frame, then the 8 frames on request. `signoff sim signoff/wica.toml channel_dc --corner ss_cold --samples 0` took 6 min 31 s of wall time against 9 min 5 s, and 555 s of user time against 540 s.
+- The model's decks run at once, and the DAC deck's sweep is two processes (`ngspice -D upper_halves` for controls 13 to 7, `-D lower_halves` for the rest, the plate capacitance and the coupling). At tt, sample 1, both parts printed exactly the values of the whole deck, and two tt samples of the model bench took 18.9 s against 50.7 s with one job.
+- channel_rate's rows stand first among the project's own rows.
+
+The clean-clone run of commit 380e23a then took 29 min 43 s and 205 CPU minutes (user 12158 s, system 132 s): 23.5 minutes of rows and 4.2 of planted faults in the sign-off of wica, and about 2 minutes of build and block sign-offs before it.
+That is within the 30 minutes by only 17 s, and the channel runs have varied by up to 30 % from one run to the next on this machine. A shorter channel run without a looser time step is still open.
+
