@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all rtl spice gds rules picture test signoff blocks check sine crossings mim_extraction clean
+.PHONY: all rtl spice gds rules picture test unit_tests signoff blocks channel_signoff check sine crossings mim_extraction clean
 
 all: rtl spice gds routed_views
 
@@ -23,7 +23,9 @@ build/gds/wica_cdac.gds: layout/wica_cdac.py spice/make_cdac.py
 build/gds/%.gds: layout/%.py layout/wica_cdac.py
 	$(PYTHON) layout/$*.py --out $@
 
-test: all
+test: all unit_tests
+
+unit_tests: spice gds
 	$(PYTHON) -m pytest -q tests
 
 # BLOCK SIGN-OFFS
@@ -34,10 +36,13 @@ BLOCK_SIGNOFFS := $(DRAWN:%=signoff_%)
 blocks: gds spice
 	$(MAKE) --no-print-directory -j 4 --output-sync=target routed_views $(BLOCK_SIGNOFFS)
 
-signoff_%:
+signoff_%: build/gds/%.gds spice
 	$(SIGNOFF) run signoff/$*.toml -j 2
 
-signoff: blocks all
+signoff: blocks
+	$(MAKE) --no-print-directory channel_signoff
+
+channel_signoff: all
 	$(SIGNOFF) run signoff/wica.toml
 
 picture: gds
@@ -47,7 +52,10 @@ rules: gds
 	$(foreach cell,$(DRAWN),$(PYTHON) layout/rules.py build/gds/$(cell).gds &&) true
 	$(PYTHON) layout/wells.py build/gds/wica_bootstrap.gds
 
-check: blocks test rules signoff
+# The unit tests and the rule scripts run beside the block sign-offs and the flow as well.
+check:
+	$(MAKE) --no-print-directory -j 6 --output-sync=target routed_views $(BLOCK_SIGNOFFS) unit_tests rules
+	$(MAKE) --no-print-directory channel_signoff
 
 sine: all
 	$(SIGNOFF) sim signoff/wica.toml channel_sine --corner $(CORNER)
