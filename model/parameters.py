@@ -14,7 +14,8 @@ from .converter import HALVES, Parameters
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ("model_dac", "model_comparator", "model_bootstrap")
 # ngspice processes of a run: deck and the variable that selects its part, if any
-RUNS = (("model_dac", "upper_halves"), ("model_dac", "lower_halves"), ("model_comparator", None), ("model_bootstrap", None))
+RUNS = (("model_dac", "upper_halves"), ("model_dac", "lower_halves"), ("model_comparator", "offset_search"),
+        ("model_comparator", "noise_estimate"), ("model_bootstrap", None))
 BOLTZMANN = 1.380649e-23
 
 # The sine of the bootstrap deck

@@ -182,7 +182,8 @@ def test_logs_of_a_run_join_the_parts_of_a_deck(tmp_path):
         (tmp_path / f"{parameters.log_stem(name, part)}.log").write_text(f"{name} {part}\n")
     texts = parameters.read_logs(tmp_path)
     assert texts["model_dac"] == "model_dac upper_halves\nmodel_dac lower_halves\n"
-    assert texts["model_comparator"] == "model_comparator None\n"
+    assert texts["model_comparator"] == "model_comparator offset_search\nmodel_comparator noise_estimate\n"
+    assert texts["model_bootstrap"] == "model_bootstrap None\n"
     (tmp_path / "model_dac_lower_halves.log").unlink()
     with pytest.raises(OSError):
         parameters.read_logs(tmp_path)
