@@ -315,6 +315,6 @@ channel_dc at 0.55 V input common mode on the present design.
        extracted comparator and switches in every bench, the clean-clone run of commit a74ff38 took
        28 min 24 s and 180 CPU minutes on 8 cores. With the conversion on request the frames on request
        run as a simulation beside channel_dc's run without mismatch, and the model's decks, the DAC
-       deck's sweep in two parts, run at once, which brought the clean-clone run of commit 380e23a to
-       29 min 43 s and 205 CPU minutes (the design failure note on the channel run time).
+       deck's sweep in two parts, run at once, which brought the clean-clone run of commit 945655e to
+       28 min 48 s and 203 CPU minutes (the design failure note on the channel run time).
      - The README's CPU table; CI wall time on a clean clone.

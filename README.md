@@ -24,8 +24,8 @@ A test mode lets a tester check the capacitor weights by scanning in a code and 
 
 ## Results
 
-Every figure below was made by one run of `.ci/run` on a clean clone of commit 380e23a with an empty HOME, which ran `signoff run` on signoff/wica_cdac.toml, wica_bootstrap.toml, wica_comparator.toml and wica.toml.
-wica_bootstrap and wica_comparator ended in SIGNOFF PASS, wica_cdac and wica in SIGNOFF OPEN with every failed item on the pending list, and the whole run took 29 min 43 s of wall time on 8 cores.
+Every figure below was made by one run of `.ci/run` on a clean clone of commit 945655e with an empty HOME, which ran `signoff run` on signoff/wica_cdac.toml, wica_bootstrap.toml, wica_comparator.toml and wica.toml.
+wica_bootstrap and wica_comparator ended in SIGNOFF PASS, wica_cdac and wica in SIGNOFF OPEN with every failed item on the pending list, and the whole run took 28 min 48 s of wall time on 8 cores.
 In every transistor row (marked extracted) the DAC, the sampling switches and the comparator are their extracted layouts, the switches' well junctions are the kit's isolbox placed beside them, and the top-plate route between the blocks is an estimate of 2 fF a side (wica_top_route). The decoupling cells and the kit buffers are schematics with junction areas. The controller in those rows is its routed netlist on the kit's cell models in d_cosim, with the SDF of the corner's Liberty.
 The model rows come from the Python model, whose parameters the same run simulated from the same extracted blocks at each corner and mismatch sample.
 The rows marked logic come from the controller's RTL in Icarus, and the rows marked routed from the controller's routed layout.
@@ -180,14 +180,14 @@ Every figure is with the extracted DAC, switches and comparator.
 
 | Bench (simulated time) | tt | ss_cold |
 |---|---|---|
-| channel_sine (3.32 us: 0.32 us of reset, 30 conversions and the last codes) | 8.4 | 8.6 |
-| channel_dc, one mismatch seed (one simulation: 16 DC inputs, then the 8 single-bit codes in test mode, and at tt the 6 added codes) | 8.5 and 8.4 | 6.6 and 6.6 |
-| channel_dc, the run without mismatch (16 DC inputs and the 7 mirror codes in one simulation; beside it the simulation of the frames on request; then the model's block decks) | 6.5 + 2.9 | 6.8 + 3.0 |
-| channel_ripple | 4.3 | 4.6 |
-| channel_rate (2.47 us: reset, two request periods at 5 MS/s and two at 1 MS/s), at tt only | 3.4 | |
+| channel_sine (3.32 us: 0.32 us of reset, 30 conversions and the last codes) | 7.8 | 8.1 |
+| channel_dc, one mismatch seed (one simulation: 16 DC inputs, then the 8 single-bit codes in test mode, and at tt the 6 added codes) | 8.9 and 8.8 | 7.0 and 7.2 |
+| channel_dc, the run without mismatch (16 DC inputs and the 7 mirror codes in one simulation; beside it the simulation of the frames on request; then the model's block decks) | 6.2 + 2.8 | 6.5 + 2.9 |
+| channel_ripple | 4.0 | 4.2 |
+| channel_rate (2.47 us: reset, two request periods at 5 MS/s and two at 1 MS/s), at tt only | 3.2 | |
 
-Over the four corners the channel benches took 151 CPU minutes of the run's 205 (user 12158 s and system 132 s, from `/usr/bin/time -v`).
+Over the four corners the channel benches took 148 CPU minutes of the run's 203 (user 12036 s and system 131 s, from `/usr/bin/time -v`).
 The build before the sign-off runs the flow once for the routed views while the three blocks are signed off, and the flow bench runs it again.
-The sign-off of wica spent 23.5 minutes on its rows and 4.2 on its planted faults, and the whole clean-clone run took 29 min 43 s of wall time, within the 30 minutes that CI aims at by 17 s (design failure note on the channel run time).
+The sign-off of wica spent 23.2 minutes on its rows and 3.6 on its planted faults, and the whole clean-clone run took 28 min 48 s of wall time, within the 30 minutes that CI aims at. The two runs before it, on the same design, took 29 min 43 s and 30 min 27 s (design failure note on the channel run time).
 The run before the drawn comparator and switch, of commit bcd326b, took 26 min 45 s and 178 CPU minutes. The extracted blocks cost little CPU time, and channel_dc's single simulation saved about 5 % of its own (design failure note on the channel run time).
 Unchanged benches have taken up to 30 % more CPU time from one clean-clone run to the next on this machine.

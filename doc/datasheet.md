@@ -110,7 +110,7 @@ The controller's part comes from the flow bench, with the activity of the routed
 | 1 MS/s | 7.07 uW | 34.2 uW | 41.2 uW (goal at most 50 uW) |
 | parked (request low) | 3.71 uW | 13.9 uW | 17.6 uW |
 
-Every figure comes from the clean-clone sign-off run of commit 380e23a at tt: rows power_analog, power_analog_5msps, power_analog_1msps, power_controller, power_controller_1msps and ctrl_idle_power, the flow bench's power_5msps_uw and channel_rate's parked_uw. The analog part is simulated with the DAC, the switches and the comparator extracted and the decoupling cells, the top-plate route and the kit buffers as schematics; the controller part is the routed layout.
+Every figure comes from the clean-clone sign-off run of commit 945655e at tt: rows power_analog, power_analog_5msps, power_analog_1msps, power_controller, power_controller_1msps and ctrl_idle_power, the flow bench's power_5msps_uw and channel_rate's parked_uw. The analog part is simulated with the DAC, the switches and the comparator extracted and the decoupling cells, the top-plate route and the kit buffers as schematics; the controller part is the routed layout.
 In channel_rate the four conversions came at the requested frames with code 86 for an input in the middle of code 86.
 The parked analog figure is channel_rate's average over the parked cycles of the measured 1 MS/s period, from the cycle after dout_valid to the next request, and the parked controller figure is the flow bench's run of 3000 cycles with request low after reset.
 Per conversion the analog blocks take about 3.4 pJ and the controller about 20 pJ over their parked power, so the channel's power is close to a straight line in the rate.
@@ -121,7 +121,7 @@ The plot is drawn by `python3 doc/plot_power.py build/signoff/wica/spec/values.c
 
 ## Results
 
-The figures below come from one sign-off run of the whole channel on a clean clone of commit 380e23a (`.ci/run`, which runs `signoff run` on signoff/wica_cdac.toml, wica_bootstrap.toml, wica_comparator.toml and wica.toml), unless a row names another run.
+The figures below come from one sign-off run of the whole channel on a clean clone of commit 945655e (`.ci/run`, which runs `signoff run` on signoff/wica_cdac.toml, wica_bootstrap.toml, wica_comparator.toml and wica.toml), unless a row names another run.
 In every transistor row the DAC, the sampling switches and the comparator are their extracted layouts, the switches' well junctions are the kit's isolbox at the level above, the top-plate route between the blocks is an estimate of 2 fF a side, and the decoupling cells and the kit buffers are schematics with junction areas. The controller in those rows is the routed netlist on the kit's cell models, with the SDF of the slow Liberty at ss_cold and ss_hot, the fast one at ff_cold and the typical one at tt.
 Model rows come from the Python model, with parameters that the same run simulated from the same extracted blocks at each corner and mismatch seed.
 Rows marked logic come from the controller's RTL in Icarus, and rows marked routed from the controller's routed layout.

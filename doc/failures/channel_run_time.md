@@ -100,5 +100,10 @@ Fix, with no change to a time step, a tolerance, a row, a corner or a seed:
 - channel_rate's rows stand first among the project's own rows.
 
 The clean-clone run of commit 380e23a then took 29 min 43 s and 205 CPU minutes (user 12158 s, system 132 s): 23.5 minutes of rows and 4.2 of planted faults in the sign-off of wica, and about 2 minutes of build and block sign-offs before it.
-That is within the 30 minutes by only 17 s, and the channel runs have varied by up to 30 % from one run to the next on this machine. A shorter channel run without a looser time step is still open.
+That is within the 30 minutes by only 17 s, and the channel runs have varied by up to 30 % from one run to the next on this machine.
+
+The next run, of commit 351c3ba, with the unit tests and rule scripts beside the flow, took 30 min 27 s: its channel runs took 102 CPU minutes in channel_dc against 95, on the same design.
+The model's comparator deck then became two processes as well (`-D offset_search`, `-D noise_estimate`, the same trip points and noise at ss_cold, sample 1), which took a model run at ss_cold from about 6.5 s to 4.9 s, so the fault cdac_half_order now ends with bootstrap_switch_width (3.5 minutes each).
+The clean-clone run of commit 945655e took 28 min 48 s and 203 CPU minutes: 23.2 minutes of rows and 3.6 of planted faults, with every figure as in the run of 380e23a.
+The margin to 30 minutes is still about one run-to-run spread, and a shorter channel run without a looser time step is still open.
 
