@@ -49,7 +49,7 @@ All four figures are from `python3 flow/flow.py` on commit 592a0b4, routed layou
 
 ## Still open
 
-The present controller reads 212.7 µW routed when it converts without a break (sequential 95.1, combinational 67.1, clock tree 50.4), against the 150 µW aim. With power_analog at 34.4 µW the channel reads about 247 µW, inside the 300 µW limit. The core gate itself costs 12.9 µW in that mode, about what the two leaf buffers cost before, so the parked state brought no saving when free-running. The largest single loads are the core gate (12.9 µW), counter bits 0 and 1 (9.2 and 8.4 µW), sample (7.8 µW), fire_d7 (7.1 µW), the four group gates (4.9 to 6.8 µW each), the tree buffer (4.3 µW) and the fire gate with its inverter (4.0 and 3.7 µW). The next levers are a decode of the counter with fewer loads on its bits and fewer gates below the core gate.
+The present controller reads 212.7 µW routed when it converts without a break (sequential 95.1, combinational 67.1, clock tree 50.4), against the 150 µW aim. With power_analog at 41.1 µW the channel reads 253.8 µW (goal channel_power_uw, clean-clone sign-off run of commit 945655e), inside the 300 µW limit. The core gate itself costs 12.9 µW in that mode, about what the two leaf buffers cost before, so the parked state brought no saving when free-running. The largest single loads are the core gate (12.9 µW), counter bits 0 and 1 (9.2 and 8.4 µW), sample (7.8 µW), fire_d7 (7.1 µW), the four group gates (4.9 to 6.8 µW each), the tree buffer (4.3 µW) and the fire gate with its inverter (4.0 and 3.7 µW). The next levers are a decode of the counter with fewer loads on its bits and fewer gates below the core gate.
 
 ## Timing of the decoded controls
 
